@@ -1,0 +1,14 @@
+.subckt lo_buffer lo out vdd_quiet vss
+
+* ac coupling, top plate on the gate
+xcc gate lo cap_cmim w=18u l=18u $ 0.49 pF: 0.7 to 1 dB loss into the 50 fF inverter input at 2.44 GHz
+
+* self bias
+xrf out gate vss rhigh w=1u l=4u $ 5.8 kohm: bias within 1% of duty 6 ns after the lo starts, 79 deg margin
+xrs gate vss vss rhigh w=1u l=20u b=1 $ ten times xrf: output rests 60 mV over the gate, clear of the predriver trip point
+
+* inverter
+xmp out gate vdd_quiet vdd_quiet sg13_lv_pmos w=17u l=0.13u ng=4 $ 17 um: rise matches fall into the predriver
+xmn out gate vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ 6 um: 20 to 30 ps edges into the predriver, 0.18 mA at rest at tt
+
+.ends lo_buffer

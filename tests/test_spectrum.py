@@ -1,0 +1,210 @@
+"""Tone levels and sidebands against analytic values."""
+
+import math
+
+import numpy as np
+import pytest
+
+from paveclass.spectrum import (OffGridError, ShortRecordError, Spectrum,
+                                carrier_spectrum, dbm, sidebands_dbc, whole_periods,
+                                window_mean)
+
+F_C = 2.44e9
+F_M = 48.8e6
+PERIOD = 1 / F_C
+
+
+def uniform_time(stop, per_period=64):
+    return np.linspace(0.0, stop, int(round(stop / PERIOD * per_period)) + 1)
+
+
+def ragged_time(stop, per_period=32, seed=3):
+    """Random steps from 0.3 to 1.7 times the mean, ending exactly at `stop`."""
+    rng = np.random.default_rng(seed)
+    mean = PERIOD / per_period
+    steps = rng.uniform(0.3, 1.7, size=int(stop / mean * 1.2) + 10) * mean
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+def bessel_j(n, x):
+    """Bessel function of the first kind by its power series (small x)."""
+    sign = -1 if n < 0 and n % 2 else 1
+    n = abs(n)
+    return sign * sum((-1) ** k / (math.factorial(k) * math.factorial(n + k))
+                      * (x / 2) ** (2 * k + n) for k in range(30))
+
+
+def db(ratio):
+    return 20 * math.log10(ratio)
+
+
+def ripple_spectrum(time, values):
+    """The ripple bench's window: two ripple periods from 20 ns."""
+    return carrier_spectrum(time, values, carrier=F_C, start=20e-9,
+                            duration=whole_periods(F_M, 2))
+
+
+# ---- single sine ----------------------------------------------------------
+
+@pytest.mark.parametrize("make_time", [uniform_time, ragged_time], ids=["uniform", "ragged"])
+def test_sine_level_and_bin(make_time):
+    time = make_time(30e-9)
+    amplitude = 0.7
+    values = 0.2 + amplitude * np.sin(2 * np.pi * F_C * time + 1.1)
+    spec = carrier_spectrum(time, values, carrier=F_C, start=12e-9,
+                            duration=whole_periods(F_C, 40))
+    assert spec.bin(F_C) == 40
+    assert spec.bin(2 * F_C) == 80
+    assert db(spec.amplitude(F_C) / amplitude) == pytest.approx(0, abs=0.1)
+    # 0.7 V peak into 50 ohm: 4.9 mW, 6.902 dBm.
+    assert dbm(spec.amplitude(F_C), 50) == pytest.approx(
+        10 * math.log10(amplitude ** 2 / 100 / 1e-3), abs=0.1)
+    assert spec.amplitude(0) == pytest.approx(0.2, abs=1e-3)
+    # No energy in the neighbouring bins or the harmonics.
+    for freq in (F_C * 39 / 40, F_C * 41 / 40, 2 * F_C, 3 * F_C):
+        assert spec.amplitude(freq) < 1e-3 * amplitude
+
+
+def test_dbm_of_one_volt_into_50_ohm():
+    assert dbm(1.0, 50) == pytest.approx(10.0, abs=1e-9)
+    assert dbm(1.0, 25) == pytest.approx(13.0103, abs=1e-3)
+
+
+def test_sine_level_with_coarse_ngspice_like_steps():
+    # About 12 points per period, as a loose transient step would give.
+    time = ragged_time(30e-9, per_period=12, seed=11)
+    values = np.cos(2 * np.pi * F_C * time)
+    spec = carrier_spectrum(time, values, carrier=F_C, start=12e-9,
+                            duration=whole_periods(F_C, 40))
+    assert dbm(spec.amplitude(F_C)) == pytest.approx(10.0, abs=0.1)
+
+
+def test_harmonic_level():
+    time = ragged_time(30e-9)
+    values = np.sin(2 * np.pi * F_C * time) + 0.03 * np.cos(2 * np.pi * 2 * F_C * time) \
+        + 0.001 * np.sin(2 * np.pi * 3 * F_C * time)
+    spec = carrier_spectrum(time, values, carrier=F_C, start=12e-9,
+                            duration=whole_periods(F_C, 40))
+    assert db(spec.amplitude(2 * F_C)) == pytest.approx(db(0.03), abs=0.1)
+    assert db(spec.amplitude(3 * F_C)) == pytest.approx(-60.0, abs=0.1)
+
+
+# ---- sidebands ------------------------------------------------------------
+
+def two_tone(time, low, high):
+    phase = 2 * np.pi * F_C * time
+    return (np.cos(phase) + low * np.cos(phase - 2 * np.pi * F_M * time + 0.4)
+            + high * np.cos(phase + 2 * np.pi * F_M * time - 0.9))
+
+
+def test_two_tone_sidebands():
+    time = ragged_time(62e-9)
+    sides = sidebands_dbc(ripple_spectrum(time, two_tone(time, 0.01, 0.003)), F_C, F_M)
+    assert sides.low == pytest.approx(-40.0, abs=0.1)
+    assert sides.high == pytest.approx(db(0.003), abs=0.1)
+
+
+@pytest.mark.parametrize("low, high", [(0.01, 0.003), (0.003, 0.01)])
+def test_worse_sideband_either_order(low, high):
+    time = ragged_time(62e-9)
+    sides = sidebands_dbc(ripple_spectrum(time, two_tone(time, low, high)), F_C, F_M)
+    assert sides.worse == pytest.approx(db(max(low, high)), abs=0.1)
+    assert sides.worse == max(sides.low, sides.high)
+    assert (sides.low > sides.high) == (low > high)
+
+
+def test_am_sidebands():
+    m = 0.2
+    time = ragged_time(62e-9)
+    values = (1 + m * np.cos(2 * np.pi * F_M * time)) * np.cos(2 * np.pi * F_C * time)
+    spec = ripple_spectrum(time, values)
+    sides = sidebands_dbc(spec, F_C, F_M)
+    assert spec.amplitude(F_C) == pytest.approx(1.0, rel=0.01)
+    assert sides.low == pytest.approx(db(m / 2), abs=0.1)
+    assert sides.high == pytest.approx(db(m / 2), abs=0.1)
+
+
+def test_pm_sidebands():
+    beta = 0.3
+    time = ragged_time(62e-9)
+    values = np.cos(2 * np.pi * F_C * time + beta * np.sin(2 * np.pi * F_M * time))
+    spec = ripple_spectrum(time, values)
+    sides = sidebands_dbc(spec, F_C, F_M)
+    expected = db(bessel_j(1, beta) / bessel_j(0, beta))
+    assert spec.amplitude(F_C) == pytest.approx(bessel_j(0, beta), rel=0.01)
+    assert sides.low == pytest.approx(expected, abs=0.1)
+    assert sides.high == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("beta", [0.05, -0.05], ids=["upper_larger", "lower_larger"])
+def test_am_pm_sidebands_are_on_the_right_side(beta):
+    # (1 + m cos wm t) cos(wc t + beta sin wm t): the upper sideband is
+    # J1 + m/2 (J0 + J2), the lower |-J1 + m/2 (J0 + J2)|, the carrier J0.
+    m = 0.1
+    time = ragged_time(62e-9)
+    values = ((1 + m * np.cos(2 * np.pi * F_M * time))
+              * np.cos(2 * np.pi * F_C * time + beta * np.sin(2 * np.pi * F_M * time)))
+    j0, j1, j2 = (bessel_j(n, beta) for n in (0, 1, 2))
+    upper = db(abs(j1 + m / 2 * (j0 + j2)) / j0)
+    lower = db(abs(-j1 + m / 2 * (j0 + j2)) / j0)
+    assert abs(upper - lower) > 6  # the case is only useful if they differ
+    sides = sidebands_dbc(ripple_spectrum(time, values), F_C, F_M)
+    assert sides.high == pytest.approx(upper, abs=0.1)
+    assert sides.low == pytest.approx(lower, abs=0.1)
+    assert sides.worse == pytest.approx(max(upper, lower), abs=0.1)
+
+
+# ---- windows and bins -----------------------------------------------------
+
+def test_window_of_fractional_periods_raises():
+    with pytest.raises(OffGridError):
+        whole_periods(F_C, 40.5)
+    time = uniform_time(30e-9)
+    with pytest.raises(OffGridError):
+        carrier_spectrum(time, np.sin(2 * np.pi * F_C * time), carrier=F_C, start=12e-9,
+                         duration=40.5 * PERIOD)
+
+
+def test_frequency_off_the_bin_grid_raises():
+    time = uniform_time(30e-9)
+    spec = carrier_spectrum(time, np.sin(2 * np.pi * F_C * time), carrier=F_C,
+                            start=12e-9, duration=whole_periods(F_C, 40))
+    with pytest.raises(OffGridError):
+        spec.amplitude(1.01 * F_C)
+    with pytest.raises(OffGridError):
+        sidebands_dbc(spec, F_C, 50e6)
+
+
+def test_ripple_window_must_hold_whole_carrier_periods():
+    # Two periods of 50 MHz hold 97.6 carrier periods.
+    time = ragged_time(62e-9)
+    with pytest.raises(OffGridError):
+        carrier_spectrum(time, np.cos(2 * np.pi * F_C * time), carrier=F_C, start=20e-9,
+                         duration=whole_periods(50e6, 2))
+
+
+def test_tone_above_nyquist_raises():
+    time = uniform_time(30e-9)
+    spec = Spectrum(time, np.sin(2 * np.pi * F_C * time), start=12e-9,
+                    duration=whole_periods(F_C, 40), points=40 * 8)
+    with pytest.raises(OffGridError):
+        spec.amplitude(4 * F_C)
+
+
+def test_window_past_the_record_raises():
+    time = uniform_time(20e-9)
+    with pytest.raises(ShortRecordError):
+        carrier_spectrum(time, np.sin(2 * np.pi * F_C * time), carrier=F_C, start=12e-9,
+                         duration=whole_periods(F_C, 40))
+    with pytest.raises(ShortRecordError):
+        window_mean(time, np.ones_like(time), -1e-9, 5e-9)
+
+
+def test_window_mean_weights_by_time():
+    # Dense samples where the value is high: a plain mean of samples is wrong.
+    time = np.concatenate((np.linspace(0, 1e-9, 1001), np.linspace(1.1e-9, 2e-9, 10)))
+    values = np.where(time <= 1e-9, 1.0, 0.0)
+    # Piecewise linear: 1 to 1 ns, falls to 0 at 1.1 ns, 0 after.
+    assert window_mean(time, values, 0, 2e-9) == pytest.approx((1e-9 + 0.05e-9) / 2e-9)
+    assert np.mean(values) > 0.9
