@@ -18,11 +18,12 @@ from dataclasses import dataclass
 import numpy as np
 
 from .spectrum import END_TOLERANCE, MeasureError, ShortRecordError, clean_record, \
-    window_mean
+    tone_phasor, window_mean
 
 __all__ = [
     "NotSettledError", "Cycles", "edges_from", "edges_back_from_end", "analyze_cycles",
-    "first_crossing", "settle_start", "settle_time",
+    "first_crossing", "settle_start", "settle_time", "crossing_times",
+    "timing_sensitivity",
 ]
 
 
@@ -181,3 +182,45 @@ def final_value(time, values, span: float) -> float:
         raise ShortRecordError(f"the record ({(t[-1] - t[0]) * 1e9:.4g} ns) is shorter "
                                f"than the {span * 1e9:.4g} ns its final value is taken over")
     return window_mean(time, values, t[-1] - span, t[-1])
+
+
+def crossing_times(time, values, level: float, rising: bool = True) -> np.ndarray:
+    """Every time the record crosses `level` in one direction, interpolated."""
+    t, v = clean_record(time, values)
+    above = v > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    share = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + share * (t[index + 1] - t[index])
+
+
+def timing_sensitivity(time, gate, rail, *, period: float, ripple: float, start: float,
+                       stop: float, rising: bool, fraction: float = 0.5) -> float:
+    """Edge delay per volt of rail, in phase with the rail's ripple (s/V).
+
+    Edges of `gate` at `fraction` of the mean rail within [start, stop) are
+    compared with an ideal grid of `period`; the ripple tone of that timing
+    error is divided by the ripple tone of the rail. Positive means the edge
+    comes later while the rail is high.
+    """
+    t = np.asarray(time, dtype=float)
+    if (stop - start) * ripple < 1 - END_TOLERANCE:
+        raise ShortRecordError(f"a window of {(stop - start) * 1e9:.4g} ns is shorter than "
+                               f"a period of {ripple / 1e6:.4g} MHz")
+    level = fraction * window_mean(t, rail, start, stop)
+    edges = crossing_times(t, gate, level, rising)
+    edges = edges[(edges >= start) & (edges < stop)]
+    if len(edges) < 5:
+        raise MeasureError(f"only {len(edges)} {'rising' if rising else 'falling'} "
+                           f"edges at {level:.4g} V in the window")
+    cycle = np.round((edges - edges[0]) / period)
+    if np.any(np.diff(cycle) != 1):
+        raise MeasureError("the gate misses or doubles an edge in the window")
+    grid = np.linspace(start, stop, 64 * max(1, int(round((stop - start) * ripple))) + 1)
+    rail_tone = tone_phasor(grid, np.interp(grid, t, rail), ripple)
+    if abs(rail_tone) == 0:
+        raise MeasureError(f"the rail carries no {ripple / 1e6:.4g} MHz ripple")
+    error_tone = tone_phasor(edges, edges - edges[0] - cycle * period, ripple)
+    return (error_tone / rail_tone).real

@@ -29,8 +29,8 @@ import numpy as np
 
 from . import cycles
 from .rawfile import RawData, RawError, plain_name, read_raw
-from .spectrum import MeasureError, carrier_spectrum, dbc, dbm, sidebands_dbc, \
-    whole_periods, window_mean
+from .spectrum import MeasureError, carrier_spectrum, dbc, dbm, envelope_modulation, \
+    sidebands_dbc, whole_periods, window_mean
 
 CARRIER = 2.44e9
 RIPPLE = 48.8e6
@@ -134,12 +134,25 @@ def run_ripple(args: argparse.Namespace) -> dict[str, float]:
     spectrum = carrier_spectrum(vector(raw, "time"), vector(raw, "out"),
                                 carrier=args.carrier, start=args.start, duration=duration)
     sides = sidebands_dbc(spectrum, args.carrier, args.ripple)
-    return {
+    figures = {
         "carrier_dbm": dbm(spectrum.amplitude(args.carrier), args.load),
         "sideband_low_dbc": sides.low,
         "sideband_high_dbc": sides.high,
         "sideband_dbc": sides.worse,
     }
+    am, pm = envelope_modulation(vector(raw, "time"), vector(raw, "out"), carrier=args.carrier,
+                                 ripple=args.ripple, start=args.start, duration=duration)
+    figures["am_sideband_dbc"] = dbc(am / 2, 1.0)
+    figures["pm_sideband_dbc"] = dbc(pm / 2, 1.0)
+    if args.edges:
+        time = vector(raw, "time")
+        for name, rising in (("turn_on", True), ("turn_off", False)):
+            seconds_per_volt = cycles.timing_sensitivity(
+                time, vector(raw, "gate"), vector(raw, "vdd_driver"),
+                period=1 / args.carrier, ripple=args.ripple, start=args.start,
+                stop=args.start + duration, rising=rising)
+            figures[f"{name}_ps_per_mv"] = seconds_per_volt * 1e9
+    return figures
 
 
 def run_startup(args: argparse.Namespace) -> dict[str, float]:
@@ -206,6 +219,9 @@ def build_parser() -> argparse.ArgumentParser:
                      help="window length in ripple periods (default: %(default)s)")
     sub.add_argument("--load", type=float, default=LOAD, metavar="OHM",
                      help="load resistance (default: %(default)g)")
+    sub.add_argument("--edges", action="store_true",
+                     help="also the switch-gate edge timing per mV of rail, from the "
+                          "vectors gate and vdd_driver")
 
     sub = bench("startup", run_startup, "settle time of the switch drive")
     sub.add_argument("--cycles", type=int, default=10,

@@ -20,7 +20,7 @@ import numpy as np
 __all__ = [
     "MeasureError", "OffGridError", "ShortRecordError", "Spectrum", "Sidebands",
     "clean_record", "resample", "whole_periods", "carrier_spectrum", "window_mean",
-    "dbm", "dbc", "sidebands_dbc",
+    "dbm", "dbc", "sidebands_dbc", "tone_phasor", "envelope_modulation",
 ]
 
 # A frequency times the window length may differ from a whole number by this
@@ -255,3 +255,50 @@ def sidebands_dbc(spectrum: Spectrum, carrier: float, offset: float) -> Sideband
     reference = spectrum.amplitude(carrier)
     return Sidebands(low=dbc(spectrum.amplitude(carrier - offset), reference),
                      high=dbc(spectrum.amplitude(carrier + offset), reference))
+
+
+def tone_phasor(time, values, freq: float) -> complex:
+    """Phasor p of the tone at `freq`, values ~ Re(p exp(j w t)) + a + b t.
+
+    A least-squares fit, so that unequal sample spacing and a slow drift do
+    not bias the tone. The record must span most of a period of `freq`.
+    """
+    t = np.asarray(time, dtype=float)
+    y = np.asarray(values, dtype=float)
+    if len(t) < 5 or t[-1] - t[0] < 0.8 / freq:
+        raise ShortRecordError(f"{len(t)} points over {(t[-1] - t[0]) * 1e9:.4g} ns do "
+                               f"not cover a period of {freq / 1e6:.4g} MHz")
+    phase = 2 * math.pi * freq * t
+    centred = (t - t.mean()) / (t[-1] - t[0])
+    basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones_like(t), centred))
+    coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    return complex(coef[0], -coef[1])
+
+
+def envelope_modulation(time, values, *, carrier: float, ripple: float, start: float,
+                        duration: float) -> tuple[float, float]:
+    """AM index and PM deviation (rad) of the carrier at the ripple frequency.
+
+    The carrier is demodulated one whole carrier period at a time, and the
+    tone at `ripple` is taken from the amplitude (relative to its mean) and
+    the unwrapped phase of those periods.
+    """
+    count = int(round(duration * carrier))
+    if abs(count - duration * carrier) > BIN_TOLERANCE * max(1, count) or count < 1:
+        raise OffGridError(f"a window of {duration * 1e9:.6g} ns is not whole periods of "
+                           f"{carrier / 1e9:.6g} GHz")
+    t, v = clean_record(time, values)
+    period = 1 / carrier
+    _check_cover(t, start, start + duration, period)
+    points = 64
+    grid = start + period * np.arange(count * points) / points
+    wave = resample(t, v, grid).reshape(count, points)
+    phase = np.exp(-2j * math.pi * carrier * grid.reshape(count, points))
+    cycle = 2 * np.mean(wave * phase, axis=1)
+    centres = start + period * (np.arange(count) + 0.5)
+    amplitude = np.abs(cycle)
+    if not amplitude.mean() > 0:
+        raise MeasureError("the record holds no carrier to demodulate")
+    am = abs(tone_phasor(centres, amplitude / amplitude.mean(), ripple))
+    pm = abs(tone_phasor(centres, np.unwrap(np.angle(cycle)), ripple))
+    return am, pm

@@ -1,12 +1,15 @@
 """Cycle-by-cycle duty, swing and settle time on waveforms of known shape."""
 
+import math
+
 import numpy as np
 import pytest
 
 from paveclass.cycles import (NotSettledError, analyze_cycles, edges_back_from_end,
                               edges_from, final_value, first_crossing, settle_start,
                               settle_time)
-from paveclass.spectrum import ShortRecordError
+from paveclass import cycles
+from paveclass.spectrum import MeasureError, ShortRecordError
 
 F_C = 2.44e9
 PERIOD = 1 / F_C
@@ -144,3 +147,52 @@ def test_cycles_outside_the_record_raise():
     time, gate = square(20e-9, 0.5)
     with pytest.raises(ShortRecordError):
         analyze_cycles(time, gate, edges_from(12e-9, PERIOD, 40), 1.2)
+
+
+def modulated_gate(rise_ps, fall_ps, rail_phase=0.0, periods=100, carrier=2.44e9,
+                   ripple=48.8e6, drop_edge=None):
+    period = 1 / carrier
+    omega = 2 * math.pi * ripple
+    ramp = 10e-12
+    points = [(0.0, 0.0)]
+    for k in range(1, periods):
+        t_rise = k * period + rise_ps * 1e-12 * math.sin(omega * k * period)
+        t_fall = (k + 0.5) * period + fall_ps * 1e-12 * math.sin(omega * (k + 0.5) * period)
+        if k == drop_edge:
+            continue
+        points += [(t_rise - ramp / 2, 0.0), (t_rise + ramp / 2, 1.2),
+                   (t_fall - ramp / 2, 1.2), (t_fall + ramp / 2, 0.0)]
+    points.append((periods * period, 0.0))
+    time = np.array([p[0] for p in points])
+    gate = np.array([p[1] for p in points])
+    rail = 1.2 + 0.02 * np.sin(omega * time + rail_phase)
+    return time, gate, rail
+
+
+def sensitivity(time, gate, rail, rising):
+    return cycles.timing_sensitivity(time, gate, rail, period=1 / 2.44e9, ripple=48.8e6,
+                                     start=20 / 2.44e9, stop=70 / 2.44e9, rising=rising)
+
+
+def test_edge_timing_per_volt_of_rail():
+    time, gate, rail = modulated_gate(rise_ps=4.0, fall_ps=-2.0)
+    assert sensitivity(time, gate, rail, True) * 1e9 == pytest.approx(0.2, rel=0.02)
+    assert sensitivity(time, gate, rail, False) * 1e9 == pytest.approx(-0.1, rel=0.02)
+
+
+def test_edge_timing_out_of_phase_with_rail_reads_near_zero():
+    time, gate, rail = modulated_gate(rise_ps=4.0, fall_ps=4.0, rail_phase=math.pi / 2)
+    assert abs(sensitivity(time, gate, rail, True) * 1e9) < 0.01
+
+
+def test_edge_timing_with_a_missing_edge_fails():
+    time, gate, rail = modulated_gate(rise_ps=4.0, fall_ps=-2.0, drop_edge=40)
+    with pytest.raises(MeasureError, match="misses or doubles"):
+        sensitivity(time, gate, rail, True)
+
+
+def test_edge_timing_over_less_than_a_ripple_period_fails():
+    time, gate, rail = modulated_gate(rise_ps=4.0, fall_ps=-2.0)
+    with pytest.raises(ShortRecordError, match="shorter than a period"):
+        cycles.timing_sensitivity(time, gate, rail, period=1 / 2.44e9, ripple=48.8e6,
+                                  start=20 / 2.44e9, stop=60 / 2.44e9, rising=True)

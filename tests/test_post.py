@@ -245,7 +245,7 @@ def test_ripple_sidebands(tmp_path, low, high):
     write_raw(tmp_path / "ripple_driver.raw", ripple_record(low, high))
     got = figures(post(tmp_path, "ripple", "--raw", "ripple_driver"))
     assert list(got) == ["carrier_dbm", "sideband_low_dbc", "sideband_high_dbc",
-                         "sideband_dbc"]
+                         "sideband_dbc", "am_sideband_dbc", "pm_sideband_dbc"]
     assert got["carrier_dbm"] == pytest.approx(10 * math.log10(0.81 / 100 / 1e-3), abs=0.1)
     assert got["sideband_low_dbc"] == pytest.approx(20 * math.log10(low), abs=0.1)
     assert got["sideband_high_dbc"] == pytest.approx(20 * math.log10(high), abs=0.1)

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from paveclass.spectrum import (OffGridError, ShortRecordError, Spectrum,
+from paveclass.spectrum import (OffGridError, ShortRecordError, Spectrum, envelope_modulation,
                                 carrier_spectrum, dbm, sidebands_dbc, whole_periods,
                                 window_mean)
 
@@ -208,3 +208,27 @@ def test_window_mean_weights_by_time():
     # Piecewise linear: 1 to 1 ns, falls to 0 at 1.1 ns, 0 after.
     assert window_mean(time, values, 0, 2e-9) == pytest.approx((1e-9 + 0.05e-9) / 2e-9)
     assert np.mean(values) > 0.9
+
+
+# ---- envelope modulation --------------------------------------------------
+
+def modulated(time, m, beta, phase=0.0):
+    ripple = 2 * np.pi * F_M * time + phase
+    return (1 + m * np.cos(ripple)) * np.cos(2 * np.pi * F_C * time + beta * np.sin(ripple))
+
+
+@pytest.mark.parametrize("m, beta", [(0.1, 0.0), (0.0, 0.05), (0.02, 0.03)],
+                         ids=["am", "pm", "both"])
+def test_envelope_modulation_splits_am_from_pm(m, beta):
+    time = ragged_time(62e-9)
+    am, pm = envelope_modulation(time, modulated(time, m, beta, phase=0.7), carrier=F_C,
+                                 ripple=F_M, start=20e-9, duration=whole_periods(F_M, 2))
+    assert am == pytest.approx(m, abs=0.002)
+    assert pm == pytest.approx(beta, abs=0.002)
+
+
+def test_envelope_modulation_needs_whole_carrier_periods():
+    time = uniform_time(62e-9)
+    with pytest.raises(OffGridError):
+        envelope_modulation(time, modulated(time, 0.1, 0.0), carrier=F_C, ripple=F_M,
+                            start=20e-9, duration=30.1 / F_C)
