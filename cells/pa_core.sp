@@ -1,29 +1,25 @@
 .subckt pa_core in drain bias_cascode vdd_driver vdd_quiet vss
 
 * stage 1, quiet rail
-* fan-out 4 into stage 2; the pmos is trimmed for 50% duty at the switch gate
-xs1p s1 in vdd_quiet vdd_quiet sg13_lv_pmos w=40u l=0.13u ng=8
-xs1n s1 in vss vss sg13_lv_nmos w=20u l=0.13u ng=8
+xs1p s1 in vdd_quiet vdd_quiet sg13_lv_pmos w=36u l=0.13u ng=8 $ fan-out 4 into stage 2, trimmed with xs1n for 50% duty at the gate
+xs1n s1 in vss vss sg13_lv_nmos w=32u l=0.13u ng=8 $ strong pull-down makes the stage-2 rise, the switch turn-off edge
 
 * quiet-rail lag hold-off
-* off in normal running (source-gate under 100 mV). While vdd_quiet lags the raw rail at
-* power-up it pulls s1 to the raw rail, so stage 2 cannot turn the switch on from a half-dead stage 1.
-xhold s1 vdd_quiet vdd_driver vdd_driver sg13_lv_pmos w=4u l=0.13u ng=2
+* off in normal running, where its source-gate voltage is the quiet-rail drop (under 100 mV).
+* While vdd_quiet lags the raw rail at power-up it pulls s1 to the raw rail, so stage 2
+* cannot turn the switch on from a stage 1 that has too little supply to reach its trip point.
+xhold s1 vdd_quiet vdd_driver vdd_driver sg13_lv_pmos w=4u l=0.13u ng=2 $ small: 8 fF on s1, outruns a starved stage 1
 
 * stage 2, raw rail
-* 100 um nmos pulls 520 fF of switch gate down in about 45 ps (turn-off edge)
-xs2p gate s1 vdd_driver vdd_driver sg13_lv_pmos w=200u l=0.13u ng=40
-xs2n gate s1 vss vss sg13_lv_nmos w=100u l=0.13u ng=20
+xs2p gate s1 vdd_driver vdd_driver sg13_lv_pmos w=200u l=0.13u ng=40 $ 50 to 60 ps turn-on into the switch gate
+xs2n gate s1 vss vss sg13_lv_nmos w=100u l=0.13u ng=20 $ 40 to 50 ps turn-off of 520 fF of switch gate
 
 * switch
-* 400 um: about 1.7 ohm on at 1.2 V gate, a quarter of the stack resistance
-xlv mid gate vss vss sg13_lv_nmos w=400u l=0.13u ng=80
-* 500 um: 5 ohm at 1.7 V gate; wider adds more common-node charge than it saves
-xhv drain bias_cascode mid vss sg13_hv_nmos w=500u l=0.45u ng=100
+xlv mid gate vss vss sg13_lv_nmos w=400u l=0.13u ng=80 $ 1.7 ohm at a 1.2 V gate, a quarter of the stack resistance
+xhv drain bias_cascode mid vss sg13_hv_nmos w=500u l=0.45u ng=100 $ 5.1 ohm at 1.7 V; wider adds more common-node charge than it saves
 
 * shunt capacitor
-* 500 fF with the stack charge makes the map's best drain efficiency at tt
-xcx drain vss cap_cmim w=18.26u l=18.26u
+xcx drain vss cap_cmim w=18.26u l=18.26u $ 500 fF beside the stack charge, best drain efficiency of the tt map
 
 * wire estimates
 cw_drain drain vss 30f
