@@ -31,7 +31,8 @@ pending:
 
 # main bench at typical, with the results table
 typical: venv
-	signoff sim signoff/paveclass.toml main --corner tt
+	signoff sim signoff/paveclass.toml main --corner tt --out build/typical
+	@cat build/typical/spec/table.md
 
 # one bench at one corner while designing: make bench BENCH=ripple_driver CORNER=ss_hot
 bench: venv

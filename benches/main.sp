@@ -44,11 +44,14 @@ let i_res = i(v.xload.vsense_res)
 let p_choke = (v(xload.choke) - v(xload.drain_feed))*i_choke
 let p_resonator = (v(drain) - v(xload.match1))*i_res
 let p_match = v(xload.match1)*i_res - v(out)*v(out)/50
+* stack is exact; its lv and hv parts count channel current only
+let p_stack = v(drain)*(i_choke - i_res)
 let p_lv = v(xpa.xcore.mid)*@n.xpa.xcore.xlv.nsg13_lv_nmos[ids]
 let p_hv = (v(drain) - v(xpa.xcore.mid))*@n.xpa.xcore.xhv.nsg13_hv_nmos[ids]
 let p_cshunt = (v(drain) - v(xpa.xcore.xcx.1))^2/0.055
 
 let gate = v(xpa.xcore.gate)
-write main.raw v(out) p_drain p_driver p_bias p_lo p_choke p_resonator p_match p_lv p_hv p_cshunt gate v(vdd_driver)
+write main.raw v(out) p_drain p_driver p_bias p_lo p_choke p_resonator p_match p_stack p_lv p_hv p_cshunt
++ gate v(vdd_driver)
 .endc
 .end

@@ -10,8 +10,9 @@ vlo lo_src 0 pulse(0 1.2 1n 31.25p 31.25p 173.67p 409.836p)
 
 .control
 set num_threads=1
-save v(out)
+save v(out) v(xpa.xcore.gate) v(vdd_driver)
 run
-write ripple_driver.raw v(out)
+let gate = v(xpa.xcore.gate)
+write ripple_driver.raw v(out) gate v(vdd_driver)
 .endc
 .end

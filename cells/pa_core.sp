@@ -1,8 +1,8 @@
 .subckt pa_core in drain bias_cascode vdd_driver vdd_quiet vss
 
 * stage 1, quiet rail
-xs1p s1 in vdd_quiet vdd_quiet sg13_lv_pmos w=36u l=0.13u ng=8 $ fan-out 4 into stage 2, trimmed with xs1n for 50% duty at the gate
-xs1n s1 in vss vss sg13_lv_nmos w=32u l=0.13u ng=8 $ strong pull-down makes the stage-2 rise, the switch turn-off edge
+xs1p s1 in vdd_quiet vdd_quiet sg13_lv_pmos w=36u l=0.13u ng=8 $ fan-out 4 into stage 2; sets the switch turn-off edge
+xs1n s1 in vss vss sg13_lv_nmos w=28u l=0.13u ng=8 $ sets the turn-on edge, trimmed for 49.6 to 53.2% duty over the corners
 
 * quiet-rail lag hold-off
 * off in normal running, where its source-gate voltage is the quiet-rail drop (under 100 mV).

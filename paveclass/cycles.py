@@ -1,14 +1,4 @@
-"""Cycle-by-cycle figures of a switching waveform such as the switch gate.
-
-The waveform is taken as piecewise linear between its samples. For each cycle
-between two given edges:
-
-    duty   share of the cycle with the waveform above a threshold, the
-           threshold being a fraction of a reference level (the driver rail,
-           a number or a vector on the waveform's time base)
-    swing  max - min over the cycle, as a share of the reference level
-           averaged over the cycle
-"""
+"""Cycle-by-cycle duty, swing, settling and edge timing of a switching waveform."""
 
 from __future__ import annotations
 
@@ -87,7 +77,7 @@ def analyze_cycles(time, values, edges, reference, fraction: float = 0.5) -> Cyc
             f"the record, which spans [{t[0] * 1e9:.4f}, {t[-1] * 1e9:.4f}] ns")
     edges = np.clip(edges, t[0], t[-1])
 
-    # Merge the edges into the samples so that each cycle is a run of segments.
+    # merge the edges into the samples so that each cycle is a run of segments.
     all_t = np.concatenate((t, edges))
     order = np.argsort(all_t, kind="stable")
     where = np.empty_like(order)
@@ -97,7 +87,7 @@ def analyze_cycles(time, values, edges, reference, fraction: float = 0.5) -> Cyc
     mv = np.concatenate((v, np.interp(edges, t, v)))[order]
     mr = np.concatenate((ref, np.interp(edges, t, ref)))[order]
 
-    # Time above the threshold in each segment, crossing points interpolated.
+    # time above the threshold in each segment, crossing points interpolated.
     over = mv - fraction * mr
     dt = np.diff(mt)
     a, b = over[:-1], over[1:]

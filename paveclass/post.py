@@ -1,19 +1,7 @@
-"""Post script of the paveclass benches: python3 -m paveclass.post BENCH [options].
+"""Figures of a bench from $SIGNOFF_DIR/<raw>.raw, one "name = number" a line.
 
-Reads $SIGNOFF_DIR/<raw>.raw, written by the bench's deck, and prints one
-figure per line as "name = number". Anything wrong (no SIGNOFF_DIR, a
-missing or damaged raw file, a missing vector, a record too short for the
-window, a result that is not a finite number) prints an error on stderr,
-prints no figure at all and exits with status 1 (a bad command line: status 2).
-
-Benches:
-  main     time, out, p_drain, p_driver, p_bias, p_lo, any other p_<name>
-           -> pout_dbm, drain_eff_pct, pae_pct, supply_mw, harmonic2_dbc,
-              harmonic3_dbc, drain_mw, driver_mw, bias_mw, lo_mw, loss_<name>_mw
-  ripple   time, out -> carrier_dbm, sideband_low_dbc, sideband_high_dbc,
-           sideband_dbc
-  startup  time, gate, vdd_driver -> settle_ns
-  duty     time, gate, vdd_driver -> duty_pct, gate_swing_pct
+Anything that stops a figure (a missing or damaged record, a short window, a
+result that is not finite) prints an error and no figure at all, and exits 1.
 """
 
 from __future__ import annotations
@@ -35,10 +23,10 @@ from .spectrum import MeasureError, carrier_spectrum, dbc, dbm, envelope_modulat
 CARRIER = 2.44e9
 RIPPLE = 48.8e6
 LOAD = 50.0
-# Powers the main bench must hold; any other p_<name> vector is a loss.
+# powers the main bench must hold; any other p_<name> vector is a loss.
 SUPPLIES = ("drain", "driver", "bias")
 MAIN_POWERS = SUPPLIES + ("lo",)
-# The driver rail's final value is its mean over the end of the startup record.
+# the driver rail's final value is its mean over the end of the startup record.
 FINAL_SPAN = 2e-9
 POWER_NAME = re.compile(r"p_[a-z0-9_]+")
 
@@ -164,8 +152,8 @@ def run_startup(args: argparse.Namespace) -> dict[str, float]:
     if not final > 0:
         raise PostError(f"the driver rail ends at {final:.6g} V: it never comes up")
     rail_up = cycles.first_crossing(time, rail, 0.9 * final)
-    # Cycle edges: whole carrier periods stepped back from the end of the record.
-    # The figure is negative if the drive settles before the rail reaches 90 %.
+    # cycle edges: whole carrier periods stepped back from the end of the record.
+    # the figure is negative if the drive settles before the rail reaches 90 %.
     settle = cycles.settle_time(time, gate, rail, period=1 / args.carrier,
                                 reference_time=rail_up, count=args.cycles)
     return {"settle_ns": 1e9 * settle}
@@ -179,7 +167,7 @@ def run_duty(args: argparse.Namespace) -> dict[str, float]:
     rail = window_mean(time, vector(raw, "vdd_driver"), args.start, stop)
     if not rail > 0:
         raise PostError(f"the driver rail averages {rail:.6g} V over the window")
-    # Cycle edges: whole carrier periods from the window start.
+    # cycle edges: whole carrier periods from the window start.
     result = cycles.analyze_cycles(time, vector(raw, "gate"),
                                    cycles.edges_from(args.start, period, args.periods),
                                    rail, 0.5)

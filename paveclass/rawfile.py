@@ -1,29 +1,8 @@
 """Reader and writer for ngspice raw files, binary and ASCII, real and complex.
 
-A raw file as ngspice 45 writes it (one plot):
-
-    Title: <text>
-    Date: <text>
-    Command: <text>
-    Plotname: Transient Analysis
-    Flags: real                      (or: complex)
-    No. Variables: 3
-    No. Points: 208
-    Variables:
-    \t0\ttime\ttime
-    \t1\tv(a)\tvoltage
-    \t2\tp_x\tnotype
-    Binary:                          (or: Values:)
-    <data>
-
-Binary data is little-endian float64, point after point, each point holding
-every variable in order; in a complex file each value is a (real, imaginary)
-pair, the scale vector included. ASCII data is, for each point, the point
-index followed by one value per variable, a complex one written as "re,im".
-
-`read_raw` is strict: a missing or unknown header line, a data length that
-does not match the point count, or a value that does not parse raises
-`RawError`. Only one plot per file is accepted.
+Binary data is little-endian float64, point after point; a complex value is a
+(real, imaginary) pair, the scale included. The reader is strict, because a
+record cut short by a crashed run must never pass as a shorter one.
 """
 
 from __future__ import annotations
@@ -36,11 +15,11 @@ import numpy as np
 
 __all__ = ["RawError", "MissingVectorError", "RawData", "read_raw", "write_raw"]
 
-# Header keys that may appear and carry nothing needed here.
+# header keys that may appear and carry nothing needed here.
 _INFO_KEYS = {"date", "command", "option", "options", "dimensions"}
 _REQUIRED_KEYS = ("title", "plotname", "flags", "no. variables", "no. points")
 _FLAG_WORDS = {"real", "complex", "padded", "unpadded"}
-# A node voltage or branch current written by ngspice as v(name) or i(name).
+# a node voltage or branch current written by ngspice as v(name) or i(name).
 _WRAPPED = re.compile(r"^[vi]\((.+)\)$")
 
 

@@ -1,13 +1,8 @@
 """Tone levels of a transient record.
 
-A record from ngspice has non-uniform time steps. `Spectrum` resamples it by
-cubic spline interpolation onto a uniform grid over a window [start,
-start + duration) and takes the FFT with no taper. The window must hold whole
-periods of every tone that is read, so that each tone falls on one bin; a
-frequency off the bin grid raises `OffGridError` rather than leaking into
-its neighbours.
-
-Amplitudes are peak values in the unit of the record (volts for a node).
+Records are resampled onto a uniform grid over whole periods before the FFT,
+so a frequency off the bin grid raises rather than leaking into its neighbours.
+Amplitudes are peak values.
 """
 
 from __future__ import annotations
@@ -23,10 +18,10 @@ __all__ = [
     "dbm", "dbc", "sidebands_dbc", "tone_phasor", "envelope_modulation",
 ]
 
-# A frequency times the window length may differ from a whole number by this
+# a frequency times the window length may differ from a whole number by this
 # much (float rounding of f * n / f) and still count as on the bin grid.
 BIN_TOLERANCE = 1e-6
-# Share of a period by which the record may fall short of the window end
+# share of a period by which the record may fall short of the window end
 # (float rounding of start + n / f against the simulator's stop time).
 END_TOLERANCE = 1e-6
 
@@ -100,7 +95,7 @@ def resample(time, values, grid) -> np.ndarray:
             + (-2 * u3 + 3 * u2) * v[i + 1] + (u3 - u2) * h[i] * slope[i + 1])
 
 
-# Samples kept on each side of the resampling grid when fitting the spline.
+# samples kept on each side of the resampling grid when fitting the spline.
 SPLINE_MARGIN = 24
 
 
@@ -109,7 +104,7 @@ def _spline_slopes(t: np.ndarray, v: np.ndarray) -> np.ndarray:
     h = np.diff(t)
     d = np.diff(v) / h
     n = len(t)
-    # Row i (inside): h[i] m[i-1] + 2 (h[i-1] + h[i]) m[i] + h[i-1] m[i+1]
+    # row i (inside): h[i] m[i-1] + 2 (h[i-1] + h[i]) m[i] + h[i-1] m[i+1]
     #                 = 3 (h[i] d[i-1] + h[i-1] d[i]); the two end rows fix m.
     lower = np.zeros(n)
     diag = np.ones(n)
@@ -121,7 +116,7 @@ def _spline_slopes(t: np.ndarray, v: np.ndarray) -> np.ndarray:
     diag[1:-1] = 2 * (h[:-1] + h[1:])
     upper[1:-1] = h[:-1]
     rhs[1:-1] = 3 * (h[1:] * d[:-1] + h[:-1] * d[1:])
-    # Tridiagonal (Thomas) elimination; the matrix is diagonally dominant.
+    # tridiagonal (Thomas) elimination; the matrix is diagonally dominant.
     low, dia, upp, right = lower.tolist(), diag.tolist(), upper.tolist(), rhs.tolist()
     for k in range(1, n):
         factor = low[k] / dia[k - 1]

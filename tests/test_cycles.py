@@ -55,13 +55,13 @@ def test_duty_of_square_wave(duty, phase):
 def test_duty_with_rail_vector_and_other_threshold():
     time, gate = square(30e-9, 0.4)
     rail = np.full_like(time, 1.2)
-    # At a quarter of the rail the time above grows by half an edge.
+    # at a quarter of the rail the time above grows by half an edge.
     result = analyze_cycles(time, gate, edges_from(12e-9, PERIOD, 40), rail, 0.25)
     np.testing.assert_allclose(result.duty, 0.4 + 0.5 * RISE / PERIOD, atol=1e-9)
 
 
 def test_threshold_follows_a_moving_rail():
-    # The gate is a fixed square wave; the rail doubles, so at half the rail
+    # the gate is a fixed square wave; the rail doubles, so at half the rail
     # the gate of 1.2 V swing ends up exactly at the threshold's edge.
     time, gate = square(30e-9, 0.4, high=1.2)
     rail = np.where(time < 15e-9, 1.2, 2.4 - 1e-9)
@@ -113,7 +113,7 @@ def test_settle_time_of_late_start(on):
 
 
 def test_settle_needs_consecutive_cycles():
-    # Good from 10 ns, but one cycle is missing after 9 good ones.
+    # good from 10 ns, but one cycle is missing after 9 good ones.
     on = 10e-9
     time, gate = square(60e-9, 0.5, on=on, gaps=(9,))
     rail = rail_ramp(time)

@@ -75,7 +75,7 @@ def main_record(stop=30e-9, **changes):
     vectors = {
         "time": time,
         "v(out)": np.sin(phase) + 0.01 * np.cos(2 * phase) + 0.001 * np.sin(3 * phase),
-        # Mean 20 mW over whole periods; the samples bunch at its peaks.
+        # mean 20 mW over whole periods; the samples bunch at its peaks.
         "p_drain": 0.02 * (1 + 0.9 * np.cos(phase)),
         "p_driver": np.full_like(time, 5e-3),
         "v(p_bias)": np.full_like(time, 2e-3),
@@ -141,7 +141,7 @@ def test_main_small_case(tmp_path):
     ("nan_values.raw", ["main.raw", "'out' is not finite"]),
 ])
 def test_main_damaged_raw_fails(tmp_path, case, messages):
-    # The undamaged original passes with the same options.
+    # the undamaged original passes with the same options.
     shutil.copy(CASES / "main_small.raw", tmp_path / "main.raw")
     figures(post(tmp_path, "main", *MAIN_SMALL_OPTIONS))
     shutil.copy(CASES / case, tmp_path / "main.raw")
@@ -272,7 +272,7 @@ def gate_record(stop, duty, on, rail_top=1.2, rail_rise=5e-9, swing=1.0):
     time = ragged_time(stop, per_period=40, seed=4)
     rail = np.minimum(time / rail_rise, 1.0) * rail_top
     position = (time - on) / PERIOD
-    # Square wave with 10 ps linear edges around the 50 % points.
+    # square wave with 10 ps linear edges around the 50 % points.
     edge = 10e-12 / PERIOD
     frac = np.mod(position + edge / 2, 1.0)
     level = np.clip(np.minimum(frac / edge, (duty + edge - frac) / edge), 0, 1)
@@ -284,7 +284,7 @@ def test_startup_settle_time(tmp_path):
     write_raw(tmp_path / "startup.raw", gate_record(60e-9, 0.5, on=23.3e-9))
     got = figures(post(tmp_path, "startup"))
     assert list(got) == ["settle_ns"]
-    # The rail crosses 90 % at 4.5 ns.
+    # the rail crosses 90 % at 4.5 ns.
     assert abs(got["settle_ns"] - (23.3 - 4.5)) <= PERIOD * 1e9
 
 

@@ -21,7 +21,7 @@ def test_ngspice_transient(name):
     time = raw["time"]
     assert time[0] == 0 and time[-1] == pytest.approx(2e-9)
     assert np.all(np.diff(time) > 0)
-    # The deck's source is sin(2 pi 1 GHz t), 1 V; p_x = 2 v(a).
+    # the deck's source is sin(2 pi 1 GHz t), 1 V; p_x = 2 v(a).
     np.testing.assert_allclose(raw["v(a)"], np.sin(2 * np.pi * 1e9 * time), atol=1e-9)
     np.testing.assert_allclose(raw["p_x"], 2 * raw["v(a)"], rtol=1e-12)
 

@@ -61,7 +61,7 @@ def test_sine_level_and_bin(make_time):
     assert dbm(spec.amplitude(F_C), 50) == pytest.approx(
         10 * math.log10(amplitude ** 2 / 100 / 1e-3), abs=0.1)
     assert spec.amplitude(0) == pytest.approx(0.2, abs=1e-3)
-    # No energy in the neighbouring bins or the harmonics.
+    # no energy in the neighbouring bins or the harmonics.
     for freq in (F_C * 39 / 40, F_C * 41 / 40, 2 * F_C, 3 * F_C):
         assert spec.amplitude(freq) < 1e-3 * amplitude
 
@@ -72,7 +72,7 @@ def test_dbm_of_one_volt_into_50_ohm():
 
 
 def test_sine_level_with_coarse_ngspice_like_steps():
-    # About 12 points per period, as a loose transient step would give.
+    # about 12 points per period, as a loose transient step would give.
     time = ragged_time(30e-9, per_period=12, seed=11)
     values = np.cos(2 * np.pi * F_C * time)
     spec = carrier_spectrum(time, values, carrier=F_C, start=12e-9,
@@ -177,7 +177,7 @@ def test_frequency_off_the_bin_grid_raises():
 
 
 def test_ripple_window_must_hold_whole_carrier_periods():
-    # Two periods of 50 MHz hold 97.6 carrier periods.
+    # two periods of 50 MHz hold 97.6 carrier periods.
     time = ragged_time(62e-9)
     with pytest.raises(OffGridError):
         carrier_spectrum(time, np.cos(2 * np.pi * F_C * time), carrier=F_C, start=20e-9,
@@ -202,10 +202,10 @@ def test_window_past_the_record_raises():
 
 
 def test_window_mean_weights_by_time():
-    # Dense samples where the value is high: a plain mean of samples is wrong.
+    # dense samples where the value is high: a plain mean of samples is wrong.
     time = np.concatenate((np.linspace(0, 1e-9, 1001), np.linspace(1.1e-9, 2e-9, 10)))
     values = np.where(time <= 1e-9, 1.0, 0.0)
-    # Piecewise linear: 1 to 1 ns, falls to 0 at 1.1 ns, 0 after.
+    # piecewise linear: 1 to 1 ns, falls to 0 at 1.1 ns, 0 after.
     assert window_mean(time, values, 0, 2e-9) == pytest.approx((1e-9 + 0.05e-9) / 2e-9)
     assert np.mean(values) > 0.9
 

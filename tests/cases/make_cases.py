@@ -1,4 +1,4 @@
-# Generates the raw files beside it: run "python3 tests/cases/make_cases.py" from the project root.
+# generates the raw files beside it: run "python3 tests/cases/make_cases.py" from the project root.
 """Test inputs for the paveclass measurement package.
 
 ngspice_*.raw    written by ngspice from ngspice_tran.sp and ngspice_ac.sp,
@@ -21,7 +21,7 @@ sys.path.insert(0, str(HERE.parents[1]))
 from paveclass.rawfile import write_raw  # noqa: E402
 
 CARRIER = 2.44e9
-# Peak output volts and mean powers in W of main_small*.raw.
+# peak output volts and mean powers in W of main_small*.raw.
 MAIN_SMALL = {"amplitude": 0.8, "p_drain": 15e-3, "p_driver": 4e-3, "p_bias": 1e-3,
               "p_lo": 0.5e-3}
 MAIN_SMALL_OPTIONS = ["--start", "0.5e-9", "--periods", "8"]
@@ -51,7 +51,7 @@ def run_ngspice() -> None:
     for deck in ("ngspice_tran.sp", "ngspice_ac.sp"):
         subprocess.run(["ngspice", "-b", deck], cwd=HERE, check=True,
                        stdout=subprocess.DEVNULL)
-    # The run's time stamp is blanked: it is not part of the format under test.
+    # the run's time stamp is blanked: it is not part of the format under test.
     for raw in HERE.glob("ngspice_*.raw"):
         content = raw.read_bytes()
         start = content.index(b"\nDate: ") + len(b"\nDate: ")
