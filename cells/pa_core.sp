@@ -8,7 +8,7 @@ xs1n s1 in vss vss sg13_lv_nmos w=28u l=0.13u ng=8 $ sets the turn-on edge, trim
 * off in normal running, where its source-gate voltage is the quiet-rail drop (under 100 mV).
 * While vdd_quiet lags the raw rail at power-up it pulls s1 to the raw rail, so stage 2
 * cannot turn the switch on from a stage 1 that has too little supply to reach its trip point.
-xhold s1 vdd_quiet vdd_driver vdd_driver sg13_lv_pmos w=4u l=0.13u ng=2 $ small: 8 fF on s1, outruns a starved stage 1
+xhold s1 vdd_quiet vdd_driver vdd_driver sg13_lv_pmos w=24u l=0.13u ng=4 $ 24 um: outpulls the stage-1 nmos until vdd_quiet is within 0.5 V of the raw rail; adds 45 fF on s1
 
 * stage 2, raw rail
 xs2p gate s1 vdd_driver vdd_driver sg13_lv_pmos w=200u l=0.13u ng=40 $ 50 to 60 ps turn-on into the switch gate

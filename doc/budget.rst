@@ -64,20 +64,20 @@ Shares are of the drain-rail power. The plan's figures assumed an ideal
      - Measured, ss_hot
    * - Drain-rail power
      -
-     - 12.56 mW
-     - 8.75 mW
+     - 12.60 mW
+     - 8.79 mW
    * - Stack, total (lv, hv, common node, shunt capacitor)
      - 30 to 40%
-     - 6.21 mW (49.4%)
-     - 5.09 mW (58.2%)
+     - 6.22 mW (49.4%)
+     - 5.11 mW (58.2%)
    * - of which lv channel
      -
      - 1.39 mW (11.0%)
      - 1.15 mW (13.1%)
    * - of which hv channel
      -
-     - 3.39 mW (27.0%)
-     - 3.18 mW (36.4%)
+     - 3.40 mW (26.9%)
+     - 3.20 mW (36.4%)
    * - of which shunt-capacitor ESR
      - under 0.5%
      - 0.001 mW
@@ -96,16 +96,16 @@ Shares are of the drain-rail power. The plan's figures assumed an ideal
      - 0.04 mW (0.5%)
    * - Carrier at the load
      - about 34%
-     - 4.70 mW, 6.72 dBm (37.4%)
-     - 2.74 mW, 4.38 dBm (31.3%)
+     - 4.72 mW, 6.73 dBm (37.4%)
+     - 2.75 mW, 4.40 dBm (31.3%)
    * - Driver rail (buffer, predriver, stages 1 and 2, filter)
      - 4 mW or less
-     - 5.04 mW
-     - 3.63 mW
+     - 5.06 mW
+     - 3.64 mW
    * - Total supply power
      - 25 mW or less
-     - 17.61 mW
-     - 12.38 mW
+     - 17.67 mW
+     - 12.43 mW
 
 The stack total is exact (drain voltage times the current into the stack).
 The lv and hv rows count channel current only, so about 1.4 mW at tt is
@@ -138,17 +138,17 @@ at -45 dBc for each sideband.
      - AM part
      - PM part
    * - tt
-     - -42.9 dBc
-     - -44.7 dBc
-     - -59.2 dBc
+     - -42.8 dBc
+     - -44.6 dBc
+     - -59.3 dBc
    * - ss_hot
      - -42.5 dBc
      - -45.5 dBc
      - -59.1 dBc
    * - ss_cold
-     - -42.4 dBc
+     - -42.3 dBc
      - -46.0 dBc
-     - -58.0 dBc
+     - -58.1 dBc
 
 The AM part is close to the plan. The sidebands are about 2 dB unequal, so
 a small phase modulation in quadrature adds to one side.
@@ -173,23 +173,23 @@ rail at the chip, positive when the edge comes later with a higher rail.
      - AM part
      - PM part
    * - tt
-     - -0.058 ps/mV
+     - -0.059 ps/mV
      - +0.048 ps/mV
-     - +0.027 ps/mV
-     - -38.3 dBc
-     - -47.5 dBc
-     - -41.3 dBc
+     - +0.026 ps/mV
+     - -38.2 dBc
+     - -47.4 dBc
+     - -41.2 dBc
    * - ss_hot
-     - -0.111 ps/mV
+     - -0.114 ps/mV
      - +0.101 ps/mV
      - +0.058 ps/mV
-     - -34.0 dBc
+     - -34.1 dBc
      - -40.7 dBc
      - -38.5 dBc
    * - ss_cold
-     - -0.102 ps/mV
+     - -0.105 ps/mV
      - +0.091 ps/mV
-     - +0.053 ps/mV
+     - +0.052 ps/mV
      - -32.5 dBc
      - -38.9 dBc
      - -36.8 dBc

@@ -46,7 +46,8 @@ sign-off pending list.
      - With the bias at 1.8 V the common node rises to 1.25 to 1.45 V at the
        ff corners.
      - medium
-     - Open. The first cut reaches about 1.46 V at ff_cold.
+     - Open. The first cut reaches 1.31 V in steady running at ff_cold and
+       1.42 V at each LO start.
      - ``mid_peak`` at ff_hot and ff_cold.
    * - R5
      - A model with a constant on-resistance and a linear output capacitance
@@ -75,8 +76,9 @@ sign-off pending list.
      - At power-up the quiet rail lags the raw rail, stage 1 cannot pull
        stage 2's input above its trip point, and the switch is held on.
      - high
-     - A hold-off PMOS from the raw rail to stage 1's output, gated by
-       ``vdd_quiet``, pulls stage 2's input high while the quiet rail lags by
-       more than a threshold voltage.
+     - A 24 um hold-off PMOS from the raw rail to stage 1's output, gated
+       by ``vdd_quiet``, pulls stage 2's input high while the quiet rail lags
+       by more than a threshold voltage. The common-node row still misses at
+       ff_cold (1.44 V) at the LO start that follows the ramp.
      - Project rows ``startup_drain_peak`` and ``startup_mid_peak`` with a
        10 ns ramp at every corner.

@@ -334,7 +334,7 @@ testbench by hand at tt over ``rl`` of 45 to 49 ohm, ``ql`` of 0.8 to 2.0,
 7.0 dBm at 37 to 38% with ``rl`` 49 ohm, ``ql`` 1.0, ``lch`` 5 nH,
 ``cx`` 500 fF and ``xe`` 15 ohm (lv 400 um, hv 500 um, duty 0.5). That point
 was taken for the first cut and checked on the whole amplifier, where the
-real driver gives 6.72 dBm and 37.4% at tt and 4.38 dBm and 31.3% at ss_hot
+real driver gives 6.73 dBm and 37.4% at tt and 4.40 dBm and 31.3% at ss_hot
 (``main`` bench, schematic). With ``cx`` 54 fF (C_E less the stack's 190 fF
 above its clamp) the whole amplifier gave 5.90 dBm at ``xe`` 15 ohm and
 6.66 dBm at 39.0% at ``xe`` -20 ohm, a resonator that is capacitive at the

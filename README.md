@@ -27,22 +27,22 @@ Every figure is from `signoff run signoff/paveclass.toml` on schematics with est
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Output power (`main.pout_dbm`) | at least 6 dBm | 6.72 | 4.38 | ss_hot | open |
+| Output power (`main.pout_dbm`) | at least 6 dBm | 6.73 | 4.40 | ss_hot | open |
 | Drain efficiency (`main.drain_eff_pct`) | at least 30% | 37.4 | 31.3 | ss_hot | met |
-| Peak drain voltage (`main.vdrain_peak`) | at most 3.6 V | 2.42 | 2.61 | ss_cold | met |
+| Peak drain voltage (`main.vdrain_peak`) | at most 3.6 V | 2.43 | 2.48 | ss_cold | met |
 | Peak common-node voltage (`main.vmid_peak`) | at most 1.4 V | 1.23 | 1.42 | ff_cold | open |
-| Driver-rail ripple sideband (`ripple_driver.sideband_dbc`) | at most -33 dBc | -38.3 | -32.5 | ss_cold | open |
-| Drain-rail ripple sideband (`ripple_drain.sideband_dbc`) | at most -40 dBc | -42.9 | -42.4 | ss_cold | met |
-| Total supply power (`main.supply_mw`) | at most 35 mW at tt | 17.6 | | tt | met |
-| Whole amplifier at typical (`main.pout_dbm`) | at least 6 dBm at tt | 6.72 | | tt | met |
-| Start-up from a dead driver rail (`startup.settle_ns`) | at most 50 ns | 25.2 | 33.8 | ss_hot | met |
+| Driver-rail ripple sideband (`ripple_driver.sideband_dbc`) | at most -33 dBc | -38.2 | -32.5 | ss_cold | open |
+| Drain-rail ripple sideband (`ripple_drain.sideband_dbc`) | at most -40 dBc | -42.8 | -42.3 | ss_cold | met |
+| Total supply power (`main.supply_mw`) | at most 35 mW at tt | 17.7 | | tt | met |
+| Whole amplifier at typical (`main.pout_dbm`) | at least 6 dBm at tt | 6.73 | | tt | met |
+| Start-up from a dead driver rail (`startup.settle_ns`) | at most 50 ns | 26.0 | 36.3 | ss_hot | met |
 | Self-bias loop phase margin (`loop.phase_margin_deg`) | at least 45 deg | 91.0 | 87.4 | ss_cold | met |
-| Switch-gate duty, 16 mismatch samples (`duty.duty_pct`) | 45 to 55% at tt | | 52.4 | tt sample 12 | met |
+| Switch-gate duty, 16 mismatch samples (`duty.duty_pct`) | 45 to 55% at tt | 50.6 to 52.5 | 52.5 | tt sample 12 | met |
 | Model against transistors (`model.pout_error_db`) | within 1 dB | | | | not built |
 | Power-added efficiency (`main.pae_pct`, stretch) | at least 30% at tt | 25.9 | | tt | missed |
-| Output power (`main.pout_dbm`, stretch) | at least 8 dBm at tt | 6.72 | | tt | missed |
-| Drain peak during a 10 ns rail ramp (`startup.vdrain_peak`) | at most 3.6 V | 2.04 | 2.85 | ff_cold | met |
-| Common-node peak during a 10 ns rail ramp (`startup.vmid_peak`) | at most 1.4 V | 1.10 | 1.46 | ff_cold | open |
+| Output power (`main.pout_dbm`, stretch) | at least 8 dBm at tt | 6.73 | | tt | missed |
+| Drain peak during a 10 ns rail ramp (`startup.vdrain_peak`) | at most 3.6 V | 2.04 | 2.62 | ff_cold | met |
+| Common-node peak during a 10 ns rail ramp (`startup.vmid_peak`) | at most 1.4 V | 1.10 | 1.44 | ff_cold | open |
 
 The last two rows are the project's own. Open rows and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints. The loss budget and the ripple analysis are in *Error budget*, the map and the soft-switching search in *Switch and load sizing*, and the review cases in *Design review*, all under `doc/`.
 
