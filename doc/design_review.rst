@@ -68,8 +68,10 @@ sign-off pending list.
        overdrives the drain.
      - high
      - The chain has four inversions, so a low LO turns the switch off. The
-       ``lo`` pin must park low. A high park
-       is not safe and is stated as a port requirement.
+       ``lo`` pin must park low. A high park is not safe: the ``main``
+       bench with the LO parked high for 3 ns instead gave 3.42 V at tt and
+       4.90 V at ff_cold on restart (schematic, run once outside CI). It is
+       stated as a port requirement.
      - ``main`` stops the LO low for 3 ns and restarts it inside the peak
        window (``restart_drain_peak``).
    * - S2

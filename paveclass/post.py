@@ -181,32 +181,32 @@ def build_parser() -> argparse.ArgumentParser:
         description="Figures of a paveclass bench from $SIGNOFF_DIR/<raw>.raw.")
     benches = parser.add_subparsers(dest="bench", required=True, metavar="BENCH")
 
-    def bench(name: str, run, help_text: str) -> argparse.ArgumentParser:
+    def bench(name: str, run, help_text: str, start: float | None = None,
+              load: bool = False) -> argparse.ArgumentParser:
         sub = benches.add_parser(name, help=help_text, description=help_text)
         sub.set_defaults(run=run)
         sub.add_argument("--raw", metavar="NAME", default=None,
                          help=f"read $SIGNOFF_DIR/NAME.raw (default: {name})")
         sub.add_argument("--carrier", type=float, default=CARRIER, metavar="HZ",
                          help="carrier frequency (default: %(default)g)")
+        if start is not None:
+            sub.add_argument("--start", type=float, default=start, metavar="S",
+                             help="window start (default: %(default)g)")
+        if load:
+            sub.add_argument("--load", type=float, default=LOAD, metavar="OHM",
+                             help="load resistance (default: %(default)g)")
         return sub
 
-    sub = bench("main", run_main, "output power, efficiencies, harmonics, losses")
-    sub.add_argument("--start", type=float, default=12e-9, metavar="S",
-                     help="window start (default: %(default)g)")
+    sub = bench("main", run_main, "output power, efficiencies, harmonics, losses",
+                start=12e-9, load=True)
     sub.add_argument("--periods", type=int, default=40,
                      help="window length in carrier periods (default: %(default)s)")
-    sub.add_argument("--load", type=float, default=LOAD, metavar="OHM",
-                     help="load resistance (default: %(default)g)")
 
-    sub = bench("ripple", run_ripple, "sidebands from supply ripple")
+    sub = bench("ripple", run_ripple, "sidebands from supply ripple", start=20e-9, load=True)
     sub.add_argument("--ripple", type=float, default=RIPPLE, metavar="HZ",
                      help="ripple frequency (default: %(default)g)")
-    sub.add_argument("--start", type=float, default=20e-9, metavar="S",
-                     help="window start (default: %(default)g)")
     sub.add_argument("--ripple-periods", type=int, default=2,
                      help="window length in ripple periods (default: %(default)s)")
-    sub.add_argument("--load", type=float, default=LOAD, metavar="OHM",
-                     help="load resistance (default: %(default)g)")
     sub.add_argument("--edges", action="store_true",
                      help="also the switch-gate edge timing per mV of rail, from the "
                           "vectors gate and vdd_driver")
@@ -216,9 +216,7 @@ def build_parser() -> argparse.ArgumentParser:
                      help="consecutive good cycles that count as settled "
                           "(default: %(default)s)")
 
-    sub = bench("duty", run_duty, "duty cycle and swing of the switch gate")
-    sub.add_argument("--start", type=float, default=12e-9, metavar="S",
-                     help="window start (default: %(default)g)")
+    sub = bench("duty", run_duty, "duty cycle and swing of the switch gate", start=12e-9)
     sub.add_argument("--periods", type=int, default=40,
                      help="window length in carrier periods (default: %(default)s)")
     return parser

@@ -42,7 +42,7 @@ LOAD = 50.0
 POUT_MIN_DBM = 6.0
 RUN_TIMEOUT = 300
 
-PDK_ROOT = Path("/opt/pdk")
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 LOAD_NETWORK = ROOT / "cells/load_network.sp"
