@@ -21,9 +21,11 @@ sign-off pending list.
        half on and the choke carries 50 to 120 mA. The first LO edge then
        drives the drain to 3.8 to 5 V.
      - high
-     - A predriver skewed low sits between the buffer and stage 1. Its trip
-       point lies under the buffer's self-bias level, so with no LO the chain
-       rests with stage 1 high and the switch gate low.
+     - A resistor from the buffer's gate to ground (half the feedback
+       conductance) makes the buffer rest at 1.5 times its gate voltage, about
+       0.3 V above the predriver's trip point. With no LO the chain rests with
+       stage 1 high and the switch gate low, and the idle drain current is
+       under 1 uA at every corner.
      - ``main`` prints ``idle_drain_ma`` before the LO starts, and the
        ``drain_peak`` and ``mid_peak`` rows take the whole run.
    * - R2
