@@ -14,9 +14,8 @@ import pytest
 from paveclass.rawfile import write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(CASES))
-from make_cases import MAIN_SMALL, MAIN_SMALL_OPTIONS  # noqa: E402
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+from make_cases import GENERATED as CASES, MAIN_SMALL, MAIN_SMALL_OPTIONS  # noqa: E402
 
 F_C = 2.44e9
 F_M = 48.8e6

@@ -8,7 +8,7 @@ import pytest
 
 from paveclass.rawfile import MissingVectorError, RawError, read_raw, write_raw
 
-CASES = Path(__file__).parent / "cases"
+CASES = Path(__file__).resolve().parents[1] / "build" / "tests" / "cases"
 
 
 # ---- files written by ngspice (tests/cases/ngspice_*.sp) -------------------

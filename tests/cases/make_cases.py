@@ -1,4 +1,4 @@
-# generates the raw files beside it: run "python3 tests/cases/make_cases.py" from the project root.
+# generates the raw test inputs into build/tests/cases (or the folder given); pytest runs it first.
 """Test inputs for the paveclass measurement package.
 
 ngspice_*.raw    written by ngspice from ngspice_tran.sp and ngspice_ac.sp,
@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
+GENERATED = HERE.parents[1] / "build" / "tests" / "cases"
 sys.path.insert(0, str(HERE.parents[1]))
 
 from paveclass.rawfile import write_raw  # noqa: E402
@@ -45,14 +46,15 @@ def main_small_vectors() -> dict:
     }
 
 
-def run_ngspice() -> None:
+def run_ngspice(out: Path) -> None:
     if shutil.which("ngspice") is None:
         sys.exit("make_cases.py: ngspice is not on PATH; it writes the ngspice_*.raw cases")
     for deck in ("ngspice_tran.sp", "ngspice_ac.sp"):
-        subprocess.run(["ngspice", "-b", deck], cwd=HERE, check=True,
+        shutil.copy(HERE / deck, out / deck)
+        subprocess.run(["ngspice", "-b", deck], cwd=out, check=True,
                        stdout=subprocess.DEVNULL)
     # the run's time stamp is blanked: it is not part of the format under test.
-    for raw in HERE.glob("ngspice_*.raw"):
+    for raw in out.glob("ngspice_*.raw"):
         content = raw.read_bytes()
         start = content.index(b"\nDate: ") + len(b"\nDate: ")
         end = content.index(b"\n", start)
@@ -88,19 +90,20 @@ def damaged(binary: bytes, ascii_text: bytes) -> dict[str, bytes]:
     }
 
 
-def main() -> None:
-    run_ngspice()
+def main(out: Path = GENERATED) -> None:
+    out.mkdir(parents=True, exist_ok=True)
+    run_ngspice(out)
     vectors = main_small_vectors()
-    write_raw(HERE / "main_small.raw", vectors, title="main_small case")
-    write_raw(HERE / "main_small_ascii.raw", vectors, title="main_small case", binary=False)
+    write_raw(out / "main_small.raw", vectors, title="main_small case")
+    write_raw(out / "main_small_ascii.raw", vectors, title="main_small case", binary=False)
     with_nan = dict(vectors)
     with_nan["v(out)"] = vectors["v(out)"].copy()
     with_nan["v(out)"][120] = np.nan
-    write_raw(HERE / "nan_values.raw", with_nan, title="main_small case", binary=False)
-    for name, content in damaged((HERE / "main_small.raw").read_bytes(),
-                                 (HERE / "main_small_ascii.raw").read_bytes()).items():
-        (HERE / name).write_bytes(content)
+    write_raw(out / "nan_values.raw", with_nan, title="main_small case", binary=False)
+    for name, content in damaged((out / "main_small.raw").read_bytes(),
+                                 (out / "main_small_ascii.raw").read_bytes()).items():
+        (out / name).write_bytes(content)
 
 
 if __name__ == "__main__":
-    main()
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else GENERATED)
