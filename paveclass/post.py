@@ -119,8 +119,9 @@ def run_main(args: argparse.Namespace) -> dict[str, float]:
 def run_ripple(args: argparse.Namespace) -> dict[str, float]:
     raw = open_record(args.raw or "ripple")
     duration = whole_periods(args.ripple, args.ripple_periods)
-    spectrum = carrier_spectrum(vector(raw, "time"), vector(raw, "out"),
-                                carrier=args.carrier, start=args.start, duration=duration)
+    time = vector(raw, "time")
+    spectrum = carrier_spectrum(time, vector(raw, "out"), carrier=args.carrier,
+                                start=args.start, duration=duration)
     sides = sidebands_dbc(spectrum, args.carrier, args.ripple)
     figures = {
         "carrier_dbm": dbm(spectrum.amplitude(args.carrier), args.load),
@@ -128,12 +129,10 @@ def run_ripple(args: argparse.Namespace) -> dict[str, float]:
         "sideband_high_dbc": sides.high,
         "sideband_dbc": sides.worse,
     }
-    am, pm = envelope_modulation(vector(raw, "time"), vector(raw, "out"), carrier=args.carrier,
-                                 ripple=args.ripple, start=args.start, duration=duration)
+    am, pm = envelope_modulation(spectrum, args.carrier, args.ripple)
     figures["am_sideband_dbc"] = dbc(am / 2, 1.0)
     figures["pm_sideband_dbc"] = dbc(pm / 2, 1.0)
     if args.edges:
-        time = vector(raw, "time")
         for name, rising in (("turn_on", True), ("turn_off", False)):
             seconds_per_volt = cycles.timing_sensitivity(
                 time, vector(raw, "gate"), vector(raw, "vdd_driver"),

@@ -270,27 +270,22 @@ def tone_phasor(time, values, freq: float) -> complex:
     return complex(coef[0], -coef[1])
 
 
-def envelope_modulation(time, values, *, carrier: float, ripple: float, start: float,
-                        duration: float) -> tuple[float, float]:
+def envelope_modulation(spectrum: Spectrum, carrier: float, ripple: float) -> tuple[float, float]:
     """AM index and PM deviation (rad) of the carrier at the ripple frequency.
 
-    The carrier is demodulated one whole carrier period at a time, and the
-    tone at `ripple` is taken from the amplitude (relative to its mean) and
-    the unwrapped phase of those periods.
+    The spectrum's resampled window is demodulated one carrier period at a
+    time, and the tone at `ripple` is taken from the amplitude (relative to
+    its mean) and the unwrapped phase of those periods.
     """
-    count = int(round(duration * carrier))
-    if abs(count - duration * carrier) > BIN_TOLERANCE * max(1, count) or count < 1:
-        raise OffGridError(f"a window of {duration * 1e9:.6g} ns is not whole periods of "
-                           f"{carrier / 1e9:.6g} GHz")
-    t, v = clean_record(time, values)
-    period = 1 / carrier
-    _check_cover(t, start, start + duration, period)
-    points = 64
-    grid = start + period * np.arange(count * points) / points
-    wave = resample(t, v, grid).reshape(count, points)
-    phase = np.exp(-2j * math.pi * carrier * grid.reshape(count, points))
-    cycle = 2 * np.mean(wave * phase, axis=1)
-    centres = start + period * (np.arange(count) + 0.5)
+    count = spectrum.bin(carrier)
+    if count < 1 or spectrum.points % count:
+        raise OffGridError(f"the {spectrum.points} samples do not split into the "
+                           f"{count} carrier periods of the window")
+    points = spectrum.points // count
+    grid = spectrum.start + np.arange(spectrum.points) * (spectrum.duration / spectrum.points)
+    phase = np.exp(-2j * math.pi * carrier * grid).reshape(count, points)
+    cycle = 2 * np.mean(spectrum.samples.reshape(count, points) * phase, axis=1)
+    centres = spectrum.start + (np.arange(count) + 0.5) / carrier
     amplitude = np.abs(cycle)
     if not amplitude.mean() > 0:
         raise MeasureError("the record holds no carrier to demodulate")

@@ -221,8 +221,8 @@ def modulated(time, m, beta, phase=0.0):
                          ids=["am", "pm", "both"])
 def test_envelope_modulation_splits_am_from_pm(m, beta):
     time = ragged_time(62e-9)
-    am, pm = envelope_modulation(time, modulated(time, m, beta, phase=0.7), carrier=F_C,
-                                 ripple=F_M, start=20e-9, duration=whole_periods(F_M, 2))
+    spec = ripple_spectrum(time, modulated(time, m, beta, phase=0.7))
+    am, pm = envelope_modulation(spec, F_C, F_M)
     assert am == pytest.approx(m, abs=0.002)
     assert pm == pytest.approx(beta, abs=0.002)
 
@@ -230,5 +230,6 @@ def test_envelope_modulation_splits_am_from_pm(m, beta):
 def test_envelope_modulation_needs_whole_carrier_periods():
     time = uniform_time(62e-9)
     with pytest.raises(OffGridError):
-        envelope_modulation(time, modulated(time, 0.1, 0.0), carrier=F_C, ripple=F_M,
-                            start=20e-9, duration=30.1 / F_C)
+        spec = carrier_spectrum(time, modulated(time, 0.1, 0.0), carrier=F_C, start=20e-9,
+                                duration=30.1 / F_C)
+        envelope_modulation(spec, F_C, F_M)
