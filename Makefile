@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= 3
 
-.PHONY: all venv test pytest signoff pending typical bench map soft-switching clean
+.PHONY: all venv test pytest signoff pending typical bench crossings map soft-switching clean
 
 all: test
 
@@ -37,6 +37,13 @@ typical: venv
 # one bench at one corner while designing: make bench BENCH=ripple_driver CORNER=ss_hot
 bench: venv
 	signoff sim signoff/paveclass.toml $(BENCH) --corner $(CORNER)
+
+# every bench once at the crossings of the ranges, outside ci; figures are recorded in doc/budget.rst
+CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_bcs,ss_cold_bcs,ff_hot_wcs,ff_cold_wcs
+crossings: venv
+	signoff sim benches/crossings.toml main ripple_driver ripple_drain startup loop duty stack \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+	@cat build/crossings/spec/table.md
 
 # sizing sweeps, too long for CI; results are recorded in doc/sizing.rst
 map: venv
