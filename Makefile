@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= 3
 
-.PHONY: all venv test pytest signoff pending typical bench crossings map soft-switching clean
+.PHONY: all venv test pytest layout layout-png signoff pending typical bench crossings loss-split map soft-switching clean
 
 all: test
 
@@ -21,7 +21,21 @@ test: venv pytest signoff pending
 pytest: venv
 	python3 -m pytest -q tests
 
-signoff: venv
+# the drawn core; build/layout/magic.log holds Magic's output
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/pa_core.gds
+
+build/layout/pa_core.gds: layout/pa_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/magic.log" >&2; exit 1; }
+
+# committed beside its generator, layout/pa_core_png.py
+layout-png: layout
+	klayout -zz -r layout/pa_core_png.py
+
+signoff: venv layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
@@ -30,20 +44,24 @@ pending:
 	@cat signoff/pending
 
 # main bench at typical, with the results table
-typical: venv
+typical: venv layout
 	signoff sim signoff/paveclass.toml main --corner tt --out build/typical
 	@cat build/typical/spec/table.md
 
 # one bench at one corner while designing: make bench BENCH=ripple_driver CORNER=ss_hot
-bench: venv
+bench: venv layout
 	signoff sim signoff/paveclass.toml $(BENCH) --corner $(CORNER)
 
 # every bench once at the crossings of the ranges, outside ci; figures are recorded in doc/budget.rst
 CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_bcs,ss_cold_bcs,ff_hot_wcs,ff_cold_wcs
-crossings: venv
+crossings: venv layout
 	signoff sim benches/crossings.toml main ripple_driver ripple_drain startup loop duty stack \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 	@cat build/crossings/spec/table.md
+
+# the stack's loss by lv device, hv device and shunt ESR, which needs the schematic's names
+loss-split: venv
+	signoff sim benches/split.toml split --corner $(CORNER) --schematic --out build/split
 
 # sizing sweeps, too long for CI; results are recorded in doc/sizing.rst
 map: venv

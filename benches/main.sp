@@ -14,10 +14,9 @@ vburst2 lo_src lo_a pulse(0 1.2 25n 31.25p 31.25p 173.67p 409.836p)
 .control
 set num_threads=1
 save v(vdd) v(drain) v(out) v(lo) v(lo_src) v(driver_src) v(bias_src) v(vdd_driver)
-+ v(xpa.xcore.mid) v(xpa.xcore.gate) v(xpa.xcore.xcx.1)
++ v(xpa.xcore.mid) v(xpa.xcore.gate)
 + i(vdrain) i(vdriver) i(vbias) i(v.xload.vsense_choke) i(v.xload.vsense_res)
 + v(xload.drain_feed) v(xload.choke) v(xload.match1)
-+ @n.xpa.xcore.xlv.nsg13_lv_nmos[ids] @n.xpa.xcore.xhv.nsg13_hv_nmos[ids]
 run
 
 * peaks over the whole run, restart included
@@ -44,14 +43,13 @@ let i_res = i(v.xload.vsense_res)
 let p_choke = (v(xload.choke) - v(xload.drain_feed))*i_choke
 let p_resonator = (v(drain) - v(xload.match1))*i_res
 let p_match = v(xload.match1)*i_res - v(out)*v(out)/50
-* stack is exact; its lv and hv parts count channel current only
+* the stack is exact: drain voltage times the current into the core
+* The extracted core has no xlv, xhv or xcx.1 to probe, so its split into devices comes
+* from the split bench of benches/split.toml, which runs on the schematic.
 let p_stack = v(drain)*(i_choke - i_res)
-let p_lv = v(xpa.xcore.mid)*@n.xpa.xcore.xlv.nsg13_lv_nmos[ids]
-let p_hv = (v(drain) - v(xpa.xcore.mid))*@n.xpa.xcore.xhv.nsg13_hv_nmos[ids]
-let p_cshunt = (v(drain) - v(xpa.xcore.xcx.1))^2/0.055
 
 let gate = v(xpa.xcore.gate)
-write main.raw v(out) p_drain p_driver p_bias p_lo p_choke p_resonator p_match p_stack p_lv p_hv p_cshunt
+write main.raw v(out) p_drain p_driver p_bias p_lo p_choke p_resonator p_match p_stack
 + gate v(vdd_driver)
 .endc
 .end

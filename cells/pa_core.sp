@@ -16,14 +16,8 @@ xs2n gate s1 vss vss sg13_lv_nmos w=100u l=0.13u ng=20 $ 40 to 50 ps turn-off of
 
 * switch
 xlv mid gate vss vss sg13_lv_nmos w=400u l=0.13u ng=80 $ 1.7 ohm at a 1.2 V gate, a quarter of the stack resistance
-xhv drain bias_cascode mid vss sg13_hv_nmos w=500u l=0.45u ng=100 $ 5.1 ohm at 1.7 V; wider adds more common-node charge than it saves
+xhv drain bias_cascode mid vss sg13_hv_nmos w=10u l=0.45u ng=2 m=50 $ 5.1 ohm at 1.7 V; fifty instances as drawn, because the kit model puts 35 ohm of gate in each
 
 * shunt capacitor
 xcx drain vss cap_cmim w=18.26u l=18.26u $ 500 fF beside the stack charge, best drain efficiency of the tt map
-
-* wire estimates
-cw_drain drain vss 30f
-cw_mid mid vss 10f
-cw_gate gate vss 20f
-cw_s1 s1 vss 5f
 .ends pa_core
