@@ -2,7 +2,7 @@ stack: pa_core alone, drain capacitance with the switch off, stack charge, on-re
 
 * test points
 * shunt_side must equal the side of xcx in cells/pa_core.sp (a unit test holds the two together)
-.param shunt_side = 18.26u
+.param shunt_side = 20u
 .param drain_test = {2*vdd}
 .param drain_peak = 2.6
 .param switch_current = 30m

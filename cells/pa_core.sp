@@ -15,9 +15,9 @@ xs2p gate s1 vdd_driver vdd_driver sg13_lv_pmos w=200u l=0.13u ng=40 $ 50 to 60 
 xs2n gate s1 vss vss sg13_lv_nmos w=100u l=0.13u ng=20 $ 40 to 50 ps turn-off of 520 fF of switch gate
 
 * switch
-xlv mid gate vss vss sg13_lv_nmos w=400u l=0.13u ng=80 $ 1.7 ohm at a 1.2 V gate, a quarter of the stack resistance
-xhv drain bias_cascode mid vss sg13_hv_nmos w=10u l=0.45u ng=2 m=50 $ 5.1 ohm at 1.7 V; fifty instances as drawn, because the kit model puts 35 ohm of gate in each
+xlv mid gate vss vss sg13_lv_nmos w=600u l=0.13u ng=120 $ 1.1 ohm at 1.2 V; its low drop also lifts the hv gate drive, +0.5 dB at ss_hot over 400 um
+xhv drain bias_cascode mid vss sg13_hv_nmos w=10u l=0.45u ng=2 m=80 $ 800 um: as wide as C_E at 26 ohm allows; eighty instances, because the kit model puts 35 ohm of gate in each
 
 * shunt capacitor
-xcx drain vss cap_cmim w=18.26u l=18.26u $ 500 fF beside the stack charge, best drain efficiency of the tt map
+xcx drain vss cap_cmim w=20u l=20u $ 600 fF beside the stack, flat optimum of pout and efficiency at ss_hot
 .ends pa_core

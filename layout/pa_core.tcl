@@ -5,11 +5,11 @@ array set size {
     hold {24  0.13 4}
     s2p  {200 0.13 40}
     s2n  {100 0.13 20}
-    lv   {400 0.13 80}
-    hv   {500 0.45 100}
+    lv   {600 0.13 120}
+    hv   {800 0.45 160}
 }
 # shunt capacitor: side of the square cap_cmim (um)
-set cap_side 18.26
+set cap_side 20
 # drain bus width per hv row, and the vss band over the lv row (um)
 set drain_bus 2.2
 set vss_band 7.2
