@@ -14,7 +14,7 @@ vburst2 lo_src lo_a pulse(0 1.2 25n 31.25p 31.25p 173.67p 409.836p)
 .control
 set num_threads=1
 save v(vdd) v(drain) v(out) v(lo) v(lo_src) v(driver_src) v(bias_src) v(vdd_driver)
-+ v(xpa.xcore.mid) v(xpa.xcore.gate)
++ v(xpa.xcore.mid) v(xpa.xcore.gate) v(bias_cascode)
 + i(vdrain) i(vdriver) i(vbias) i(v.xload.vsense_choke) i(v.xload.vsense_res)
 + v(xload.drain_feed) v(xload.choke) v(xload.match1)
 run
@@ -26,6 +26,11 @@ meas tran restart_drain_peak max v(drain) from=22n to=31n
 meas tran idle_drain avg i(vdrain) from=1n to=2n
 let idle_drain_ma = -1000*idle_drain
 print idle_drain_ma
+
+* cascode bias pin while running, peak to peak
+meas tran bias_pp pp v(bias_cascode) from=12n to=22n
+let bias_ripple_mv = 1000*bias_pp
+print bias_ripple_mv
 
 * drain voltage at switch turn-on, 40th cycle
 let half_rail = mean(v(vdd_driver))/2
