@@ -11,11 +11,11 @@ ldriver_a driver_src_a driver_pin_a 1n
 rdriver_a driver_pin_a vdd_driver_a 0.2
 vbias_a bias_src_a 0 {vbias_cascode}
 rbias_a bias_src_a bias_cascode_a 1k
-xdecoupling_a vdd_driver_a vdd_quiet_a bias_cascode_a 0 decoupling
+xdecoupling_a vdd_driver_a vdd_quiet_a vdd_input_a bias_cascode_a 0 decoupling
 vlo_a lo_src_a 0 dc 0
 rlo_a lo_src_a lo_a 50
-xbuffer_a lo_a out_a vdd_quiet_a 0 lo_buffer
-xpredriver_a out_a in_a vdd_quiet_a 0 predriver
+xbuffer_a lo_a out_a vdd_input_a 0 lo_buffer
+xpredriver_a out_a in_a vdd_input_a 0 predriver
 iinject_a 0 out_a dc 0 ac 1
 
 * copy b, current into the gate node
@@ -24,17 +24,17 @@ ldriver_b driver_src_b driver_pin_b 1n
 rdriver_b driver_pin_b vdd_driver_b 0.2
 vbias_b bias_src_b 0 {vbias_cascode}
 rbias_b bias_src_b bias_cascode_b 1k
-xdecoupling_b vdd_driver_b vdd_quiet_b bias_cascode_b 0 decoupling
+xdecoupling_b vdd_driver_b vdd_quiet_b vdd_input_b bias_cascode_b 0 decoupling
 vlo_b lo_src_b 0 dc 0
 rlo_b lo_src_b lo_b 50
-xbuffer_b lo_b out_b vdd_quiet_b 0 lo_buffer
-xpredriver_b out_b in_b vdd_quiet_b 0 predriver
+xbuffer_b lo_b out_b vdd_input_b 0 lo_buffer
+xpredriver_b out_b in_b vdd_input_b 0 predriver
 iinject_b 0 xbuffer_b.gate dc 0 ac 1
 
 .control
 set num_threads=1
 op
-print v(out_a) v(xbuffer_a.gate) v(vdd_quiet_a)
+print v(out_a) v(xbuffer_a.gate) v(vdd_input_a)
 ac dec 40 10k 100g
 
 * node 1 is out, node 2 the gate

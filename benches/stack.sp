@@ -10,7 +10,6 @@ stack: pa_core alone, drain capacitance with the switch off, stack charge, on-re
 .csparam drain_peak = {drain_peak}
 
 * switch off, small signal at drain_test
-* The quiet rail is tied to the raw rail, so the hold-off device stays off.
 vdriver_ac driver_ac 0 {vdd_driver}
 vbias_ac bias_ac 0 {vbias_cascode}
 vdrain_ac drain_ac 0 dc {drain_test} ac 1

@@ -1,4 +1,4 @@
-.subckt decoupling vdd_driver vdd_quiet bias_cascode vss
+.subckt decoupling vdd_driver vdd_quiet vdd_input bias_cascode vss
 
 * raw rail
 xcr1 vdd_driver vss cap_cmim w=75u l=75u $ 8 x 8.4 pF: 8 to 18 mV peak to peak of stage 2 carrier ripple
@@ -17,8 +17,14 @@ xrd vdd_driver damp vss rsil w=10u l=2.5u $ 2.7 ohm: near the optimum for 1 nH a
 xcd vss damp vss vss sg13_lv_nmos w=3900u l=4u ng=390 $ 200 pF, 15600 um2 of gate: the lead resonance peaks at 3 ohm, not 13
 
 * quiet rail filter
-xrq vdd_driver vdd_quiet vss rppd w=50u l=2.8u $ 16 ohm: 27 to 40 mV drop at 1.6 to 2.7 mA of quiet-rail load
-xcq vss vdd_quiet vss vss sg13_lv_nmos w=16000u l=4u ng=1600 $ 820 pF, 64000 um2 of gate: 13 ns with xrq, 12 dB down at 48.8 MHz
+* The two sections share the 64000 um2 of gate that the single section had, so the mos
+* capacitors still fit under the mim. Time constants 15.5 ns and 2.6 ns.
+xrq vdd_driver vdd_quiet vss rppd w=50u l=2.8u $ 16 ohm, carries the quiet and input rail loads
+xcq vss vdd_quiet vss vss sg13_lv_nmos w=10000u l=4u ng=1000 $ 513 pF, 40000 um2 of gate: 10.7 dB down at 48.8 MHz (ss_cold)
+
+* input rail filter, lo buffer and predriver
+xrq2 vdd_quiet vdd_input vss rppd w=50u l=2.8u $ 16 ohm: a larger resistor drops the input rail, which lowers duty and delays start-up at ss_cold
+xcq2 vss vdd_input vss vss sg13_lv_nmos w=6000u l=4u ng=600 $ 308 pF, 24000 um2 of gate: 16 dB down from the raw rail at 48.8 MHz (ss_cold)
 
 * cascode bias
 * mim rather than hv mos gate, because the kit's hv model puts 35 ohm of gate resistance in every instance

@@ -1,6 +1,6 @@
 .subckt pa lo drain bias_cascode vdd_driver vss
-xbuffer lo buffered vdd_quiet vss lo_buffer
-xpredriver buffered in vdd_quiet vss predriver
+xbuffer lo buffered vdd_input vss lo_buffer
+xpredriver buffered in vdd_input vss predriver
 xcore in drain bias_cascode vdd_driver vdd_quiet vss pa_core
-xdecoupling vdd_driver vdd_quiet bias_cascode vss decoupling
+xdecoupling vdd_driver vdd_quiet vdd_input bias_cascode vss decoupling
 .ends pa

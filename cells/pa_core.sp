@@ -1,18 +1,20 @@
 .subckt pa_core in drain bias_cascode vdd_driver vdd_quiet vss
 
-* stage 1, quiet rail
-xs1p s1 in vdd_quiet vdd_quiet sg13_lv_pmos w=36u l=0.13u ng=8 $ fan-out 4 into stage 2; sets the switch turn-off edge
-xs1n s1 in vss vss sg13_lv_nmos w=28u l=0.13u ng=8 $ sets the turn-on edge, trimmed for 49.6 to 53.2% duty over the corners
+* stage 1 into xs2n, quiet rail
+* Stage 1 is held to a fan-out of 3.8 to 4.5, because a heavier load slows the predriver
+* at ss_cold and its duty then follows the lagging input rail at start-up.
+xs1np s1n in vdd_quiet vdd_quiet sg13_lv_pmos w=18u l=0.13u ng=5 $ sets the switch turn-off edge through xs2n
+xs1nn s1n in vss vss sg13_lv_nmos w=22u l=0.13u ng=7 $ releases xs2n ahead of the xs2p turn-on
 
-* quiet-rail lag hold-off
-* off in normal running, where its source-gate voltage is the quiet-rail drop (under 100 mV).
-* While vdd_quiet lags the raw rail at power-up it pulls s1 to the raw rail, so stage 2
-* cannot turn the switch on from a stage 1 that has too little supply to reach its trip point.
-xhold s1 vdd_quiet vdd_driver vdd_driver sg13_lv_pmos w=24u l=0.13u ng=4 $ 24 um: outpulls the stage-1 nmos until vdd_quiet is within 0.5 V of the raw rail; adds 45 fF on s1
+* stage 1 into xs2p, raw rail
+* Its timing moves in phase with the rail, as stage 2 does. Because it sits on the raw rail,
+* it also holds xs2p off while the quiet rails lag at power-up.
+xs1pp s1p in vdd_driver vdd_driver sg13_lv_pmos w=30u l=0.13u ng=8 $ turns xs2p off ahead of the xs2n turn-on
+xs1pn s1p in vss vss sg13_lv_nmos w=36u l=0.13u ng=12 $ sets the switch turn-on edge through xs2p; trimmed with xs1np for 52% duty at tt and ss_hot
 
 * stage 2, raw rail
-xs2p gate s1 vdd_driver vdd_driver sg13_lv_pmos w=200u l=0.13u ng=40 $ 50 to 60 ps turn-on into the switch gate
-xs2n gate s1 vss vss sg13_lv_nmos w=100u l=0.13u ng=20 $ 40 to 50 ps turn-off of 520 fF of switch gate
+xs2p gate s1p vdd_driver vdd_driver sg13_lv_pmos w=300u l=0.13u ng=60 $ 32 to 45 ps turn-on (20 to 80%, tt to ss_hot) into the switch gate
+xs2n gate s1n vss vss sg13_lv_nmos w=150u l=0.13u ng=30 $ 34 to 51 ps turn-off; wider fails at ss_hot, where the predriver cannot drive the larger stage 1
 
 * switch
 xlv mid gate vss vss sg13_lv_nmos w=600u l=0.13u ng=120 $ 1.1 ohm at 1.2 V; its low drop also lifts the hv gate drive, +0.5 dB at ss_hot over 400 um

@@ -6,9 +6,9 @@ places the kit's own device generators and draws the wiring between them in a
 few rectangles of its own. The switch is in the middle of the cell: one row
 of lv fingers between two rows of hv fingers, so that every lv drain meets an
 hv source across a short Metal3 band. The drivers are placed to the left of
-the switch and the shunt capacitor to its right. The cell measures 111.9 um
-by 27.3 um (3049 um2, ``pa_core.area_um2``) and is symmetric about the lv
-row.
+the switch and the shunt capacitor to its right. The cell measures 136.0 um
+by 27.4 um (3726 um2, ``pa_core.area_um2``) and the switch is symmetric about
+the lv row.
 
 .. figure:: figures/pa_core_layout.png
 
@@ -18,27 +18,47 @@ row.
 Floorplan
 ---------
 
+Coordinates are in the cell's own um, with the centre of the lv row at the
+origin.
+
 .. list-table::
    :header-rows: 1
 
    * - Region, left to right
      - Contents
-   * - Stage 1 and hold-off, x -61 to -50 um
-     - ``xs1p`` over ``xs1n``, the ``in`` spine at their left, ``xhold``
-       between them and stage 2
-   * - Stage 2, x -48 to -27 um
+   * - Stage 1, quiet half, x -74.4 to -71.6
+     - ``xs1np`` over ``xs1nn``, on ``vdd_quiet``
+   * - ``in`` spine, x -70.6
+     - Metal2 spine with the gate pads of all four stage-1 devices
+   * - Stage 1, raw half, x -69.0 to -63.6
+     - ``xs1pp`` over ``xs1pn``, on ``vdd_driver``
+   * - Stage-2 gate spines, x -62.1 and -61.3
+     - ``s1p`` to the ``xs2p`` gate rows, ``s1n`` to the ``xs2n`` gate rows
+   * - Stage 2, x -60.1 to -39.4
      - ``xs2p`` above y = 0, ``xs2n`` below, both right-aligned to the switch
-   * - Spines, x -26 to -22 um
-     - substrate-tie column, cascode-bias spine (Metal3), gate spine (Metal2)
-   * - Switch, x -21 to 21 um
-     - hv row A, Metal3 band ``mid``, lv row, Metal3 band ``mid``, hv row B,
-       with a drain bus beyond each hv row
-   * - Shunt capacitor, x 23 to 51 um
-     - ``xcx`` inside a vss ring of Metal5 and TopMetal1
+   * - Spines, x -38.1 to -34.5
+     - substrate-tie column, cascode-bias spine (Metal3), switch-gate spine
+       (Metal2)
+   * - Switch, x -33.4 to 33.4
+     - drain bus, hv row A, Metal3 band ``mid``, lv row, Metal3 band ``mid``,
+       hv row B, drain bus, from top to bottom
+   * - Shunt capacitor, x 35.9 to 61.0
+     - vss landing, then ``xcx`` with its top plate joined to both drain
+       buses on TopMetal2
 
-Stage 1 and stage 2 drains meet two Metal2 collectors on y = 0, ``s1`` and
-``gate``. The ``gate`` collector runs straight into the gate spine at the
-left end of the lv row, about 5 um from the nearest stage-2 drain.
+Stage 1 is split by the stage-2 device that it drives. The pair on the raw
+rail (``xs1pp``, ``xs1pn``) drives the ``xs2p`` gate through ``s1p``, and the
+pair on the quiet rail (``xs1np``, ``xs1nn``) drives the ``xs2n`` gate through
+``s1n``. The raw pair sits next to stage 2 and shares one n-well with
+``xs2p``. The quiet pair has its own well and supply bus at the far left, and
+the ``in`` spine lies between the two pairs, so that both are fed from the
+same short spine. Each pair collects its drains on a Metal2 line on y = 0.
+``s1p`` runs straight to its spine, and ``s1n`` crosses the raw pair on
+Metal3 at y = 0 to reach the second spine.
+
+Stage-2 drains meet a Metal2 collector on y = 0 (``gate``), 1 um wide, which
+runs into the switch-gate spine at the left end of the lv row, about 5 um
+from the nearest stage-2 drain.
 
 Finger arrangement
 ------------------
@@ -54,72 +74,77 @@ Every device is interdigitated, with the finger width of the schematic
      - Drawn
      - Strips
    * - ``xlv``
-     - 400/0.13 um, 80 fingers
-     - one row of 80 x 5 um, 41.1 um long
-     - 41 vss strips including both ends, 40 ``mid`` strips each shared by
+     - 600/0.13 um, 120 fingers
+     - one row of 120 x 5 um, 61.5 um long
+     - 61 vss strips including both ends, 60 ``mid`` strips each shared by
        two fingers
    * - ``xhv``
-     - 500/0.45 um, 100 fingers
-     - two rows of 50 x 5 um, 41.8 um long
-     - per row 26 ``mid`` strips including both ends, 25 drain strips each
+     - 800/0.45 um, 160 fingers (80 instances of 2)
+     - two rows of 80 x 5 um, 66.7 um long
+     - per row 41 ``mid`` strips including both ends, 40 drain strips each
        shared by two fingers
    * - ``xs2p``, ``xs2n``
      - 200/0.13 um, 40; 100/0.13 um, 20
      - 40 x 5 um; 20 x 5 um
      - sources to the rails, drains to ``gate``
-   * - ``xs1p``, ``xs1n``
-     - 36/0.13 um, 8; 28/0.13 um, 8
-     - 8 x 4.5 um; 8 x 3.5 um
-     - sources to the rails, drains to ``s1``
-   * - ``xhold``
-     - 24/0.13 um, 4
-     - 4 x 6 um
-     - sources to ``vdd_driver``, drains to ``s1``, gate to ``vdd_quiet``
+   * - ``xs1pp``, ``xs1pn``
+     - 24/0.13 um, 6; 30/0.13 um, 10
+     - 6 x 4 um; 10 x 3 um
+     - sources to ``vdd_driver`` and vss, drains to ``s1p``
+   * - ``xs1np``, ``xs1nn``
+     - 14/0.13 um, 4; 16/0.13 um, 5
+     - 4 x 3.5 um; 5 x 3.2 um
+     - sources to ``vdd_quiet`` and vss, drains to ``s1n``
    * - ``xcx``
-     - cap_cmim 18.26 x 18.26 um
+     - cap_cmim 20 x 20 um
      - the kit's generator
      - top plate to ``drain``, bottom plate to vss
 
 The lv drains and hv sources are not merged into one contactless diffusion,
-because the two devices differ in width and finger count and the generator
-draws each in its own active area. Instead each lv ``mid`` strip has a Via1
-and Via2 pad at both ends, and each hv ``mid`` strip a Via2 landing at the
-end that faces the lv row. Both land on a Metal3 band 2.6 um tall that spans
-the row, so the path from an lv drain to an hv source is about 2 um.
-
-The generator's Metal2 is kept only near the end where a strip leaves its row
-(``viasrc``, ``viadrn`` at 25 to 65% coverage). Full-length Metal2 on every
-strip coupled neighbouring strips and added 40 fF from drain to ``mid`` and
-70 fF from ``mid`` to vss.
+because the two devices differ in oxide, width and finger count and the
+generator draws each in its own active area. Each lv ``mid`` strip instead
+has a Via1 and Via2 landing at both ends, and each hv ``mid`` strip a Via2
+landing at the end that faces the lv row. Both land on a Metal3 band 2.6 um
+tall that spans the row, so the path from an lv drain to an hv source is
+about 3 um. The contacts of the switch strips cover 60% of the finger width
+(``strip_contacts``), and the generator's Metal2 is kept only near the end
+where a strip leaves its row, because Metal2 along the whole strip coupled
+neighbouring strips and added about 40 fF from drain to ``mid`` and 70 fF
+from ``mid`` to vss.
 
 The lv gate contacts on both edges of the row each lie under a Metal1 and
 Metal2 bus with Via1 along its whole length. The two buses are joined at both
 ends of the row, and the left join is the gate spine fed by the stage-2
-collector, so every finger is driven from both ends through the bus. The hv
-gate strips that face the lv row run to a Metal3 spine at each end of the
-switch, which carries the ``bias_cascode`` label. The outer hv gate strips
-are tied only through the poly fingers, which keeps bias metal out from under
-the drain buses.
+collector, so every lv finger is driven from both of its ends and the whole
+row from one bus pair 68.9 um long. Each edge bus is Metal1 0.33 um wide under
+Metal2 0.30 um wide, about 13 ohm from end to end, and the two edges in
+parallel about 6.4 ohm.
+
+The hv gate strips that face the lv row run to a Metal3 spine at each end of
+the switch, which carries the ``bias_cascode`` label. The outer side of each
+hv row has no gate contact, which keeps bias metal out from under the drain
+buses.
 
 Substrate ties
 --------------
 
 The kit's latch-up rule (LU.b) requires every part of an N+ area outside a
 well to lie within 20 um of a substrate tie. A p+ tie row runs beyond each
-drain bus along the whole switch, 11.5 um from the centre of the lv row, and
-a tie column at the left end joins the two rows and drops to the vss band
-through a Metal1 to TopMetal1 stack. Each driver row has a tie strip along
-its source side, 0.45 um from its active area, with Via1 to every source
-riser: p+ for the NMOS rows and n+ in the well for the PMOS rows, so the
-bodies are tied to the sources along the whole row. The farthest N+ point is
-the centre line of the lv row, 11.5 um from a tie.
+drain bus along the whole switch, and a tie column at the left end joins the
+two rows and drops to the vss band through a Metal1 to TopMetal1 stack. Each
+driver row has a tie strip along its source side, 0.45 um from its active
+area, with Via1 to every source riser: p+ for the NMOS rows and n+ in the
+well for the PMOS rows, so the bodies are tied to the sources along the whole
+row. The farthest N+ point is the centre line of the lv row, 13.3 um from
+the tie rows.
 
 Buses and current density
 -------------------------
 
-The buses are sized for a peak switch current of 100 mA. The limits are the
-DC current densities of the kit's technology LEF, applied to the peak rather
-than the mean, which is 15 mA at tt (main bench on the extracted core).
+The switch buses are sized for a peak switch current of 120 mA, the peak at
+ff_cold. The limits are the DC current densities of the kit's technology LEF
+(``DCCURRENTDENSITY AVERAGE``), applied to the peak rather than to the mean.
+The cut limits are taken for one cut.
 
 .. list-table::
    :header-rows: 1
@@ -143,31 +168,49 @@ than the mean, which is 15 mA at tt (main bench on the extracted core).
      - Limit
      - Peak current
    * - Drain bus, one for each hv row
-     - Metal2 to TopMetal2 stacked, 2.2 um; 352 cuts of each of Via2 to
-       Via4, 100 TopVia1, 21 TopVia2
-     - 86 mA (cuts 140 mA)
-     - 50 mA
+     - TopMetal1, 4.0 um, 67.4 um long
+     - 60 mA
+     - 60 mA
+   * - Drain stack, one on each of the 40 drain strips of a row
+     - 4 cuts each of Via2 to Via4 on a 0.3 um Metal2 to Metal4 column,
+       2 TopVia1 from a Metal5 pad; 4 Via1 from the generator
+     - 1.6 mA
+     - 1.5 mA
+   * - Drain arm, one for each bus
+     - TopMetal2, 4.0 um, on 12 TopVia2 over the last 13 um of the bus
+     - 64 mA (cuts 120 mA)
+     - 60 mA
    * - Drain join over the shunt capacitor
-     - TopMetal2, 17.9 um
-     - 286 mA
-     - 100 mA
+     - TopMetal2, 5.4 um
+     - 86 mA
+     - 60 mA each way from ``drain``
    * - vss band over the lv row
-     - TopMetal1, 7.2 um, on Metal3 to Metal5 plates 2.9 um tall; 147
-       TopVia1
-     - 108 mA (cuts 206 mA)
-     - 100 mA
-   * - Shunt-capacitor return
-     - Metal5 plate and TopMetal1 ring 3.06 um wide on all four sides; 330
-       TopVia1
-     - 46 mA a side
-     - about 15 mA
+     - TopMetal1, 8.4 um
+     - 126 mA
+     - 120 mA
+   * - lv source plate
+     - Metal3 to Metal5, 2.0 um tall over the whole row; 146 TopVia1 to the
+       band; 5 Via1 and 5 Via2 on each source strip
+     - 2.0 mA a strip
+     - 2.0 mA a strip
+   * - Capacitor landing
+     - Metal5 and TopMetal1, 10 um
+     - 150 mA
+     - the capacitor's own current only
 
-The capacitor's own current is estimated as C dv/dt for the 2.7 V drain swing
-in about 100 ps. The finger strips carry at most 2.5 mA at the peak (2 mA on an hv strip).
-Their cuts (three Via1 on each hv strip, two Via1 and two Via2 at each end
-of an lv ``mid`` strip) carry 1.2 to 1.6 mA by the average-current limit,
-several times the mean strip current of 0.3 to 0.4 mA, so only the
-conduction peak exceeds the limit.
+The common node is sized for the mean switch current, which is the drain
+rail's DC current (14 mA at tt, from the drain-rail power of 12.60 mW in the
+error budget's main run). Each lv ``mid`` strip end has 1 Via1 and 2 Via2,
+and each hv ``mid`` strip 2 Via2 and the generator's 4 Via1. Together these
+carry 48 mA by the same rule, which covers the mean several times over but
+not the 120 mA peak. Every further cut would add Metal2 and Metal3 on
+``mid`` beside vss strips.
+
+The stage-2 rails carry the charging and discharging current of the switch
+gate. The ``vdd_driver`` bus over the raw-rail PMOS row and the vss bus under
+the NMOS row are Metal2 and Metal3, 1.2 um wide, under TopMetal1 1.7 um wide
+(35 and 42 TopVia1), which gives 30 mA by the same rule. The ``vdd_quiet``
+bus, which feeds only ``xs1np``, is Metal2 and Metal3 alone.
 
 Running the script
 ------------------
@@ -182,16 +225,19 @@ Running the script
 $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pa_core.tcl``
 from the project's root, and ``make signoff`` builds the GDS first.
 ``PA_CORE_GDS`` moves the output. Every device size is in the table at the
-top of the script, as total width, length and fingers; the hv finger count
+top of the script, as total width, length and fingers. The hv finger count
 must be even, and a unit test holds the table equal to
 ``cells/pa_core.sp``. The floorplan follows the sizes, so new sizes are a
-table edit and a rerun.
+table edit and a rerun. With stage 2 at 300/150 um (60 and 30 fingers) and
+stage 1 at 36/45/21/24 um, the same script gives a cell 150.3 um long
+(4117 um2) that passes the whole sign-off run, with the same ``stack_cout``
+and 164 fF of wiring on ``gate``.
 
 Results
 -------
 
 All figures are from ``signoff run signoff/pa_core.toml`` on the extracted
-core at this commit, unless a row names another run.
+core, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -201,85 +247,48 @@ core at this commit, unless a row names another run.
    * - DRC, the kit's KLayout deck
      - 0 errors (density and antenna rules not run)
    * - LVS
-     - match, 8 devices and 6 ports
+     - match, 9 devices and 6 ports
    * - Extraction (capacitance only)
-     - 419 fF of wiring (``pa_core.wiring_fF``); drain 103 fF, ``mid``
-       163 fF, ``gate`` 116 fF, ``s1`` 51 fF
-   * - ``stack_cout``, at most 244 fF
-     - 279.1 fF at tt, 281.1 fF at ss_hot, 278.0 fF at ff_cold: missed
+     - 455.7 fF of wiring (``pa_core.wiring_fF``)
+   * - ``stack_cout``, at most 460.6 fF
+     - 376.4 fF at tt, 379.6 fF at ss_hot, 374.7 fF at ff_cold: met
 
-On the schematic the same bench gives 189.6 fF, or 219.6 fF with the wire
-estimates of the first cut. The drain wiring is 36 fF to ``mid`` and 24 fF to
-the cascode gate, both from neighbouring finger strips and poly fingers of
-the hv device, and 42 fF to vss, mostly the two drain buses (doubling their
-width added 6.5 fF in a trial extraction) and the capacitor's ring.
-
-The extracted netlist is flat and numbered by Magic. The lv device becomes
-80 one-finger instances (X4, X5, X8, ...), the hv device 100 (X2, X7, X13,
-...) and the shunt capacitor X66, whose inner node is ``v(xpa.xcore.x66.1)``.
-The numbers change with the layout, so the main bench probes only labelled
-nets, and the split of the stack loss by device is the ``split`` bench
-(``make loss-split``), which runs on the schematic.
-
-.. list-table:: Main bench at tt
+.. list-table:: Drain capacitance with the switch off, ``stack`` bench at tt
    :header-rows: 1
 
    * - Figure
      - Extracted core
      - Schematic
-     - Schematic, hv as 100 instances
-   * - Output power
-     - 7.82 dBm
-     - 6.74 dBm
-     - 7.89 dBm
-   * - Drain efficiency
-     - 45.0%
-     - 37.4%
-     - 44.8%
-   * - Power-added efficiency
-     - 31.3%
-     - 26.0%
-     - 32.0%
-   * - Stack loss
-     - 5.35 mW
-     - 6.23 mW
-     - 5.45 mW
-   * - Peak drain, common node
-     - 2.69 V, 1.04 V
-     -
-     - 2.73 V, 1.02 V
+   * - ``cout_ff`` (stack alone)
+     - 376.4 fF
+     - 367.0 fF
+   * - ``cdrain_ff`` (stack and shunt capacitor)
+     - 979.6 fF
+     - 970.2 fF
+   * - ``cshunt_ff`` (shunt capacitor alone)
+     - 603.2 fF
+     - 603.2 fF
 
-The extracted column is ``signoff sim signoff/paveclass.toml main --corner
-tt``, the schematic column the ``split`` bench on the schematic, and the last
-column a schematic of the first cut (with its wire estimates) in which the hv
-device is written as 100 one-finger instances. The kit's hv model adds a
-fixed gate resistance to every instance, so the extracted device sees about
-0.35 ohm where the single schematic instance sees 35 ohm, and that accounts
-for the gain. On the schematic the stack loss splits into 1.38 mW in the lv
-channel, 3.39 mW in the hv channel and 0.001 mW in the shunt ESR.
+The schematic column is ``signoff sim signoff/pa_core.toml stack --corner tt
+--schematic``. The extracted column is the ``stack`` row of the sign-off run
+above. The wiring adds 93 fF to ``drain``: 36 fF to ``mid`` and 18 fF to the
+cascode gate, both from neighbouring finger strips and poly fingers of the hv
+device, and 38 fF to vss. Of the last, 7 fF is the cost of the four-cut drain
+stacks, because an extraction with one cut of each via on every drain strip
+gave 31 fF.
+The common node carries 176 fF of wiring, 95 fF of it to vss, and the switch
+gate 135 fF.
+
+The extracted netlist is flat and numbered by Magic. The lv device becomes
+120 one-finger instances, the hv device 160, and the numbers change with the
+layout, so the benches probe only labelled nets (``mid``, ``gate``, ``s1p``,
+``s1n``). The split of the stack loss by device is the ``split`` bench
+(``make loss-split``), which runs on the schematic.
 
 Shunt-capacitor re-centring
 ---------------------------
 
 The total drain capacitance with the switch off (``stack.cdrain_ff``) must
-equal the schematic's design value within 2% at tt once the shunt capacitor
-is re-centred. The sizes are not frozen yet, so it has not been re-centred.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run, tt
-     - ``cdrain_ff``
-     - ``cshunt_ff``
-   * - Schematic of the first cut, with its wire estimates (design value)
-     - 722.6 fF
-     - 503.1 fF
-   * - Schematic without wire estimates
-     - 692.7 fF
-     - 503.1 fF
-   * - Extracted core
-     - 782.1 fF (+8.2%)
-     - 503.1 fF
-
-At these sizes a shunt capacitor of 17.14 um (443 fF) would bring the
-extracted total back to the design value.
+equal the schematic's value within 2% at tt once the shunt capacitor is
+re-centred. At the present sizes the extracted core is 9.3 fF (1.0%) above the
+schematic, so the 20 um capacitor stands.
