@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= 3
 
-.PHONY: all venv test pytest layout layout-png signoff pending typical bench crossings loss-split map soft-switching clean
+.PHONY: all venv test pytest layout layout-png signoff pending typical bench crossings loss-split map gate-edges nominal soft-switching clean
 
 all: test
 
@@ -23,13 +23,19 @@ pytest: venv
 
 # the drawn core; build/layout/magic.log holds Magic's output
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/pa_core.gds
+layout: build/layout/pa_core.gds build/extracted/pa_core_merged.spice
 
 build/layout/pa_core.gds: layout/pa_core.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/magic.log" >&2; exit 1; }
+
+# Magic's extraction with parallel fingers merged into m; the whole-amplifier benches
+# simulate it, because 400 single-finger devices run fifteen times slower for the same figures
+build/extracted/pa_core_merged.spice: build/layout/pa_core.gds cells/pa_core.sp layout/merge_fingers.py
+	signoff extract signoff/pa_core.toml pa_core --out build/extract-log
+	python3 layout/merge_fingers.py build/extracted/pa_core.spice $@
 
 # committed beside its generator, layout/pa_core_png.py
 layout-png: layout
@@ -64,10 +70,32 @@ loss-split: venv
 	signoff sim benches/split.toml split --corner $(CORNER) --schematic --out build/split
 
 # sizing sweeps, too long for CI; results are recorded in doc/sizing.rst
+MAP_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+MAP_JOBS ?= 2
 map: venv
-	python3 sizing/classe_map.py --corner tt --jobs $(JOBS) --out build/sizing/map_tt.csv
-	python3 sizing/classe_map.py --corner ss_hot --jobs $(JOBS) --out build/sizing/map_ss_hot.csv
-	python3 sizing/plot_map.py build/sizing/map_tt.csv build/sizing/map_ss_hot.csv
+	@for corner in $(MAP_CORNERS); do \
+		python3 sizing/classe_map.py --corner $$corner --jobs $(MAP_JOBS) \
+			--out build/sizing/map_$$corner.csv || exit 1; \
+	done
+	python3 sizing/read_map.py build/sizing
+	python3 sizing/plot_map.py build/sizing
+
+# switch-gate edges of the main bench at every corner, beside the map's 60 and 90 ps
+gate-edges: venv layout
+	python3 sizing/gate_edges.py run --jobs $(MAP_JOBS) --out build/edges
+
+# the specification's nominal Class-E point beside the chosen one, whole amplifier on the schematic
+# A missed row is a result here, so the main runs may fail and the table is still made.
+# The table fails when a figure is missing.
+nominal: venv
+	signoff sim signoff/paveclass.toml stack --corner tt,ss_hot --schematic -j $(MAP_JOBS) \
+		--out build/nominal/stack
+	python3 sizing/nominal.py write --stack build/nominal/stack --out build/nominal
+	-signoff sim signoff/paveclass.toml main --corner tt,ss_hot --schematic -j $(MAP_JOBS) \
+		--out build/nominal/chosen
+	-signoff sim build/nominal/nominal.toml main --corner tt,ss_hot --schematic -j $(MAP_JOBS) \
+		--out build/nominal/variant
+	python3 sizing/nominal.py table build/nominal/chosen build/nominal/variant
 
 soft-switching: venv
 	python3 sizing/soft_switching.py

@@ -2,7 +2,11 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work, and a
-second review of the plan added two cases on burst stop and power-up. Each
+second review of the plan added two cases on burst stop and power-up. The
+first landing was then read as a whole (cells, benches, configuration, open
+list, documents, notes and the ``main`` waveforms at ss_hot), which gave
+cases L1 to L6. The driver-ripple change of L4 was read by a reviewer with no
+part in the design before it was built, which gave D1 to D3. Each
 row gives the failing case, its severity, the change made or the reason for
 none, and the bench or run that covers it. Rows still open are also on the
 sign-off pending list.
@@ -80,9 +84,96 @@ sign-off pending list.
      - At power-up the quiet rail lags the raw rail, stage 1 cannot pull
        stage 2's input above its trip point, and the switch is held on.
      - high
-     - A 24 um hold-off PMOS from the raw rail to stage 1's output, gated
-       by ``vdd_quiet``, pulls stage 2's input high while the quiet rail lags
-       by more than a threshold voltage. The common-node row still misses at
-       ff_cold (1.44 V) at the LO start that follows the ramp.
+     - Stage 1 is split. The half that drives the stage-2 PMOS runs on the
+       raw rail and holds the switch gate low while the filtered rails lag.
+       It replaced the first cut's 24 um hold-off PMOS.
      - Project rows ``startup_drain_peak`` and ``startup_mid_peak`` with a
        10 ns ramp at every corner.
+   * - L1
+     - The first cut's shunt capacitor (500 fF) and excess reactance
+       (15 ohm) departed from the sizing rule of the specification (C_E less
+       the stack's capacitance, X = 1.152 R_L) without saying so, and the
+       stack's capacitance was checked at tt only. The drain peaked at
+       1.7 V_DD at ss_hot and the switch turned on near 1.0 V.
+     - high
+     - R_L is chosen from the stack's capacitance: the ``stack_cout`` row
+       holds it under C_E(26 ohm) = 460.6 fF at every corner on the
+       extracted core. The nominal point of the rule was run on the whole
+       amplifier beside the chosen one (sizing document). The chosen point
+       still departs from it, and the departure stands in the open list as
+       ``classe_sizing`` with the nominal point's figures.
+     - ``stack`` bench and ``stack_cout`` in both configurations;
+       ``make nominal``.
+   * - L2
+     - Output power at ss_hot was 1.6 dB short, and the map never reached
+       the region of its own chosen point (shunt above C_E, choke under
+       3.5 nH, duty near 55%, wider hv).
+     - high
+     - The map covers that region at all five corners (sizing document).
+       hv 800 um as eighty instances, lv 600 um, R_L 26 ohm, a 4 nH choke,
+       15 ohm of excess reactance and stage 2 at 300/150 um. The row is met
+       at every corner on the extracted core (README).
+     - ``make map``; ``pout`` and ``drain_efficiency`` at every corner.
+   * - L3
+     - The harmonics at the load were not reported (H2 -26.6 dBc and H3
+       -31.0 dBc at ss_hot in the first cut). The specification sets no
+       limit.
+     - medium
+     - ``main`` prints ``harmonic2_dbc`` and ``harmonic3_dbc`` at every
+       corner, and the README table gives them as not specified.
+     - ``main`` at every corner.
+   * - L4
+     - The quiet stages saw the driver-rail ripple through the RC filter
+       about 75 degrees late, so the in-phase stage-2 edge could not cancel
+       it, and the sideband was -32.5 dBc at ss_cold.
+     - medium
+     - Stage 1 split between the raw rail (into the stage-2 PMOS) and the
+       quiet rail (into the stage-2 NMOS), and a second RC section feeds the
+       LO buffer and the predriver (note "Driver-ripple sideband at
+       ss_cold"). Read before it was built; cases D1 to D3.
+     - ``driver_ripple`` at every corner.
+   * - L5
+     - The common node peaked at 1.42 V (``main``) and 1.44 V
+       (``startup``) at ff_cold at each LO start, against 1.40 V.
+     - medium
+     - The cause was the cascode's gate resistance, which the kit's hv model
+       places in every instance. With the hv device written and drawn as
+       many instances the internal gate follows the decoupled pin, and the
+       peak fell below 1.2 V with the bias range unchanged (note "Cascode
+       gate resistance per instance").
+     - ``mid_peak`` and ``startup_mid_peak`` at ff_cold.
+   * - L6
+     - An extracted netlist that splits the hv device into another number
+       of instances changes the bias-pin coupling and the output power.
+     - low
+     - The schematic writes eighty two-finger instances and the extraction
+       gives 160 one-finger ones. The bias-pin ripple and the output power of
+       both are compared in the note "Cascode gate resistance per
+       instance".
+     - ``main`` prints ``bias_ripple_mv``; schematic and extracted runs at
+       tt and ss_hot.
+   * - D1
+     - The second filter section slows the input rail at power-up, and the
+       ``startup`` settle time at ss_cold came to 48.96 ns against 50 ns.
+     - high
+     - Both resistors at 16 ohm (time constants 15.5 ns and 2.6 ns) and a
+       lighter stage 1. The reviewer's 48.96 ns did not reproduce on the
+       schematic of the change (40.3 ns); the final design settles in
+       43.6 ns at ss_cold (schematic).
+     - ``startup`` at every corner.
+   * - D2
+     - The loop bench must see the LO buffer on its new rail, behind both
+       filter sections.
+     - medium
+     - ``benches/loop.sp`` feeds the buffer and predriver from
+       ``vdd_input`` through the decoupling cell.
+     - ``loop`` at every corner.
+   * - D3
+     - The second filter capacitor as first proposed brought the MOS
+       decoupling to about 111,600 um2, 32,000 um2 of it outside the MIM
+       area.
+     - medium
+     - The two sections share the 64,000 um2 of MOS gate that the single
+       section had (513 pF and 308 pF), so the decoupling stays under the
+       MIM capacitors.
+     - Device sizes in ``cells/decoupling.sp``.

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Map the Class-E switch stack over a fixed grid at one corner.
 
-Every grid point is a stack-only transient run (kit lv and hv NMOS, cmim
-shunt capacitor, cells/load_network.sp) driven by an ideal trapezoid gate
-source. The trapezoid is a bench source for this exploration only, not the
-project's driver.
+Every grid point is a stack-only transient run (kit lv and hv NMOS, the
+extracted wiring of pa_core, a cmim shunt capacitor and cells/load_network.sp)
+driven by an ideal trapezoid gate source with equal 10-90 % edges, a bench
+source for this exploration only and not the project's driver.
 """
 
 from __future__ import annotations
@@ -14,6 +14,7 @@ import csv
 import itertools
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -36,11 +37,12 @@ OMEGA = 2 * math.pi * CARRIER
 PERIOD = 1 / CARRIER
 STOP = 20e-9
 WINDOW_PERIODS = 20
-# 0-100 % time of a 25 ps 10-90 % edge
-EDGE = 31.25e-12
 LOAD = 50.0
 POUT_MIN_DBM = 6.0
-RUN_TIMEOUT = 300
+EFF_MIN_PCT = 30.0
+MID_MAX = 1.4
+DRAIN_MAX = 3.6
+SWITCH_CURRENT = 30e-3
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
@@ -53,19 +55,39 @@ CMIM_AREA = 1.5e-15
 CMIM_PERIMETER = 40e-18
 CMIM_MIN_SIDE = 7.0
 
-# grid
-RL = (30.0, 40.0, 49.0)
-QL = (1.0, 2.0)
-LCH = (3.5e-9, 5e-9, 8e-9)
-LV = (200.0, 400.0)
-HV = (300.0, 500.0, 800.0)
-DUTY = (0.45, 0.50, 0.55)
-CX_SCALES = (0.5, 1.0)
-XE_SCALES = (0.3, 1.0)
+# hv as in cells/pa_core.sp, instances of 10 um and two fingers under the kit's m
+HV_UNIT = 10.0
+HV_UNIT_FINGERS = 2
 
-# about 15 min at 3 jobs, which finish a run every 0.67 s between them. A
-# longer grid must be cut down by dropping duty or hv values.
-RUN_LIMIT = 1350
+# wiring of the extracted pa_core at 500 um of hv, kept at every width
+WIRES = (
+    ("drain", "mid", 35.6e-15),
+    ("drain", "bias", 23.8e-15),
+    ("drain", "gate", 1.1e-15),
+    ("drain", "ground", 42.5e-15),
+    ("mid", "bias", 18.3e-15),
+    ("mid", "gate", 18.2e-15),
+    ("mid", "ground", 90.4e-15),
+)
+
+# grid
+# Each hv width comes with the highest rl whose C_E stays above the map's own
+# stack capacitance at every corner, except 26 ohm at 800 um, which is the
+# chosen point (the extracted stack bench reads 440 fF there, this map 469 fF).
+RL_HV = ((26.0, 800.0), (18.0, 1200.0), (14.0, 1600.0))
+LV = (600.0,)
+CHOKE_SCALES = (1.0, 2.4)
+DUTY = (0.50, 0.55)
+EDGES = (60e-12, 90e-12)
+# shunt as C_E less the stack capacitance at tt (None), then as multiples of C_E
+CX_SCALES = (None, 1.0, 1.6, 2.5)
+XE_SCALES = (-0.4, 0.6, 1.152)
+
+# the chosen point of cells/pa_core.sp and cells/load_network.sp, run at every edge
+CHOSEN_SIDE = 20.0
+CHOSEN = dict(rl=26.0, ql=1.0, lch=4e-9, lv=600.0, hv=800.0, duty=0.50, xe=15.0)
+
+RUN_COUNT = 288 + len(EDGES)
 
 
 @dataclass(frozen=True)
@@ -82,6 +104,9 @@ class Corner:
 CORNERS = {
     "tt": Corner("tt", "mos_tt", "cap_typ", 27.0, 0.90, 1.20, 1.70),
     "ss_hot": Corner("ss_hot", "mos_ss", "cap_wcs", 85.0, 0.85, 1.08, 1.60),
+    "ss_cold": Corner("ss_cold", "mos_ss", "cap_wcs", -40.0, 0.85, 1.08, 1.60),
+    "ff_hot": Corner("ff_hot", "mos_ff", "cap_bcs", 85.0, 0.95, 1.32, 1.80),
+    "ff_cold": Corner("ff_cold", "mos_ff", "cap_bcs", -40.0, 0.95, 1.32, 1.80),
 }
 
 
@@ -95,6 +120,7 @@ class Design:
     duty: float
     cx: float
     xe: float
+    edge: float = 60e-12
 
     @property
     def cascode(self) -> bool:
@@ -111,6 +137,11 @@ def excess_reactance(rl: float) -> float:
     return 1.152 * rl
 
 
+def choke_unit(rl: float) -> float:
+    """Choke whose reactance at the carrier equals rl."""
+    return rl / OMEGA
+
+
 def cmim_side(cx: float) -> float:
     """Side in um of the square cmim closest to cx at cap_typ."""
     area = CMIM_AREA
@@ -124,40 +155,79 @@ def cmim_value(side: float) -> float:
     return CMIM_AREA * side ** 2 + 4 * CMIM_PERIMETER * side
 
 
+def drawable_shunt(target: float) -> float:
+    """The drawable shunt nearest `target`: none, the smallest cmim or a cmim of its own."""
+    smallest = cmim_value(CMIM_MIN_SIDE)
+    if target < smallest / 2:
+        return 0.0
+    return max(target, smallest)
+
+
+def hv_instances(width: float) -> int:
+    count = round(width / HV_UNIT)
+    if count < 1 or abs(count * HV_UNIT - width) > 1e-6:
+        raise ValueError(f"hv width {width:g} um is not a whole number of {HV_UNIT:g} um "
+                         f"instances")
+    return count
+
+
 def fingers(width: float) -> int:
     return max(2, 2 * round(width / 10))
 
 
-def netlist(design: Design, corner: Corner, title: str) -> str:
-    # a plain netlist typed out per run, outside the project's cells
-    high = design.duty * PERIOD - EDGE
+def stack_lines(design: Design, nodes: dict[str, str], prefix: str = "") -> list[str]:
+    """The switch devices and the extracted wiring, on the nets given by role."""
+    drain, gate, mid = nodes["drain"], nodes["gate"], nodes["mid"]
+    if not design.cascode:
+        return [f"x{prefix}lv {drain} {gate} 0 0 sg13_lv_nmos w={design.lv:g}u l=0.13u "
+                f"ng={fingers(design.lv)}"]
     lines = [
-        f"classe stack {title}",
+        f"x{prefix}lv {mid} {gate} 0 0 sg13_lv_nmos w={design.lv:g}u l=0.13u "
+        f"ng={fingers(design.lv)}",
+        f"x{prefix}hv {drain} {nodes['bias']} {mid} 0 sg13_hv_nmos w={HV_UNIT:g}u l=0.45u "
+        f"ng={HV_UNIT_FINGERS} m={hv_instances(design.hv)}",
+    ]
+    net = dict(nodes, ground="0")
+    for index, (first, second, value) in enumerate(WIRES):
+        lines.append(f"c{prefix}w{index} {net[first]} {net[second]} {value:.4g}")
+    return lines
+
+
+def header(corner: Corner, title: str) -> list[str]:
+    return [
+        title,
         f".lib {MODELS}/cornerMOSlv.lib {corner.mos}",
         f".lib {MODELS}/cornerMOShv.lib {corner.mos}",
         f".lib {MODELS}/cornerCAP.lib {corner.cap}",
-        f".include {LOAD_NETWORK}",
         f".temp {corner.temp:g}",
         ".option method=gear reltol=1e-4",
+    ]
+
+
+def gate_pulse(corner: Corner, duty: float, rise: float, fall: float) -> str:
+    """Trapezoid of 10-90 % edges `rise` and `fall`, `duty` of the period above half the rail."""
+    rise, fall = rise / 0.8, fall / 0.8
+    high = duty * PERIOD - (rise + fall) / 2
+    return (f"pulse(0 {corner.vdriver:g} 0 {rise:.6g} {fall:.6g} {high:.6g} "
+            f"{PERIOD:.6g})")
+
+
+def netlist(design: Design, corner: Corner, title: str) -> str:
+    # a plain netlist typed out per run, outside the project's cells
+    lines = header(corner, f"classe stack {title}") + [
+        f".include {LOAD_NETWORK}",
         "",
         f"vdrain vdd 0 {corner.vdd:g}",
-        f"vgate gate_src 0 pulse(0 {corner.vdriver:g} 0 {EDGE:.6g} {EDGE:.6g} "
-        f"{high:.6g} {PERIOD:.6g})",
+        f"vgate gate_src 0 {gate_pulse(corner, design.duty, design.edge, design.edge)}",
         "rgate gate_src gate 1",
+        f"vbias bias 0 {corner.vbias:g}",
     ]
-    if design.cascode:
-        lines += [
-            f"vbias bias 0 {corner.vbias:g}",
-            f"xlv mid gate 0 0 sg13_lv_nmos w={design.lv:g}u l=0.13u ng={fingers(design.lv)}",
-            f"xhv drain bias mid 0 sg13_hv_nmos w={design.hv:g}u l=0.45u "
-            f"ng={fingers(design.hv)}",
-        ]
-    else:
-        lines.append(f"xlv drain gate 0 0 sg13_lv_nmos w={design.lv:g}u l=0.13u "
-                     f"ng={fingers(design.lv)}")
+    lines += stack_lines(design, {"drain": "drain", "gate": "gate", "bias": "bias",
+                                  "mid": "mid"})
     if design.cx > 0:
-        side = cmim_side(design.cx)
+        side = max(cmim_side(design.cx), CMIM_MIN_SIDE)
         lines.append(f"xcx drain 0 cap_cmim w={side:.2f}u l={side:.2f}u")
+    probes = "v(drain) v(out) v(gate)" + (" v(mid)" if design.cascode else "")
     lines += [
         f"xload vdd drain out load_network rl={design.rl:g} ql={design.ql:g} "
         f"xe={design.xe:.4g} lch={design.lch:.4g}",
@@ -165,14 +235,78 @@ def netlist(design: Design, corner: Corner, title: str) -> str:
         f".tran 0.5p {STOP:.6g}",
         ".control",
         "set num_threads=1",
-        "save v(vdd) v(drain) v(out) v(gate) i(vdrain)" + (" v(mid)" if design.cascode else ""),
+        f"save v(vdd) i(vdrain) {probes}",
         "run",
         "let p_drain = -v(vdd)*i(vdrain)",
-        "write point.raw v(drain) v(out) v(gate) p_drain" + (" v(mid)" if design.cascode else ""),
+        f"write point.raw {probes} p_drain",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def spice_env() -> dict:
+    return dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+
+def stack_deck(lv: float, hv: float, corner: Corner, drain: float) -> str:
+    design = Design(0, 0, 0, lv, hv, 0, 0, 0)
+    lines = header(corner, "stack capacitance and on-resistance") + [
+        f"vbias bias 0 {corner.vbias:g}",
+        "",
+        "* switch off, small signal",
+        f"vd drain 0 dc {drain:g} ac 1",
+    ]
+    lines += stack_lines(design, {"drain": "drain", "gate": "0", "bias": "bias",
+                                  "mid": "mid"}, "off")
+    lines += [
+        "",
+        "* switch on, current forced into the drain",
+        f"vgon gon 0 {corner.vdriver:g}",
+        f"ion 0 don {SWITCH_CURRENT:g}",
+    ]
+    lines += stack_lines(design, {"drain": "don", "gate": "gon", "bias": "bias",
+                                  "mid": "mon"}, "on")
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        f"let ron_lv = v(mon)/{SWITCH_CURRENT:g}",
+        f"let ron_hv = (v(don) - v(mon))/{SWITCH_CURRENT:g}",
+        "print ron_lv ron_hv",
+        f"ac lin 1 {CARRIER:g} {CARRIER:g}",
+        f"let cstack = -imag(i(vd))/{OMEGA:.6g}",
+        "print cstack",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def stack_figures(lv: float, hv: float, corner: Corner, folder: Path,
+                  drain: float | None = None) -> dict[str, float]:
+    """Drain capacitance of the switch off, wiring included, and the on-resistances.
+
+    The capacitance is taken at `drain` volts, by default twice the drain rail.
+    """
+    volts = 2 * corner.vdd if drain is None else drain
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    (folder / "stack.sp").write_text(stack_deck(lv, hv, corner, volts))
+    done = subprocess.run(["ngspice", "-b", "stack.sp"], cwd=folder, env=spice_env(),
+                          capture_output=True, text=True)
+    (folder / "stack.log").write_text(done.stdout + done.stderr)
+    found = dict(re.findall(r"^(cstack|ron_lv|ron_hv)\s*=\s*(\S+)", done.stdout,
+                            re.MULTILINE))
+    if len(found) != 3 or done.returncode != 0:
+        raise RuntimeError(f"no stack figures in {folder / 'stack.log'}")
+    return {name: float(value) for name, value in found.items()}
+
+
+def stack_capacitance(lv: float, hv: float, corner: Corner, folder: Path,
+                      drain: float | None = None) -> float:
+    return stack_figures(lv, hv, corner, folder, drain)["cstack"]
 
 
 def failure_in_log(log: str) -> str | None:
@@ -238,13 +372,9 @@ def simulate(design: Design, corner: Corner, folder: Path, keep_raw: bool = Fals
     (folder / "point.raw").unlink(missing_ok=True)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
     (folder / "point.sp").write_text(netlist(design, corner, folder.name))
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = {"status": "ok"}
-    try:
-        done = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=RUN_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        return {"status": f"ngspice error: no result in {RUN_TIMEOUT} s"}
+    done = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, env=spice_env(),
+                          capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "point.log").write_text(log)
 
@@ -282,18 +412,30 @@ def run_all(jobs: int, tasks: list[tuple[Design, Corner, Path]], keep_raw: bool 
     return results
 
 
-FIELDS = ["corner", "rl", "ql", "lch_nh", "lv_um", "hv_um", "duty", "cx_ff", "xe_ohm",
+FIELDS = ["corner", "rl", "ql", "lch_nh", "lv_um", "hv_um", "duty", "edge_ps", "cx_ff",
+          "xe_ohm",
           "cx_scale", "xe_scale", "pick", "pout_dbm", "drain_eff_pct", "vdrain_peak",
           "vmid_peak", "von", "failed_runs", "status"]
 RUN_FIELDS = ["run"] + [name for name in FIELDS if name not in ("pick", "failed_runs")]
+STACK_FIELDS = ["corner", "lv_um", "hv_um", "cstack_ff", "cstack_tt_ff", "ron_lv_ohm",
+                "ron_hv_ohm", "ron_ohm", "omega_ron_cout"]
 
 
-def row_of(design: Design, corner: Corner, scales: tuple[float, float], result: dict) -> dict:
+def scale_label(scale: float | str | None) -> str:
+    if isinstance(scale, str):
+        return scale
+    return "stack" if scale is None else f"{scale:g}"
+
+
+def row_of(design: Design, corner: Corner, scales: tuple, result: dict) -> dict:
+    cx = cmim_value(max(cmim_side(design.cx), CMIM_MIN_SIDE)) if design.cx > 0 else 0.0
     row = {
         "corner": corner.name, "rl": design.rl, "ql": design.ql,
         "lch_nh": round(design.lch * 1e9, 3), "lv_um": design.lv, "hv_um": design.hv,
-        "duty": design.duty, "cx_ff": round(cmim_value(cmim_side(design.cx)) * 1e15, 1),
-        "xe_ohm": round(design.xe, 2), "cx_scale": scales[0], "xe_scale": scales[1],
+        "duty": design.duty, "edge_ps": round(design.edge * 1e12, 1),
+        "cx_ff": round(cx * 1e15, 1),
+        "xe_ohm": round(design.xe, 2), "cx_scale": scale_label(scales[0]),
+        "xe_scale": scales[1],
     }
     for name in ("pout_dbm", "drain_eff_pct", "vdrain_peak", "vmid_peak", "von"):
         value = result.get(name, math.nan)
@@ -321,58 +463,96 @@ def write_csv(path: Path, fields: list[str], rows: list[dict]) -> None:
         writer.writerows(rows)
 
 
+def grid_text() -> str:
+    pairs = ", ".join(f"{rl:g}/{hv:g}" for rl, hv in RL_HV)
+    edges = ", ".join(f"{edge * 1e12:g}" for edge in EDGES)
+    return (f"rl/hv {pairs} ohm/um (hv as {HV_UNIT:g} um instances), ql 1.0, lch "
+            f"{CHOKE_SCALES} x rl/omega, lv {LV} um, duty {DUTY}, gate edges {edges} ps; "
+            f"at each point cx at C_E less the stack capacitance at tt and at "
+            f"{CX_SCALES[1:]} x C_E, and xe at {XE_SCALES} x rl")
+
+
 def main() -> int:
-    outer = len(RL) * len(QL) * len(LCH) * len(LV) * len(HV) * len(DUTY)
+    outer = len(RL_HV) * len(CHOKE_SCALES) * len(LV) * len(DUTY) * len(EDGES)
     inner = len(CX_SCALES) * len(XE_SCALES)
     parser = argparse.ArgumentParser(
         description=__doc__.strip().splitlines()[0],
         formatter_class=argparse.RawDescriptionHelpFormatter,
         epilog=f"""\
-grid: rl {RL} ohm, ql {QL}, lch {tuple(v * 1e9 for v in LCH)} nH,
-lv {LV} um, hv {HV} um, duty {DUTY}.
-At each grid point cx is tried at {CX_SCALES} x C_E and xe at {XE_SCALES} x X, with
-C_E = 0.1836/(omega rl) and X = 1.152 rl, and the run with the best drain
-efficiency at {POUT_MIN_DBM:g} dBm or more is kept (column pick; eff_below_6dbm
-when no run reaches {POUT_MIN_DBM:g} dBm). That is {outer} points and {outer * inner}
-runs, about {outer * inner * 0.67 / 60:.0f} min at 3 jobs, under the limit of {RUN_LIMIT} runs,
-so no duty or hv value was dropped.
+grid: {grid_text()}.
+C_E = 0.1836/(omega rl). The stack capacitance is the drain capacitance of
+the switch off at twice the drain rail, wiring included. A shunt under half
+the smallest cmim is left out, and one between that and the smallest cmim
+gets the smallest. The run with the best drain efficiency at
+{POUT_MIN_DBM:g} dBm or more is kept for each point (column pick;
+eff_below_6dbm when no run reaches {POUT_MIN_DBM:g} dBm). That is {outer}
+points and {outer * inner} runs a corner, and the chosen point (lv 600 um,
+hv 800 um, rl 26 ohm, lch 4 nH, xe 15 ohm, 20 um shunt, duty 0.5) is run
+once at each gate edge besides, {RUN_COUNT} runs in all.
 
-Every run also goes to <out stem>_runs.csv. Run folders are
-<out folder>/<out stem>/<run>/ and keep the deck and the log; the raw file
-is removed after a good measurement unless --keep-raw is given.""")
+Every run also goes to <out stem>_runs.csv, and the stack figures to
+<out stem>_stack.csv. Run folders are <out folder>/<out stem>/<run>/ and keep
+the deck and the log; the raw file is removed after a good measurement
+unless --keep-raw is given.""")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--out", type=Path, default=Path("build/sizing/map_tt.csv"))
-    parser.add_argument("--jobs", type=int, default=3,
-                        help="ngspice processes run at once, one thread each (default 3)")
+    parser.add_argument("--jobs", type=int, default=2,
+                        help="ngspice processes run at once, one thread each (default 2)")
     parser.add_argument("--keep-raw", action="store_true")
     args = parser.parse_args()
     corner = CORNERS[args.corner]
-
-    points = [Design(rl, ql, lch, lv, hv, duty, 0.0, 0.0) for rl, ql, lch, lv, hv, duty
-              in itertools.product(RL, QL, LCH, LV, HV, DUTY)]
-    scales = list(itertools.product(CX_SCALES, XE_SCALES))
     runs_folder = args.out.parent / args.out.stem
+
+    # stack of each width pair, at this corner and at tt for the shunt
+    stack, stack_rows = {}, []
+    for lv, (_, hv) in itertools.product(LV, RL_HV):
+        own = stack_figures(lv, hv, corner, runs_folder / f"stack_lv{lv:g}_hv{hv:g}")
+        typical = stack_figures(lv, hv, CORNERS["tt"],
+                                runs_folder / f"stack_lv{lv:g}_hv{hv:g}_tt")
+        stack[lv, hv] = typical["cstack"]
+        ron = own["ron_lv"] + own["ron_hv"]
+        stack_rows.append({
+            "corner": corner.name, "lv_um": lv, "hv_um": hv,
+            "cstack_ff": round(own["cstack"] * 1e15, 1),
+            "cstack_tt_ff": round(typical["cstack"] * 1e15, 1),
+            "ron_lv_ohm": round(own["ron_lv"], 3), "ron_hv_ohm": round(own["ron_hv"], 3),
+            "ron_ohm": round(ron, 3), "omega_ron_cout": round(OMEGA * ron * own["cstack"], 4),
+        })
+
+    points = [Design(rl, 1.0, scale * choke_unit(rl), lv, hv, duty, 0.0, 0.0, edge)
+              for (rl, hv), scale, lv, duty, edge
+              in itertools.product(RL_HV, CHOKE_SCALES, LV, DUTY, EDGES)]
+    scales = list(itertools.product(CX_SCALES, XE_SCALES))
     tasks, labels = [], []
     for number, point in enumerate(points):
         for cx_scale, xe_scale in scales:
-            design = replace(point, cx=cx_scale * shunt_cap(point.rl),
-                             xe=xe_scale * excess_reactance(point.rl))
-            label = f"p{number:04d}_c{cx_scale:g}_x{xe_scale:g}"
+            if cx_scale is None:
+                cx = drawable_shunt(shunt_cap(point.rl) - stack[point.lv, point.hv])
+            else:
+                cx = drawable_shunt(cx_scale * shunt_cap(point.rl))
+            design = replace(point, cx=cx, xe=xe_scale * point.rl)
+            label = f"p{number:04d}_c{scale_label(cx_scale)}_x{xe_scale:g}"
             tasks.append((design, corner, runs_folder / label))
             labels.append(label)
-    print(f"{args.corner}: {len(points)} points, {len(tasks)} runs at {args.jobs} jobs",
-          flush=True)
-    if len(tasks) > RUN_LIMIT:
-        print(f"error: {len(tasks)} runs is over the limit of {RUN_LIMIT}; drop duty or "
-              f"hv values", file=sys.stderr)
+    chosen = [Design(**CHOSEN, cx=cmim_value(CHOSEN_SIDE), edge=edge) for edge in EDGES]
+    for design in chosen:
+        label = f"chosen_e{design.edge * 1e12:g}"
+        tasks.append((design, corner, runs_folder / label))
+        labels.append(label)
+    print(f"{args.corner}: {len(points)} points and the chosen point, {len(tasks)} runs "
+          f"at {args.jobs} jobs", flush=True)
+    if len(tasks) != RUN_COUNT:
+        print(f"error: the grid has {len(tasks)} runs, not {RUN_COUNT}", file=sys.stderr)
         return 1
 
     begin = time.monotonic()
     results = run_all(args.jobs, tasks, args.keep_raw)
     run_rows = []
-    for label, (design, _, _), (cx_scale, xe_scale), result in zip(
-            labels, tasks, itertools.cycle(scales), results):
-        run_rows.append({"run": label, **row_of(design, corner, (cx_scale, xe_scale), result)})
+    grid_scales = [scale for _ in points for scale in scales]
+    chosen_scales = [("chosen", round(CHOSEN["xe"] / CHOSEN["rl"], 3))] * len(chosen)
+    for label, (design, _, _), labels_of_scale, result in zip(
+            labels, tasks, grid_scales + chosen_scales, results):
+        run_rows.append({"run": label, **row_of(design, corner, labels_of_scale, result)})
 
     point_rows = []
     for number in range(len(points)):
@@ -383,6 +563,7 @@ is removed after a good measurement unless --keep-raw is given.""")
 
     write_csv(args.out, FIELDS, point_rows)
     write_csv(args.out.with_name(args.out.stem + "_runs.csv"), RUN_FIELDS, run_rows)
+    write_csv(args.out.with_name(args.out.stem + "_stack.csv"), STACK_FIELDS, stack_rows)
     failed_points = sum(row["pick"] == "none" for row in point_rows)
     failed_runs = sum(row["status"] != "ok" for row in run_rows)
     print(f"{args.out}: {len(point_rows)} points ({failed_points} failed), "

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Plot output power against drain efficiency of the Class-E maps."""
+"""Plot output power against drain efficiency of the Class-E maps at every corner."""
 
 from __future__ import annotations
 
 import argparse
 import csv
+import math
 import sys
 from pathlib import Path
 
@@ -13,44 +14,73 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from read_map import CORNERS, frontier  # noqa: E402
+
 POUT_MIN_DBM = 6.0
 EFF_MIN_PCT = 30.0
-STYLES = {"tt": ("o", "tab:blue"), "ss_hot": ("^", "tab:red")}
+COLOURS = {"800": "tab:blue", "1200": "tab:green", "1600": "tab:red"}
 
 
-def good_rows(path: Path) -> list[dict]:
+def read_rows(path: Path) -> list[dict]:
     with path.open(newline="") as handle:
-        return [row for row in csv.DictReader(handle) if row["status"] == "ok"]
+        return list(csv.DictReader(handle))
+
+
+def plain(text: str) -> str:
+    return f"{float(text):g}"
+
+
+def scatter(axes, rows: list[dict], pout: str, eff: str) -> None:
+    groups: dict[tuple[str, str], list[dict]] = {}
+    for row in rows:
+        groups.setdefault((plain(row["rl"]), plain(row["hv_um"])), []).append(row)
+    for (rl, hv), group in sorted(groups.items(), key=lambda item: float(item[0][1])):
+        axes.scatter([float(row[eff]) for row in group], [float(row[pout]) for row in group],
+                     s=5, color=COLOURS.get(hv, "tab:gray"), alpha=0.4, linewidths=0,
+                     label=f"rl {rl}, hv {hv}")
+    axes.axhline(POUT_MIN_DBM, color="black", linewidth=0.7, linestyle="--")
+    axes.axvline(EFF_MIN_PCT, color="black", linewidth=0.7, linestyle="--")
+    axes.grid(linewidth=0.3)
+    axes.tick_params(labelsize=7)
 
 
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("maps", nargs="*", type=Path,
-                        default=[Path("build/sizing/map_tt.csv"),
-                                 Path("build/sizing/map_ss_hot.csv")])
+    parser.add_argument("folder", type=Path, nargs="?", default=Path("build/sizing"))
     parser.add_argument("--out", type=Path, default=Path("doc/figures/classe_map.png"))
     args = parser.parse_args()
 
-    figure, axes = plt.subplots(figsize=(5.0, 3.6), dpi=110)
-    for path in args.maps:
-        rows = good_rows(path)
-        corner = rows[0]["corner"] if rows else path.stem
-        marker, colour = STYLES.get(corner, ("s", "tab:gray"))
-        axes.scatter([float(row["drain_eff_pct"]) for row in rows],
-                     [float(row["pout_dbm"]) for row in rows],
-                     s=10, marker=marker, color=colour, alpha=0.6, linewidths=0,
-                     label=f"{corner} ({len(rows)} points)")
+    figure, panels = plt.subplots(2, 3, figsize=(9.0, 5.6), dpi=80, sharex=True, sharey=True)
+    for axes, corner in zip(panels.flat, CORNERS):
+        rows = [row for row in read_rows(args.folder / f"map_{corner}_runs.csv")
+                if row["status"] == "ok"]
+        grid = [row for row in rows if row["cx_scale"] != "chosen"]
+        chosen = [row for row in rows if row["cx_scale"] == "chosen"]
+        scatter(axes, grid, "pout_dbm", "drain_eff_pct")
+        edge = frontier(rows)
+        axes.plot([float(row["drain_eff_pct"]) for row in edge],
+                  [float(row["pout_dbm"]) for row in edge], color="black", linewidth=0.9)
+        axes.scatter([float(row["drain_eff_pct"]) for row in chosen],
+                     [float(row["pout_dbm"]) for row in chosen], s=30, marker="*",
+                     color="black", zorder=3, label="chosen (60, 90 ps)")
+        axes.set_title(corner, fontsize=8)
 
-    # limits
-    axes.axhline(POUT_MIN_DBM, color="black", linewidth=0.8, linestyle="--")
-    axes.axvline(EFF_MIN_PCT, color="black", linewidth=0.8, linestyle="--")
-
-    axes.set_xlabel("drain efficiency (%)")
-    axes.set_ylabel("output power (dBm)")
-    axes.set_title("sizing/classe_map.py, schematic level (stack only, ideal drive)",
-                   fontsize=9)
-    axes.grid(linewidth=0.3)
-    axes.legend(fontsize=8, loc="lower right")
+    worst = [row for row in read_rows(args.folder / "map_corners.csv")
+             if not math.isnan(float(row["pout_min"] or "nan"))]
+    last = panels.flat[-1]
+    scatter(last, [row for row in worst if row["cx_scale"] != "chosen"], "pout_min", "eff_min")
+    last.scatter([float(row["eff_min"]) for row in worst if row["cx_scale"] == "chosen"],
+                 [float(row["pout_min"]) for row in worst if row["cx_scale"] == "chosen"],
+                 s=30, marker="*", color="black", zorder=3, label="chosen (60, 90 ps)")
+    last.set_title("worst of five corners, per design", fontsize=8)
+    last.legend(fontsize=6, loc="lower left", markerscale=2)
+    for axes in panels[1]:
+        axes.set_xlabel("drain efficiency (%)", fontsize=8)
+    for axes in panels[:, 0]:
+        axes.set_ylabel("output power (dBm)", fontsize=8)
+    figure.suptitle("make map (sizing/classe_map.py, sizing/plot_map.py): stack only, ideal "
+                    "gate drive, schematic devices with extracted wiring; frontier in black",
+                    fontsize=8)
     figure.tight_layout()
     args.out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.out)

@@ -12,18 +12,14 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from classe_map import CARRIER, CMIM_MIN_SIDE, CORNERS, MODELS, OMEGA, PDK_ROOT, SPICEINIT, \
-    Design, cmim_value, excess_reactance, fingers, run_all, shunt_cap
+from classe_map import CMIM_MIN_SIDE, CORNERS, OMEGA, Design, cmim_value, excess_reactance, \
+    run_all, shunt_cap, stack_capacitance
 
 # jacobian steps and largest newton step, as shares of C_E and X
 STEP = (0.08, 0.05)
@@ -129,41 +125,8 @@ class Solver:
 def drain_capacitance(design: Design, corner, folder: Path,
                       voltages: tuple[float, ...]) -> list[float]:
     """Small-signal drain capacitance of the switch, gate low, at each drain voltage."""
-    # a plain netlist typed out here, one copy of the switch per drain voltage
-    lines = [
-        "switch drain capacitance",
-        f".lib {MODELS}/cornerMOSlv.lib {corner.mos}",
-        f".lib {MODELS}/cornerMOShv.lib {corner.mos}",
-        f".temp {corner.temp:g}",
-        f"vbias bias 0 {corner.vbias:g}",
-    ]
-    for index, volts in enumerate(voltages):
-        lines.append(f"vd{index} d{index} 0 dc {volts:g} ac 1")
-        if design.cascode:
-            lines += [
-                f"xlv{index} m{index} 0 0 0 sg13_lv_nmos w={design.lv:g}u l=0.13u "
-                f"ng={fingers(design.lv)}",
-                f"xhv{index} d{index} bias m{index} 0 sg13_hv_nmos w={design.hv:g}u "
-                f"l=0.45u ng={fingers(design.hv)}",
-            ]
-        else:
-            lines.append(f"xlv{index} d{index} 0 0 0 sg13_lv_nmos w={design.lv:g}u "
-                         f"l=0.13u ng={fingers(design.lv)}")
-    lines += [f".ac lin 1 {CARRIER:g} {CARRIER:g}", ".control", "run"]
-    lines += [f"let c{index} = -imag(i(vd{index}))/{OMEGA:.6g}"
-              for index in range(len(voltages))]
-    lines += ["print " + " ".join(f"c{index}" for index in range(len(voltages))),
-              ".endc", ".end"]
-
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "cap.sp").write_text("\n".join(lines) + "\n")
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "cap.sp"], cwd=folder, env=env,
-                          capture_output=True, text=True, timeout=120)
-    (folder / "cap.log").write_text(done.stdout + done.stderr)
-    found = dict(re.findall(r"^(c\d+)\s*=\s*(\S+)", done.stdout, re.MULTILINE))
-    return [float(found.get(f"c{index}", "nan")) for index in range(len(voltages))]
+    return [stack_capacitance(design.lv, design.hv, corner, folder / f"cap_{volts:g}", volts)
+            for volts in voltages]
 
 
 def report_line(name: str, point: Point) -> str:
@@ -186,16 +149,18 @@ def main() -> int:
     parser.add_argument("--lv", type=float, default=400.0, help="lv width, um")
     parser.add_argument("--hv", type=float, default=500.0, help="hv width, um")
     parser.add_argument("--duty", type=float, default=0.5)
+    parser.add_argument("--edge", type=float, default=25e-12,
+                        help="10-90 %% gate edges, s (default 25 ps)")
     parser.add_argument("--ron-small", action="store_true",
                         help="replace the stack by one kit lv nmos 4000 um wide, no cascode")
     parser.add_argument("--iterations", type=int, default=10)
-    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", type=Path, default=Path("build/sizing"))
     args = parser.parse_args()
     corner = CORNERS[args.corner]
 
     lv, hv = (4000.0, 0.0) if args.ron_small else (args.lv, args.hv)
-    base = Design(args.rl, args.ql, args.lch, lv, hv, args.duty, 0.0, 0.0)
+    base = Design(args.rl, args.ql, args.lch, lv, hv, args.duty, 0.0, 0.0, args.edge)
     label = f"soft_{args.corner}" + ("_ron_small" if args.ron_small else "") + f"_rl{args.rl:g}"
     switch = f"lv {lv:g} um alone" if args.ron_small else f"lv {lv:g} um under hv {hv:g} um"
     lines = [" ".join(["python3", "sizing/soft_switching.py"] + sys.argv[1:]),

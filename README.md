@@ -55,7 +55,7 @@ make typical     # the main bench at typical, then its table
 make test        # unit tests, signoff run on every configuration, the open list
 ```
 
-Both set up a virtual environment in `build/venv` from `requirements.txt` first. `make bench BENCH=ripple_driver CORNER=ss_hot` runs one bench at one corner. `make map` and `make soft-switching` run the sizing sweeps, which take about 15 minutes a corner and are not part of CI.
+Both set up a virtual environment in `build/venv` from `requirements.txt` first. `make bench BENCH=ripple_driver CORNER=ss_hot` runs one bench at one corner. `make map` runs the Class-E map at the five corners (1450 runs, 5 to 9 minutes a corner at two runs at a time), `make nominal` runs the whole amplifier at the specification's nominal Class-E point beside the chosen one, and `make soft-switching` runs the soft-switching search. None of them is part of CI.
 
 ## Layout of the repository
 
