@@ -310,7 +310,7 @@ schematic (``signoff sim signoff/paveclass.toml main --corner tt,ss_hot
 --schematic`` for the chosen point, and the same bench under the variant's
 configuration for the nominal one).
 
-.. list-table:: Chosen and nominal point, ``main`` bench, whole amplifier, schematic
+.. list-table:: Chosen and nominal point, ``main`` bench, whole amplifier, schematic, ``make nominal`` on the final sizes
    :header-rows: 1
 
    * - Figure
@@ -319,40 +319,45 @@ configuration for the nominal one).
      - ss_hot, chosen
      - ss_hot, nominal
    * - Output power (dBm)
-     - 9.33
-     - 8.51
-     - 6.94
-     - 5.94
+     - 9.35
+     - 8.53
+     - 7.05
+     - 6.08
    * - Drain efficiency (%)
-     - 40.9
-     - 37.8
-     - 33.5
-     - 27.5
+     - 41.0
+     - 38.0
+     - 33.8
+     - 27.9
    * - Peak drain voltage (V)
-     - 2.48
-     - 3.50
-     - 2.73
-     - 3.55
+     - 2.52
+     - 3.53
+     - 2.75
+     - 3.58
    * - Drain voltage at turn-on (V)
-     - 0.82
+     - 0.80
      - 0.49
      - 0.76
      - 0.55
    * - Power-added efficiency (%)
-     - 30.8
-     - 27.7
-     - 24.8
-     - 20.0
+     - 28.8
+     - 25.8
+     - 23.6
+     - 19.2
    * - Peak common node (V)
-     - 1.01
+     - 1.02
      - 1.01
      - 0.96
      - 0.96
+   * - Second harmonic (dBc)
+     - -22.4
+     - -17.9
+     - -25.9
+     - -18.3
 
 The nominal point switches on with the drain 0.2 to 0.3 V lower, but the
 larger excess reactance costs resonator loss and the smaller shunt capacitor
 lets the drain swing within 0.1 V of the 3.6 V limit. At ss_hot it misses the
-6 dBm and 30 % rows (5.94 dBm, 27.5 %), which the chosen point meets on the
+30 % row (27.9 %) and keeps only 0.08 dB of the 6 dBm row, which the chosen point meets on the
 schematic. The map shows the same on the stack alone. At ``rl`` 26 ohm with
 the 4.07 nH choke, duty 0.5 and 60 ps, ``xe`` of 1.152 ``rl`` and no shunt
 give 6.20 dBm and 29.2 % at ss_hot, against 7.12 dBm and 35.0 % at the chosen

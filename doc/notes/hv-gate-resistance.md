@@ -1,4 +1,4 @@
-# Cascode gate behind the hv model's own resistance
+# Cascode gate resistance per instance
 
 The common node reached 1.42 V at ff_cold at each LO start (1.31 V in steady running), and the output power at ss_hot was 4.40 dBm (main bench, schematic). Both were first put down to the hv on-resistance and to the drain overshoot after the long first on-times. The waveforms showed that the common-node peak follows the drain's rise and the turn-off current rather than the clamp level: the second drain pulse after the LO start (2.30 V, 36 mA at turn-off) lifted the common node to 1.42 V, steady pulses (1.89 V) to 1.31 V.
 
@@ -20,3 +20,21 @@ The cascode was split into instances of 100 um, each with its own gate connectio
 | stack only, ss_hot, 800 um | 16 x 50 um | 0.864 V | 1.86 V | 7.69 dBm | 40.3% |
 
 All other sizes were those of the first cut in these runs (stack-only runs: lv 400 um, 3.2 nH, 500 fF, no excess reactance, 55% duty). With the common node at 1.14 V at ff_cold it no longer follows the drain, and the mid-peak rows no longer bind. The drain now swings further at each LO start, because the long first on-times at ss (1.1 to 1.6 ns) build the choke current through a stronger switch. The layout must draw the cascode as separate devices of 100 um, each with its own gate contact, because extraction gives one gate resistance per device. The earlier maps and the soft-switching search used one hv instance and overstate the hv loss.
+
+## Extracted core against schematic
+
+In the first drawing the hv device was one schematic instance of 100 fingers and the extraction gave 100 one-finger instances. There the main bench at tt gave 7.82 dBm and 45.0% drain efficiency, against 6.73 dBm and 37.4% on the schematic of the first cut. The kit's hv model carries a fixed gate resistance (rgo, 35 ohm) in every instance. The schematic has one instance of 100 fingers, so about 35 ohm sits between the bias pin and the cascode gate, while the extraction gives 100 instances of one finger, about 0.35 ohm in parallel. A schematic with the hv device written as 100 one-finger instances (same total width, the extraction's junction areas, the first cut's wire estimates) gave 7.89 dBm and 44.8%, so the gain comes from the model and not from the layout. The drawn gate is a poly finger of 5 um fed from one end through a Metal1 strip and Metal3 spines, whose resistance is not extracted (capacitance only). Figures from the extracted core should be compared with the split schematic, not with the single-instance one.
+
+## Final core
+
+The schematic writes the 800 um cascode as eighty instances of two 5 um fingers (about 0.44 ohm of model gate resistance in parallel), and Magic extracts the drawn device as 160 one-finger instances (about 0.22 ohm). The benches simulate that extraction with the parallel fingers merged through m, which keeps one gate resistance per finger. The table compares the bias pin's ripple (peak to peak from 12 to 22 ns) and the output of both.
+
+| Corner | Netlist | Bias-pin ripple | Output power | Drain efficiency |
+|---|---|---|---|---|
+| tt | schematic | 35.1 mV | 9.35 dBm | 41.0% |
+| tt | extracted | 31.7 mV | 9.48 dBm | 40.7% |
+| ss_hot | schematic | 23.6 mV | 7.05 dBm | 33.8% |
+| ss_hot | extracted | 21.0 mV | 7.19 dBm | EXTRACTED_SS_HOT_EFF% |
+
+Schematic rows are `signoff sim signoff/paveclass.toml main --corner tt,ss_hot --schematic`, extracted rows the `main` bench of `signoff run signoff/paveclass.toml` on the final core. Halving the model gate resistance again lowers the pin ripple by about a tenth and adds 0.13 to 0.14 dB. The rest of the shift is the extracted wiring and junction areas (budget document). The remaining difference between the two netlists is small against the 1.1 dB of the first drawing, because eighty instances already put the cascode's gate time constant near a picosecond.
+

@@ -3,7 +3,7 @@
 The first cut gave 4.40 dBm at ss_hot (main bench, schematic) against the 6 dBm of row `pout`, with 31.3% drain efficiency. The stack took 36% of the drain power. At ss_hot the hv device has 13.3 ohm at 30 mA and the lv device 2.4 ohm (stack bench, schematic), a third of R_L 49 ohm, so the switch rather than the load line set the current.
 
 ## Attempt 1: cascode gate resistance
-The kit's hv model puts 35 ohm of gate resistance in every instance (note "Cascode gate behind the hv model's own resistance"). Writing the 500 um cascode as fifty instances, as the layout draws it, raised the main bench at ss_hot to 5.62 dBm and 37.5% on the schematic and 5.50 dBm and 37.5% on the extracted core. Still 0.5 dB short.
+The kit's hv model puts 35 ohm of gate resistance in every instance (note "Cascode gate resistance per instance"). Writing the 500 um cascode as fifty instances, as the layout draws it, raised the main bench at ss_hot to 5.62 dBm and 37.5% on the schematic and 5.50 dBm and 37.5% on the extracted core. Still 0.5 dB short.
 
 ## Attempt 2: lower R_L alone
 With the same devices and network, R_L of 40 and 35 ohm gave 5.30 and 5.14 dBm on the extracted core at ss_hot (33.8% and 31.5%), against 5.50 dBm at 49 ohm. A lower load line asks for more current from a switch whose on-resistance already limits it, so R_L alone cannot close the row.
