@@ -10,7 +10,7 @@ xs1nn s1n in vss vss sg13_lv_nmos w=22u l=0.13u ng=7 $ releases xs2n ahead of th
 * Its timing moves in phase with the rail, as stage 2 does. Because it sits on the raw rail,
 * it also holds xs2p off while the quiet rails lag at power-up.
 xs1pp s1p in vdd_driver vdd_driver sg13_lv_pmos w=30u l=0.13u ng=8 $ turns xs2p off ahead of the xs2n turn-on
-xs1pn s1p in vss vss sg13_lv_nmos w=36u l=0.13u ng=12 $ sets the switch turn-on edge through xs2p; trimmed with xs1np for 52% duty at tt and ss_hot
+xs1pn s1p in vss vss sg13_lv_nmos w=30u l=0.13u ng=10 $ sets the switch turn-on edge through xs2p; trimmed on the extracted core for 51.6 to 54.0% duty over mismatch at tt
 
 * stage 2, raw rail
 xs2p gate s1p vdd_driver vdd_driver sg13_lv_pmos w=300u l=0.13u ng=60 $ 32 to 45 ps turn-on (20 to 80%, tt to ss_hot) into the switch gate

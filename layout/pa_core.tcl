@@ -1,7 +1,7 @@
 # sizes as in cells/pa_core.sp: total width (um), length (um), fingers
 array set size {
     s1pp {30  0.13 8}
-    s1pn {36  0.13 12}
+    s1pn {30  0.13 10}
     s1np {18  0.13 5}
     s1nn {22  0.13 7}
     s2p  {300 0.13 60}
