@@ -110,13 +110,13 @@ last 20 carrier periods:
   rail, averaged over the window
 
 The real drive lies between and a little beyond the two edges. With the
-extracted core the switch gate's edges run from 44 ps at ff_cold to 94 ps at
+extracted core the switch gate's edges run from 38 ps at ff_cold to 82 ps at
 ss_hot (``make gate-edges``, which reads them from the ``main`` bench), and on
 the schematic they are 58 ps at tt and 82 ps at ss_hot (the runs of ``make
 nominal`` read by ``sizing/gate_edges.py measure``). At the edge nearer the
-real one, the map's chosen point is within 0.1 dB and 1.1 % of the whole
-amplifier at tt, ss_hot, ss_cold and ff_hot. At ff_cold, whose 44 ps edges are
-outside the map, it reads 0.08 dB and 1.4 % low at 60 ps.
+real one, the map's chosen point is within 0.25 dB and 1.7 % of the whole
+amplifier at every corner. At ff_hot and ff_cold, whose edges are faster than
+60 ps, it reads up to 0.24 dB low.
 
 .. list-table:: Switch-gate edges and the chosen point, map against the whole amplifier
    :header-rows: 1
@@ -127,28 +127,28 @@ outside the map, it reads 0.08 dB and 1.4 % low at 60 ps.
      - Map, 60 ps (dBm at %)
      - Map, 90 ps (dBm at %)
    * - tt
-     - 65.8 / 62.0
-     - 9.25 at 41.4
+     - 52.4 / 59.2
+     - 9.42 at 41.1
      - 9.18 at 41.2
      - 8.94 at 40.3
    * - ss_hot
-     - 93.6 / 93.8
-     - 6.72 at 33.5
+     - 75.1 / 88.5
+     - 7.06 at 33.3
      - 7.12 at 35.0
      - 6.71 at 34.0
    * - ss_cold
-     - 85.5 / 87.5
-     - 7.85 at 40.8
+     - 68.2 / 81.9
+     - 8.35 at 41.3
      - 8.34 at 42.7
      - 7.76 at 40.9
    * - ff_hot
-     - 52.3 / 49.2
-     - 9.77 at 39.6
+     - 41.5 / 45.3
+     - 9.90 at 39.5
      - 9.74 at 38.5
      - 9.63 at 37.6
    * - ff_cold
-     - 46.5 / 42.2
-     - 10.73 at 46.7
+     - 37.0 / 39.6
+     - 10.86 at 46.6
      - 10.65 at 45.3
      - 10.51 at 44.5
 
@@ -319,45 +319,45 @@ configuration for the nominal one).
      - ss_hot, chosen
      - ss_hot, nominal
    * - Output power (dBm)
-     - 9.35
-     - 8.53
-     - 7.05
-     - 6.08
+     - 9.26
+     - 8.45
+     - 6.83
+     - 5.80
    * - Drain efficiency (%)
-     - 41.0
-     - 38.0
-     - 33.8
-     - 27.9
+     - 41.3
+     - 38.1
+     - 33.9
+     - 27.7
    * - Peak drain voltage (V)
-     - 2.52
-     - 3.53
-     - 2.75
+     - 2.47
+     - 3.51
+     - 2.73
      - 3.58
    * - Drain voltage at turn-on (V)
-     - 0.80
+     - 0.77
      - 0.49
-     - 0.76
-     - 0.55
+     - 0.72
+     - 0.58
    * - Power-added efficiency (%)
      - 28.8
      - 25.8
-     - 23.6
-     - 19.2
+     - 23.4
+     - 18.8
    * - Peak common node (V)
      - 1.02
      - 1.01
      - 0.96
      - 0.96
    * - Second harmonic (dBc)
-     - -22.4
+     - -22.9
      - -17.9
-     - -25.9
-     - -18.3
+     - -25.6
+     - -17.7
 
-The nominal point switches on with the drain 0.2 to 0.3 V lower, but the
+The nominal point switches on with the drain 0.15 to 0.3 V lower, but the
 larger excess reactance costs resonator loss and the smaller shunt capacitor
 lets the drain swing within 0.1 V of the 3.6 V limit. At ss_hot it misses the
-30 % row (27.9 %) and keeps only 0.08 dB of the 6 dBm row, which the chosen point meets on the
+6 dBm and 30 % rows (5.80 dBm, 27.7 %), which the chosen point meets on the
 schematic. The map shows the same on the stack alone. At ``rl`` 26 ohm with
 the 4.07 nH choke, duty 0.5 and 60 ps, ``xe`` of 1.152 ``rl`` and no shunt
 give 6.20 dBm and 29.2 % at ss_hot, against 7.12 dBm and 35.0 % at the chosen

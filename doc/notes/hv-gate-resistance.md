@@ -31,10 +31,10 @@ The schematic writes the 800 um cascode as eighty instances of two 5 um fingers 
 
 | Corner | Netlist | Bias-pin ripple | Output power | Drain efficiency |
 |---|---|---|---|---|
-| tt | schematic | 35.1 mV | 9.35 dBm | 41.0% |
-| tt | extracted | 31.7 mV | 9.48 dBm | 40.7% |
-| ss_hot | schematic | 23.6 mV | 7.05 dBm | 33.8% |
-| ss_hot | extracted | 21.0 mV | 7.19 dBm | EXTRACTED_SS_HOT_EFF% |
+| tt | schematic | 34.8 mV | 9.26 dBm | 41.3% |
+| tt | extracted | 31.5 mV | 9.42 dBm | 41.1% |
+| ss_hot | schematic | 23.3 mV | 6.83 dBm | 33.9% |
+| ss_hot | extracted | 20.7 mV | 7.06 dBm | 33.3% |
 
-Schematic rows are `signoff sim signoff/paveclass.toml main --corner tt,ss_hot --schematic`, extracted rows the `main` bench of `signoff run signoff/paveclass.toml` on the final core. Halving the model gate resistance again lowers the pin ripple by about a tenth and adds 0.13 to 0.14 dB. The rest of the shift is the extracted wiring and junction areas (budget document). The remaining difference between the two netlists is small against the 1.1 dB of the first drawing, because eighty instances already put the cascode's gate time constant near a picosecond.
+Schematic rows are `signoff sim signoff/paveclass.toml main --corner tt,ss_hot --schematic`, extracted rows the `main` bench of `signoff run signoff/paveclass.toml` on the final core. On the extracted core the pin ripple is about a tenth lower and the output power 0.16 to 0.23 dB higher. Both the halved model gate resistance and the extracted wiring and junction areas contribute, and no run separated the two. The difference between the two netlists is small against the 1.1 dB of the first drawing, because eighty instances already put the cascode's gate time constant near a picosecond.
 
