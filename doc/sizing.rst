@@ -113,10 +113,10 @@ The real drive lies between and a little beyond the two edges. With the
 extracted core the switch gate's edges run from 38 ps at ff_cold to 82 ps at
 ss_hot (``make gate-edges``, which reads them from the ``main`` bench), and on
 the schematic they are 58 ps at tt and 82 ps at ss_hot (the runs of ``make
-nominal`` read by ``sizing/gate_edges.py measure``). At the edge nearer the
-real one, the map's chosen point is within 0.25 dB and 1.7 % of the whole
-amplifier at every corner. At ff_hot and ff_cold, whose edges are faster than
-60 ps, it reads up to 0.24 dB low.
+nominal`` read by ``sizing/gate_edges.py measure``). At ss_hot and ss_cold the
+whole amplifier is within 0.06 dB of the map's 60 ps figure, although its
+edges are 75 to 82 ps, and its drain efficiency is up to 1.7 % lower. At tt,
+ff_hot and ff_cold it is 0.16 to 0.24 dB above the 60 ps figure.
 
 .. list-table:: Switch-gate edges and the chosen point, map against the whole amplifier
    :header-rows: 1
