@@ -6,8 +6,8 @@ places the kit's own device generators and draws the wiring between them in a
 few rectangles of its own. The switch is in the middle of the cell: one row
 of lv fingers between two rows of hv fingers, so that every lv drain meets an
 hv source across a short Metal3 band. The drivers are placed to the left of
-the switch and the shunt capacitor to its right. The cell measures 136.0 um
-by 27.4 um (3726 um2, ``pa_core.area_um2``) and the switch is symmetric about
+the switch and the shunt capacitor to its right. The cell measures 147.2 um
+by 27.4 um (4033 um2, ``pa_core.area_um2``) and the switch is symmetric about
 the lv row.
 
 .. figure:: figures/pa_core_layout.png
@@ -199,11 +199,11 @@ The cut limits are taken for one cut.
      - the capacitor's own current only
 
 The common node is sized for the mean switch current, which is the drain
-rail's DC current (14 mA at tt, from the drain-rail power of 12.60 mW in the
-error budget's main run). Each lv ``mid`` strip end has 1 Via1 and 2 Via2,
+rail's DC current (24 mA at tt and 28 mA at ff_cold, from the drain-rail power
+of the ``main`` bench on the extracted core). Each lv ``mid`` strip end has 1 Via1 and 2 Via2,
 and each hv ``mid`` strip 2 Via2 and the generator's 4 Via1. Together these
-carry 48 mA by the same rule, which covers the mean several times over but
-not the 120 mA peak. Every further cut would add Metal2 and Metal3 on
+carry 48 mA by the same rule, which covers the mean but not the 120 mA
+peak, because the rule bounds the average current. Every further cut would add Metal2 and Metal3 on
 ``mid`` beside vss strips.
 
 The stage-2 rails carry the charging and discharging current of the switch
@@ -228,10 +228,8 @@ from the project's root, and ``make signoff`` builds the GDS first.
 top of the script, as total width, length and fingers. The hv finger count
 must be even, and a unit test holds the table equal to
 ``cells/pa_core.sp``. The floorplan follows the sizes, so new sizes are a
-table edit and a rerun. With stage 2 at 300/150 um (60 and 30 fingers) and
-stage 1 at 36/45/21/24 um, the same script gives a cell 150.3 um long
-(4117 um2) that passes the whole sign-off run, with the same ``stack_cout``
-and 164 fF of wiring on ``gate``.
+table edit and a rerun. The stage-1 trim for duty on the extracted core
+(``xs1pn`` from 36 to 30 um) was made that way.
 
 Results
 -------
@@ -249,7 +247,7 @@ core, unless a row names another run.
    * - LVS
      - match, 9 devices and 6 ports
    * - Extraction (capacitance only)
-     - 455.7 fF of wiring (``pa_core.wiring_fF``)
+     - 503.0 fF of wiring (``pa_core.wiring_fF``)
    * - ``stack_cout``, at most 460.6 fF
      - 376.4 fF at tt, 379.6 fF at ss_hot, 374.7 fF at ff_cold: met
 
@@ -277,12 +275,25 @@ device, and 38 fF to vss. Of the last, 7 fF is the cost of the four-cut drain
 stacks, because an extraction with one cut of each via on every drain strip
 gave 31 fF.
 The common node carries 176 fF of wiring, 95 fF of it to vss, and the switch
-gate 135 fF.
+gate 164 fF. Wire resistance is not extracted. The switch gate is fed from its
+left end through a Metal1 and Metal2 bus of about 6.4 ohm end to end (an
+estimate from sheet resistance), which with the 0.9 pF of lv gate gives a
+distributed time constant of about 3 ps, against gate edges of 38 to 89 ps.
 
 The extracted netlist is flat and numbered by Magic. The lv device becomes
 120 one-finger instances, the hv device 160, and the numbers change with the
 layout, so the benches probe only labelled nets (``mid``, ``gate``, ``s1p``,
-``s1n``). The split of the stack loss by device is the ``split`` bench
+``s1n``). About 400 one-finger devices made the ``main`` bench take 11
+minutes a corner, so ``make layout`` also writes a copy in which fingers with
+the same nets, model and geometry become one instance with ``m`` set to their
+count (``layout/merge_fingers.py``, with a unit test). Parallel instances are
+exactly one multiplied device, and the kit's hv model keeps its gate
+resistance per instance under ``m``. The ``main`` bench at tt gave the same
+output power, efficiency, peaks and bias ripple to six digits on both netlists
+(9.48466 dBm on the core before the stage-1 trim) in 41 s instead of 11
+minutes. ``signoff/paveclass.toml`` names the merged copy as the core's
+extracted netlist, and signoff matches it against the schematic by LVS before
+every run. ``signoff/pa_core.toml`` keeps Magic's own netlist. The split of the stack loss by device is the ``split`` bench
 (``make loss-split``), which runs on the schematic.
 
 Shunt-capacitor re-centring
@@ -290,5 +301,31 @@ Shunt-capacitor re-centring
 
 The total drain capacitance with the switch off (``stack.cdrain_ff``) must
 equal the schematic's value within 2% at tt once the shunt capacitor is
-re-centred. At the present sizes the extracted core is 9.3 fF (1.0%) above the
-schematic, so the 20 um capacitor stands.
+re-centred. The sizes were frozen after the driver change, and the drawn core
+was then extracted.
+
+.. list-table:: Re-centring record, ``stack`` bench at tt
+   :header-rows: 1
+
+   * - Step
+     - Shunt capacitor
+     - ``cdrain_ff``, extracted
+     - ``cdrain_ff``, schematic
+     - Difference
+   * - Before
+     - 20 um square cap_cmim
+     - 979.6 fF
+     - 970.2 fF
+     - +9.4 fF (+1.0%)
+   * - After
+     - 20 um square cap_cmim, unchanged
+     - 979.6 fF
+     - 970.2 fF
+     - +9.4 fF (+1.0%)
+
+The extracted core is within 2% of the design value before any change, so
+the capacitor was not resized. A step of the square's side by one grid point
+(5 nm) moves the capacitor by about 0.3 fF, so a re-centre to zero was
+possible but would change no row by a measurable amount. The extracted column
+is ``signoff run signoff/pa_core.toml`` on the final core, the schematic
+column ``signoff sim signoff/pa_core.toml stack --corner tt --schematic``.
