@@ -277,7 +277,7 @@ gave 31 fF.
 The common node carries 176 fF of wiring, 95 fF of it to vss, and the switch
 gate 164 fF. Wire resistance is not extracted. The switch gate is fed from its
 left end through a Metal1 and Metal2 bus of about 6.4 ohm end to end (an
-estimate from sheet resistance), which with the 0.9 pF of lv gate gives a
+estimate from sheet resistance), which with about 0.8 pF of lv gate gives a
 distributed time constant of about 3 ps, against gate edges of 38 to 89 ps.
 
 The extracted netlist is flat and numbered by Magic. The lv device becomes
@@ -324,8 +324,6 @@ was then extracted.
      - +9.4 fF (+1.0%)
 
 The extracted core is within 2% of the design value before any change, so
-the capacitor was not resized. A step of the square's side by one grid point
-(5 nm) moves the capacitor by about 0.3 fF, so a re-centre to zero was
-possible but would change no row by a measurable amount. The extracted column
+the capacitor was not resized. The extracted column
 is ``signoff run signoff/pa_core.toml`` on the final core, the schematic
 column ``signoff sim signoff/pa_core.toml stack --corner tt --schematic``.
