@@ -4,13 +4,15 @@ Error budget
 paveclass converts drain-rail power into carrier power at the 50 ohm load
 through a cascode switch, a choke, a series resonator and an L-match. Every
 element between the rail and the load takes a share of the drain power, and
-the driver's own power comes on top. The budget below is first the plan,
-then the first cut as simulated.
+the driver's own power comes on top.
 
-All measured figures come from ``signoff run signoff/paveclass.toml`` on
-schematics with estimated wire loads (``main``, ``ripple_driver`` and
-``ripple_drain`` benches), unless a row names another run. No layout has
-been drawn, so no figure is from an extracted netlist.
+Unless a table names another run, every figure is from ``signoff run
+signoff/paveclass.toml`` on the extracted ``pa_core`` at the commit that
+trimmed the stage-1 turn-on NMOS to 30 um (the run behind the README's
+table). The LO buffer, predriver and decoupling are schematics in every run.
+Schematic figures are from ``signoff sim signoff/paveclass.toml main
+ripple_driver ripple_drain startup loop duty stack --corner tt,ss_hot
+--schematic`` at the same commit.
 
 Design point
 ------------
@@ -22,14 +24,14 @@ Design point
      - Value
      - Reason
    * - Class-E load R_L
-     - 49 ohm
-     - the L-match loss nearly vanishes (match Q 0.14)
+     - 26 ohm
+     - the highest load whose C_E stays above the stack capacitance of an 800 um cascode at every corner
    * - C_E = 0.1836/(omega R_L), X = 1.152 R_L
-     - 244 fF, 56.4 ohm
-     - infinite-choke reference
-   * - Shunt capacitor (cap_cmim)
-     - 500 fF
-     - best drain efficiency of the whole amplifier at tt
+     - 460.6 fF, 30.0 ohm
+     - the specification's nominal point; the design departs from it (sizing document)
+   * - Shunt capacitor (cap_cmim, 20 um square)
+     - 603 fF
+     - flat optimum of output power and efficiency at ss_hot
    * - Excess reactance in the resonator
      - 15 ohm
      - same
@@ -37,84 +39,106 @@ Design point
      - 1.0
      - resonator loss falls with its reactance
    * - Choke
-     - 5 nH (X_ch = 1.6 R_L), Q 15, 5.1 ohm
-     - DC drop against RF current
+     - 4 nH, Q 15
+     - DC drop against RF current at R_L 26 ohm
    * - lv switch, hv cascode
-     - 400 um, 500 um
-     - 1.7 ohm and 5.1 ohm at tt
+     - 600 um, 800 um (eighty instances)
+     - 0.85 ohm and 2.1 ohm at ff_cold, 1.5 ohm and 5.9 ohm at ss_hot (``stack`` bench)
+   * - Stage 2, PMOS and NMOS
+     - 300 um, 150 um
+     - gate edges of 38 to 89 ps within the supply budget
 
-The finite-choke soft-switching conditions have no solution with the kit
-stack: below its clamp the common node adds about 1 pF to the drain, and the
-closest point (drain at 0.33 V at turn-on) costs half the output power. The
-first cut therefore switches on with the drain near 1 V. The search and the
-map behind these values are in the sizing document.
+The stack's own output capacitance is 373 to 380 fF on the extracted core
+(``stack_cout``), 81 to 88 fF under C_E. With omega r_on C_out the stack at
+ss_hot reads 7.4 ohm times 380 fF, 0.043.
 
 Loss budget
 -----------
 
-Shares are of the drain-rail power. The plan's figures assumed an ideal
-25 ps gate drive and a resonator of loaded Q near 2.
+Shares are of the drain-rail power, from the ``main`` bench. The split of the
+stack loss between the devices is the ``split`` bench (``make loss-split``),
+which runs on the schematic, so those two rows are schematic figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Element
      - Plan, tt
-     - Measured, tt
-     - Measured, ss_hot
+     - Extracted, tt
+     - Extracted, ss_hot
    * - Drain-rail power
-     -
-     - 12.60 mW
-     - 8.79 mW
+     - 
+     - 21.31 mW
+     - 15.24 mW
    * - Stack, total (lv, hv, common node, shunt capacitor)
      - 30 to 40%
-     - 6.22 mW (49.4%)
-     - 5.11 mW (58.2%)
-   * - of which lv channel
-     -
-     - 1.39 mW (11.0%)
-     - 1.15 mW (13.1%)
-   * - of which hv channel
-     -
-     - 3.40 mW (26.9%)
-     - 3.20 mW (36.4%)
-   * - of which shunt-capacitor ESR
-     - under 0.5%
-     - 0.001 mW
-     - 0.001 mW
+     - 8.15 mW (38.2%)
+     - 7.66 mW (50.3%)
+   * - of which lv channel (schematic)
+     - 
+     - 3.16 mW
+     - 2.52 mW
+   * - of which hv channel (schematic)
+     - 
+     - 4.75 mW
+     - 4.67 mW
    * - Choke, DC drop and RF
      - 12 to 16%
-     - 1.25 mW (9.9%)
-     - 0.69 mW (7.9%)
+     - 2.74 mW (12.8%)
+     - 1.57 mW (10.3%)
    * - Resonator, Q 20
      - 8 to 11%
-     - 0.31 mW (2.5%)
-     - 0.18 mW (2.1%)
+     - 0.73 mW (3.4%)
+     - 0.42 mW (2.7%)
    * - L-match, Q 20
      - 4 to 7%
-     - 0.07 mW (0.5%)
-     - 0.04 mW (0.5%)
+     - 0.88 mW (4.1%)
+     - 0.50 mW (3.3%)
    * - Carrier at the load
      - about 34%
-     - 4.72 mW, 6.73 dBm (37.4%)
-     - 2.75 mW, 4.40 dBm (31.3%)
-   * - Driver rail (buffer, predriver, stages 1 and 2, filter)
+     - 8.75 mW, 9.42 dBm (41.1%)
+     - 5.08 mW, 7.06 dBm (33.3%)
+   * - Driver rail (buffer, predriver, stages 1 and 2, filters)
      - 4 mW or less
-     - 5.06 mW
-     - 3.64 mW
+     - 8.37 mW
+     - 6.02 mW
    * - Total supply power
      - 25 mW or less
-     - 17.67 mW
-     - 12.43 mW
+     - 29.70 mW
+     - 21.27 mW
 
 The stack total is exact (drain voltage times the current into the stack).
-The lv and hv rows count channel current only, so about 1.4 mW at tt is
-spent elsewhere in the stack: gate and junction currents of both devices and
-the charge that the hard turn-on dumps through them. The stack takes half
-the drain power, and the hv device alone more than a quarter. The resonator
-and the L-match take far less than planned because the loaded Q is 1.0 and
-R_L is close to 50 ohm. At ss_hot the hv device's share grows to 36% and
-the output power misses 6 dBm by 1.6 dB.
+The lv and hv rows count channel current only. The driver takes more than the
+plan because stage 2 was widened to speed the gate edges, which the output
+power at ss_hot needed. The total stays under the 35 mW row at tt.
+
+Harmonics
+---------
+
+The specification sets no limit on the harmonics. They are given at the 50
+ohm load for the radio's integrator, from the ``main`` bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Second harmonic
+     - Third harmonic
+   * - tt
+     - -22.0 dBc
+     - -41.9 dBc
+   * - ss_hot
+     - -26.3 dBc
+     - -37.0 dBc
+   * - ss_cold
+     - -24.1 dBc
+     - -36.6 dBc
+   * - ff_hot
+     - -21.3 dBc
+     - -44.8 dBc
+   * - ff_cold
+     - -21.1 dBc
+     - -42.2 dBc
 
 Supply ripple
 -------------
@@ -138,29 +162,33 @@ at -45 dBc for each sideband.
      - AM part
      - PM part
    * - tt
-     - -42.8 dBc
-     - -44.6 dBc
-     - -59.3 dBc
+     - -42.9 dBc
+     - -45.0 dBc
+     - -52.8 dBc
    * - ss_hot
-     - -42.5 dBc
-     - -45.5 dBc
-     - -59.1 dBc
+     - -44.9 dBc
+     - -46.2 dBc
+     - -52.0 dBc
    * - ss_cold
-     - -42.3 dBc
-     - -46.0 dBc
-     - -58.1 dBc
-
-The AM part is close to the plan. The sidebands are about 2 dB unequal, so
-a small phase modulation in quadrature adds to one side.
+     - -44.5 dBc
+     - -45.6 dBc
+     - -52.5 dBc
+   * - ff_hot
+     - -44.2 dBc
+     - -45.1 dBc
+     - -52.2 dBc
+   * - ff_cold
+     - -44.1 dBc
+     - -45.0 dBc
+     - -52.3 dBc
 
 Driver rail
 ~~~~~~~~~~~
 
 A timing deviation dt gives a sideband of pi f0 dt, so -33 dBc allows
-2.9 ps for 20 mV, and the plan budgets 0.10 ps/mV on the weighted timing
-(0.8 of the turn-off edge and 0.2 of the turn-on edge). The edge figures
-below are the in-phase part of each switch-gate edge's delay against the
-rail at the chip, positive when the edge comes later with a higher rail.
+2.9 ps for 20 mV. The edge figures are the in-phase part of each switch-gate
+edge's delay against the rail at the chip, positive when the edge comes later
+with a higher rail.
 
 .. list-table::
    :header-rows: 1
@@ -168,37 +196,298 @@ rail at the chip, positive when the edge comes later with a higher rail.
    * - Corner
      - Turn-on edge
      - Turn-off edge
-     - Weighted
      - Larger sideband
      - AM part
      - PM part
    * - tt
-     - -0.059 ps/mV
-     - +0.048 ps/mV
-     - +0.026 ps/mV
-     - -38.2 dBc
-     - -47.4 dBc
-     - -41.2 dBc
+     - -0.000 ps/mV
+     - +0.032 ps/mV
+     - -38.6 dBc
+     - -55.3 dBc
+     - -40.0 dBc
    * - ss_hot
-     - -0.114 ps/mV
-     - +0.101 ps/mV
-     - +0.058 ps/mV
-     - -34.1 dBc
-     - -40.7 dBc
-     - -38.5 dBc
+     - +0.044 ps/mV
+     - -0.004 ps/mV
+     - -37.4 dBc
+     - -53.9 dBc
+     - -37.5 dBc
    * - ss_cold
-     - -0.105 ps/mV
-     - +0.091 ps/mV
-     - +0.052 ps/mV
-     - -32.5 dBc
-     - -38.9 dBc
-     - -36.8 dBc
+     - +0.042 ps/mV
+     - -0.013 ps/mV
+     - -36.6 dBc
+     - -51.3 dBc
+     - -36.1 dBc
+   * - ff_hot
+     - -0.004 ps/mV
+     - +0.020 ps/mV
+     - -44.0 dBc
+     - -60.9 dBc
+     - -45.4 dBc
+   * - ff_cold
+     - -0.004 ps/mV
+     - +0.020 ps/mV
+     - -43.3 dBc
+     - -60.2 dBc
+     - -44.6 dBc
 
-The turn-off edge moves later with the rail, as the stage-2 arrangement
-intends, and the in-phase weighted timing is well inside the budget. The
-phase modulation is nevertheless the larger part, because it lags the rail
-by about 90 degrees: the quiet stages see the ripple through the RC filter,
-which shifts it by about 75 degrees at 48.8 MHz, and an in-phase edge cannot
-cancel a quadrature one. The two edges also move in opposite directions, so
-the pulse width follows the rail and adds amplitude modulation. The row
-misses at ss_cold by 0.5 dB and stays open.
+With stage 1 split between the raw and the quiet rail, the in-phase edge
+motion is a third of the first cut's, and the amplitude modulation has almost
+gone. What remains is phase modulation from the turn-on edge at the slow
+corners, whose stage-1 half runs on the raw rail. The note "Driver-ripple
+sideband at ss_cold" holds the change.
+
+Schematic against extracted core
+--------------------------------
+
+Every row at tt and ss_hot, on the schematic and on the extracted core. No
+row moves past its limit. The duty row is run at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt, schematic
+     - tt, extracted
+     - ss_hot, schematic
+     - ss_hot, extracted
+   * - ``pout`` (dBm)
+     - 9.26
+     - 9.42
+     - 6.83
+     - 7.06
+   * - ``drain_efficiency`` (%)
+     - 41.3
+     - 41.1
+     - 33.9
+     - 33.3
+   * - ``drain_peak`` (V)
+     - 2.47
+     - 2.54
+     - 2.73
+     - 2.72
+   * - ``mid_peak`` (V)
+     - 1.02
+     - 1.05
+     - 0.96
+     - 1.00
+   * - ``driver_ripple`` (dBc)
+     - -40.5
+     - -38.6
+     - -37.5
+     - -37.4
+   * - ``drain_ripple`` (dBc)
+     - -43.5
+     - -42.9
+     - -44.3
+     - -44.9
+   * - ``supply_power`` (mW)
+     - 28.50
+     - 29.70
+     - 19.72
+     - 21.27
+   * - ``buffer_startup`` (ns)
+     - 21.1
+     - 19.5
+     - 44.5
+     - 42.4
+   * - ``buffer_loop`` (deg)
+     - 92.2
+     - 92.2
+     - 94.3
+     - 94.3
+   * - ``driver_duty``, 16 samples (%)
+     - 49.1 to 51.7
+     - 51.6 to 54.0
+     - 47.7 to 52.6
+     - not run
+   * - ``pae``, stretch (%)
+     - 28.8
+     - 28.7
+     - 23.4
+     - 22.9
+   * - ``startup_drain_peak`` (V)
+     - 2.06
+     - 2.08
+     - 1.67
+     - 1.66
+   * - ``startup_mid_peak`` (V)
+     - 1.02
+     - 1.01
+     - 0.92
+     - 0.94
+   * - ``stack_cout`` (fF)
+     - 367.0
+     - 376.4
+     - 368.8
+     - 379.6
+   * - Second harmonic (dBc)
+     - -22.9
+     - -22.0
+     - -25.6
+     - -26.3
+   * - Third harmonic (dBc)
+     - -38.6
+     - -41.9
+     - -35.8
+     - -37.0
+
+The duty moves most. The drawn core adds 164 fF of wiring on the switch
+gate, which slows stage 2's turn-off edge, and with the stage-1 sizes trimmed
+on the schematic two of the 16 samples at tt read 55.1 and 55.3%. Stage 1's
+turn-on NMOS was trimmed on the extracted core, which gives the column above
+(note "Stage 2 wider than 1.5 times"). The output power rises by 0.16 to 0.23
+dB with extraction. The cascode's model gate resistance is halved there (160
+one-finger instances against eighty two-finger ones), and the note "Cascode
+gate resistance per instance" compares the two. The driver-rail sideband at
+tt moves by 1.9 dB but stays 5.6 dB inside its limit.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs every bench once at the crossings that the
+specification's ranges allow, outside CI, on the extracted core and without
+mismatch samples. The corners are defined in ``benches/crossings.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, temperature
+     - Drain rail, driver rail, bias
+     - Passives
+   * - ss_cold_high
+     - ss, -40 C
+     - 0.95 V, 1.32 V, 1.80 V
+     - worst case
+   * - ff_hot_low
+     - ff, 85 C
+     - 0.85 V, 1.08 V, 1.60 V
+     - best case
+   * - ss_hot_bcs
+     - ss, 85 C
+     - 0.85 V, 1.08 V, 1.60 V
+     - best case
+   * - ss_cold_bcs
+     - ss, -40 C
+     - 0.85 V, 1.08 V, 1.60 V
+     - best case
+   * - ff_hot_wcs
+     - ff, 85 C
+     - 0.95 V, 1.32 V, 1.80 V
+     - worst case
+   * - ff_cold_wcs
+     - ff, -40 C
+     - 0.95 V, 1.32 V, 1.80 V
+     - worst case
+
+.. list-table:: Crossings, extracted core, ``make crossings``
+   :header-rows: 1
+
+   * - Row
+     - ss_cold_high
+     - ff_hot_low
+     - ss_hot_bcs
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - ff_cold_wcs
+   * - ``pout`` (dBm)
+     - 10.40
+     - 8.34
+     - 6.54
+     - 7.85
+     - 9.84
+     - 10.78
+   * - ``drain_efficiency`` (%)
+     - 45.8
+     - 36.7
+     - 32.5
+     - 39.8
+     - 39.2
+     - 46.1
+   * - ``drain_peak`` (V)
+     - 3.32
+     - 2.09
+     - 2.33
+     - 3.37
+     - 2.54
+     - 2.91
+   * - ``mid_peak`` (V)
+     - 1.14
+     - 0.96
+     - 1.00
+     - 1.03
+     - 1.14
+     - 1.17
+   * - ``driver_ripple`` (dBc)
+     - -39.0
+     - -38.2
+     - -35.3
+     - -33.8
+     - -44.5
+     - -43.6
+   * - ``drain_ripple`` (dBc)
+     - -42.6
+     - -43.1
+     - -53.0
+     - -54.7
+     - -44.0
+     - -43.7
+   * - ``supply_power`` (mW)
+     - 33.7
+     - 25.9
+     - 19.9
+     - 21.4
+     - 36.0
+     - 36.7
+   * - ``buffer_startup`` (ns)
+     - 22.3
+     - 17.4
+     - 53.1
+     - 53.5
+     - 15.8
+     - 16.2
+   * - ``buffer_loop`` (deg)
+     - 89.3
+     - 96.8
+     - 98.3
+     - 96.9
+     - 100.4
+     - 96.1
+   * - ``startup_drain_peak`` (V)
+     - 2.26
+     - 1.90
+     - 1.69
+     - 1.86
+     - 2.13
+     - 2.31
+   * - ``startup_mid_peak`` (V)
+     - 1.10
+     - 0.96
+     - 0.94
+     - 0.98
+     - 1.14
+     - 1.17
+   * - ``stack_cout`` (fF)
+     - 377.8
+     - 375.2
+     - 379.6
+     - 380.0
+     - 373.1
+     - 374.7
+   * - ``duty``, no mismatch (%)
+     - 51.5
+     - 53.8
+     - 49.4
+     - 50.1
+     - 51.1
+     - 50.6
+
+Two cases miss. Start-up at ss with best-case passives takes 53.1 ns
+(ss_hot_bcs) and 53.5 ns (ss_cold_bcs) against the 50 ns row. There the
+steady duty is 49.4 to 50.1%, and during start-up the duty climbs towards it
+as the filtered input rail settles, reaching 45% only after 53 ns. It stands
+in the open list as ``crossing_startup``. The supply power exceeds 35 mW at
+ff_hot_wcs and ff_cold_wcs (36.0 and 36.7 mW), where the specification bounds
+it at typical only. The driver-rail sideband at ss_cold_bcs, -33.8 dBc, is
+the smallest margin of any row at any crossing. The drain efficiency stays at
+or above 32.5% and the output power at or above 6.54 dBm at every crossing.
