@@ -44,17 +44,16 @@ sign-off pending list.
      - The stack loss dominates, and output power and efficiency at ss_hot
        fall below the limits.
      - high
-     - Widths, R_L, resonator Q and choke were chosen from the map of output
-       power against drain efficiency at tt and ss_hot. Output power at
-       ss_hot still misses and is pending.
-     - ``make map``; rows ``pout`` and ``drain_efficiency`` at ss_hot.
+     - Widths, R_L, resonator Q and choke come from the map at five corners
+       (L2). The extracted core gives 7.06 dBm and 33.3% at ss_hot.
+     - ``make map``; rows ``pout`` and ``drain_efficiency`` at every corner.
    * - R4
      - With the bias at 1.8 V the common node rises to 1.25 to 1.45 V at the
        ff corners.
      - medium
-     - Open. The first cut reaches 1.31 V in steady running at ff_cold and
-       1.42 V at each LO start.
-     - ``mid_peak`` at ff_hot and ff_cold.
+     - The cascode is written and drawn as many instances (L5), and the
+       common node peaks at 1.17 V at ff_cold on the extracted core.
+     - ``mid_peak`` and ``startup_mid_peak`` at every corner.
    * - R5
      - A model with a constant on-resistance and a linear output capacitance
        reads 0.8 to 1.35 dB high at ss.
@@ -100,8 +99,9 @@ sign-off pending list.
        holds it under C_E(26 ohm) = 460.6 fF at every corner on the
        extracted core. The nominal point of the rule was run on the whole
        amplifier beside the chosen one (sizing document). The chosen point
-       still departs from it, and the departure stands in the open list as
-       ``classe_sizing`` with the nominal point's figures.
+       still departs from it, because the nominal point misses 6 dBm and
+       30% at ss_hot (5.80 dBm, 27.7%, schematic). The departure stands in
+       the open list as ``classe_sizing`` with those figures.
      - ``stack`` bench and ``stack_cout`` in both configurations;
        ``make nominal``.
    * - L2
@@ -112,7 +112,7 @@ sign-off pending list.
      - The map covers that region at all five corners (sizing document).
        hv 800 um as eighty instances, lv 600 um, R_L 26 ohm, a 4 nH choke,
        15 ohm of excess reactance and stage 2 at 300/150 um. The row is met
-       at every corner on the extracted core (README).
+       at every corner on the extracted core, with 7.06 dBm at ss_hot.
      - ``make map``; ``pout`` and ``drain_efficiency`` at every corner.
    * - L3
      - The harmonics at the load were not reported (H2 -26.6 dBc and H3
@@ -139,7 +139,8 @@ sign-off pending list.
      - The cause was the cascode's gate resistance, which the kit's hv model
        places in every instance. With the hv device written and drawn as
        many instances the internal gate follows the decoupled pin, and the
-       peak fell below 1.2 V with the bias range unchanged (note "Cascode
+       peaks are 1.17 V and 1.16 V on the extracted core with the bias range
+       unchanged (note "Cascode
        gate resistance per instance").
      - ``mid_peak`` and ``startup_mid_peak`` at ff_cold.
    * - L6
