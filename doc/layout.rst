@@ -291,9 +291,12 @@ exactly one multiplied device, and the kit's hv model keeps its gate
 resistance per instance under ``m``. The ``main`` bench at tt gave the same
 output power, efficiency, peaks and bias ripple to six digits on both netlists
 (9.48466 dBm on the core before the stage-1 trim) in 41 s instead of 11
-minutes. ``signoff/paveclass.toml`` names the merged copy as the core's
-extracted netlist, and signoff matches it against the schematic by LVS before
-every run. ``signoff/pa_core.toml`` keeps Magic's own netlist. The split of the stack loss by device is the ``split`` bench
+minutes. Both configurations name the merged copy as the core's extracted
+netlist. ``signoff/pa_core.toml`` matches it against the schematic in its
+``lvs`` and ``pex`` checks on every run, and ``signoff/paveclass.toml``, of
+kind models, simulates it without a check of its own. The ``stack`` bench
+gave the same ``cout_ff`` at tt on Magic's netlist and on the merged one
+(376.384 fF). The split of the stack loss by device is the ``split`` bench
 (``make loss-split``), which runs on the schematic.
 
 Shunt-capacitor re-centring

@@ -69,7 +69,7 @@ Both set up a virtual environment in `build/venv` from `requirements.txt` first.
 | `benches/` | ngspice decks, one a bench, and the shared amplifier fixture |
 | `paveclass/` | measurement code: raw-file reader, FFT over whole periods, sidebands, AM/PM split, cycle duty and edge timing, bench post scripts |
 | `sizing/` | the Class-E sizing map, the nominal point, the gate-edge reader and the soft-switching search |
-| `layout/` | the Magic script that draws `pa_core` with its size table, the finger-merging step for its extraction, and the figure's generator |
+| `layout/` | the Magic script that draws `pa_core` with its size table, the configuration that extracts it and the finger-merging step, and the figure's generator |
 | `signoff/` | the sign-off configurations (the amplifier, and `pa_core` alone), the locked limits and the open list |
 | `tests/` | unit tests; `tests/cases/` holds the inputs the project writes itself |
 | `doc/` | error budget, sizing, layout, design review, and a note for each design failure in `doc/notes/` |
