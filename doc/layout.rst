@@ -136,7 +136,10 @@ driver row has a tie strip along its source side, 0.45 um from its active
 area, with Via1 to every source riser: p+ for the NMOS rows and n+ in the
 well for the PMOS rows, so the bodies are tied to the sources along the whole
 row. The farthest N+ point is the centre line of the lv row, 13.3 um from
-the tie rows.
+the tie rows. That figure was measured once with a KLayout script outside the
+project, on the drawing with stage 2 at 200/100 um, and the switch's cross
+section has not changed since. The project's own LU.b check is not written
+yet and stands in the open list.
 
 Buses and current density
 -------------------------
