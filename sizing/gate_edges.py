@@ -23,6 +23,7 @@ sys.path.insert(0, str(ROOT))
 from paveclass.cycles import crossing_times  # noqa: E402
 from paveclass.rawfile import RawError, read_raw  # noqa: E402
 from paveclass.spectrum import MeasureError, whole_periods, window_mean  # noqa: E402
+from nominal import figures  # noqa: E402
 
 CARRIER = 2.44e9
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
@@ -103,18 +104,6 @@ post = "{post} && python3 sizing/gate_edges.py measure --start {START:g} --perio
     return path
 
 
-def figures(folder: Path) -> dict[str, dict[str, float]]:
-    found = {}
-    for corner in CORNERS:
-        text = ""
-        for name in ("run.log", "post.log"):
-            log = folder / "spec/main" / corner / name
-            text += log.read_text() if log.is_file() else ""
-        found[corner] = {key: float(value) for key, value in
-                         re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)}
-    return found
-
-
 def run(args: argparse.Namespace) -> int:
     # signoff takes only an output folder of its own, so the configuration sits beside it
     config = write_config(args.out, args.schematic)
@@ -130,13 +119,14 @@ def run(args: argparse.Namespace) -> int:
     found = figures(runs)
     print(f"\n{'corner':<8} {'rise (ps)':>9} {'fall (ps)':>9} {'mean (ps)':>9} "
           f"{'pout (dBm)':>10} {'eff (%)':>8}")
-    for corner, values in found.items():
+    for corner in CORNERS:
+        values = found.get(corner, {})
         print(f"{corner:<8} {values.get('gate_rise_ps', np.nan):9.1f} "
               f"{values.get('gate_fall_ps', np.nan):9.1f} "
               f"{values.get('gate_edge_ps', np.nan):9.1f} "
               f"{values.get('pout_dbm', np.nan):10.2f} "
               f"{values.get('drain_eff_pct', np.nan):8.1f}")
-    missing = [corner for corner, values in found.items() if "gate_edge_ps" not in values]
+    missing = [corner for corner in CORNERS if "gate_edge_ps" not in found.get(corner, {})]
     if missing:
         print(f"error: no gate edges at {', '.join(missing)}", file=sys.stderr)
         return 1
