@@ -1,4 +1,4 @@
-* rl 26 ohm keeps C_E = 0.1836/(omega rl), 461 fF, above the drawn stack's 440 fF
+* rl 26 ohm keeps C_E = 0.1836/(omega rl), 461 fF, above the drawn stack's 373 to 380 fF
 * lch 4 nH and xe 15 ohm: flat optimum of output power and efficiency at ss_hot
 .subckt load_network vdd drain out rl=26 ql=1.0 xe=15 lch=4n
 .param w0 = {2*3.141592654*2.44e9}
