@@ -33,7 +33,7 @@ build/layout/pa_core.gds: layout/pa_core.tcl
 
 # Magic's extraction with parallel fingers merged into m; the whole-amplifier benches
 # simulate it, because 400 single-finger devices run fifteen times slower for the same figures
-build/extracted/pa_core_merged.spice: build/layout/pa_core.gds cells/pa_core.sp layout/merge_fingers.py
+build/extracted/pa_core_merged.spice: build/layout/pa_core.gds cells/pa_core.sp layout/extract.toml layout/merge_fingers.py
 	signoff extract layout/extract.toml pa_core --out build/extract-log
 	python3 layout/merge_fingers.py build/extracted/pa_core.spice $@
 
