@@ -1,6 +1,6 @@
 # paveclass
 
-paveclass is a 2.44 GHz cascode Class-E power amplifier for the radio of a wireless microcontroller, in IHP SG13G2. On its drawn and extracted core it delivers 9.4 dBm into 50 ohms at 41% drain efficiency from a 0.9 V drain rail at typical, and at least 7.06 dBm at 33% at every corner. The bench LO enters through an AC-coupled, resistively self-biased sg13_lv inverter and a predriver, and a tapered sg13_lv chain on a 1.08 to 1.32 V driver rail drives an sg13_lv switch under an sg13_hv common-gate device. Stage 2 runs from the raw driver rail. Stage 1 is split: the half that drives stage 2's PMOS runs from the raw rail, so its timing moves with stage 2's, and the half that drives stage 2's NMOS runs from an RC-filtered copy of the rail (`vdd_quiet`). A second RC section (`vdd_input`) feeds the LO buffer and the predriver. The choke, the series resonator and the L-match to 50 ohms are lumped elements outside the chip.
+paveclass is a 2.44 GHz cascode Class-E power amplifier for the radio of a wireless microcontroller, in IHP SG13G2. On its drawn and extracted core (the run of the results table below) it delivers 9.4 dBm into 50 ohms at 41% drain efficiency from a 0.9 V drain rail at typical, and at least 7.06 dBm at 33% at every corner. The bench LO enters through an AC-coupled, resistively self-biased sg13_lv inverter and a predriver, and a tapered sg13_lv chain on a 1.08 to 1.32 V driver rail drives an sg13_lv switch under an sg13_hv common-gate device. Stage 2 runs from the raw driver rail. Stage 1 is split: the half that drives stage 2's PMOS runs from the raw rail, so its timing moves with stage 2's, and the half that drives stage 2's NMOS runs from an RC-filtered copy of the rail (`vdd_quiet`). A second RC section (`vdd_input`) feeds the LO buffer and the predriver. The choke, the series resonator and the L-match to 50 ohms are lumped elements outside the chip.
 
 ```
  lo ──┤Cc├──┬─[inv]──[predriver]──┬─[stage 1, raw]───[stage 2 pmos]─┬─ gate ─┐     drain ── resonator ── L-match ── 50 ohm
