@@ -1,1 +1,0 @@
-"""Measurements on ngspice records of the paveclass benches."""

@@ -1,5 +1,3 @@
-"""Cycle-by-cycle duty, swing, settling and edge timing of a switching waveform."""
-
 from __future__ import annotations
 
 import math

@@ -1,9 +1,3 @@
-"""Figures of a bench from $SIGNOFF_DIR/<raw>.raw, one "name = number" a line.
-
-Anything that stops a figure (a missing or damaged record, a short window, a
-result that is not finite) prints an error and no figure at all, and exits 1.
-"""
-
 from __future__ import annotations
 
 import argparse

@@ -1,10 +1,3 @@
-"""Reader and writer for ngspice raw files, binary and ASCII, real and complex.
-
-Binary data is little-endian float64, point after point; a complex value is a
-(real, imaginary) pair, the scale included. The reader is strict, because a
-record cut short by a crashed run must never pass as a shorter one.
-"""
-
 from __future__ import annotations
 
 import re
@@ -96,6 +89,7 @@ def _split_header_line(line: str, where: str) -> tuple[str, str]:
     return key.strip().lower(), value.strip()
 
 
+# strict, because a record cut short by a crashed run must never pass as a shorter one
 def read_raw(path: str | Path) -> RawData:
     """Read the one plot of an ngspice raw file into a `RawData`."""
     path = Path(path)

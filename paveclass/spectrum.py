@@ -1,10 +1,3 @@
-"""Tone levels of a transient record.
-
-Records are resampled onto a uniform grid over whole periods before the FFT,
-so a frequency off the bin grid raises rather than leaking into its neighbours.
-Amplitudes are peak values.
-"""
-
 from __future__ import annotations
 
 import math

@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""Map the Class-E switch stack over a fixed grid at one corner.
-
-Every grid point is a stack-only transient run (kit lv and hv NMOS, the
-extracted wiring of pa_core, a cmim shunt capacitor and cells/load_network.sp)
-driven by an ideal trapezoid gate source with equal 10-90 % edges, a bench
-source for this exploration only and not the project's driver.
-"""
-
 from __future__ import annotations
 
 import argparse
@@ -204,6 +196,8 @@ def header(corner: Corner, title: str) -> list[str]:
     ]
 
 
+# ideal trapezoid drive with equal 10-90 % edges, for this exploration only
+# The project's driver is not simulated here.
 def gate_pulse(corner: Corner, duty: float, rise: float, fall: float) -> str:
     """Trapezoid of 10-90 % edges `rise` and `fall`, `duty` of the period above half the rail."""
     rise, fall = rise / 0.8, fall / 0.8
@@ -476,7 +470,7 @@ def main() -> int:
     outer = len(RL_HV) * len(CHOKE_SCALES) * len(LV) * len(DUTY) * len(EDGES)
     inner = len(CX_SCALES) * len(XE_SCALES)
     parser = argparse.ArgumentParser(
-        description=__doc__.strip().splitlines()[0],
+        description='Map the Class-E switch stack over a fixed grid at one corner.',
         formatter_class=argparse.RawDescriptionHelpFormatter,
         epilog=f"""\
 grid: {grid_text()}.

@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Switch-gate edges of the main bench at every corner.
-
-The project's bench is run unchanged under a configuration written into
-build/, whose post script also measures the 10-90 % rise and fall of the
-switch gate over the main window. The map's ideal drive takes these edges.
-"""
-
 from __future__ import annotations
 
 import argparse
@@ -134,7 +127,8 @@ def run(args: argparse.Namespace) -> int:
 
 
 def main() -> int:
-    parser = argparse.ArgumentParser(description=__doc__.strip().splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description='Switch-gate edges of the main bench at every corner.')
     commands = parser.add_subparsers(dest="command", required=True)
     runner = commands.add_parser("run", help="main bench at every corner, then the table")
     runner.add_argument("--out", type=Path, default=Path("build/edges"))

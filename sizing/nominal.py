@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""The amplifier at the specification's nominal Class-E point, as a variant under build/.
-
-The variant keeps the fixture's R_L, choke, resonator Q and every device, sets
-the shunt capacitor to C_E less the stack bench's cout_ff and the excess
-reactance to X = 1.152 R_L. `write` copies the cells, the amplifier fixture and
-the main bench under the output folder with those two changes, and a sign-off
-configuration that points at them; `table` prints the main bench figures of
-the chosen and the nominal runs side by side.
-"""
-
 from __future__ import annotations
 
 import argparse
@@ -197,7 +187,8 @@ def table(args: argparse.Namespace) -> int:
 
 
 def main() -> int:
-    parser = argparse.ArgumentParser(description=__doc__.strip().splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description="The amplifier at the specification's nominal Class-E point, as a variant under build/.")
     commands = parser.add_subparsers(dest="command", required=True)
     writer = commands.add_parser("write", help="write the nominal variant")
     writer.add_argument("--stack", type=Path, default=Path("build/nominal/stack"),

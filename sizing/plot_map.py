@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Plot output power against drain efficiency of the Class-E maps at every corner."""
-
 from __future__ import annotations
 
 import argparse
@@ -45,7 +43,8 @@ def scatter(axes, rows: list[dict], pout: str, eff: str) -> None:
 
 
 def main() -> int:
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description='Plot output power against drain efficiency of the Class-E maps at every corner.')
     parser.add_argument("folder", type=Path, nargs="?", default=Path("build/sizing"))
     parser.add_argument("--out", type=Path, default=Path("doc/figures/classe_map.png"))
     args = parser.parse_args()

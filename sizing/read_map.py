@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""Read the Class-E maps of every corner together.
-
-A design is one run label of the grid, which names the same rl, choke,
-widths, duty, shunt and excess reactance at every corner. Its worst figures
-over the corners are held to the specification's rows, and its stack
-capacitance at the worst corner to C_E of its rl.
-"""
-
 from __future__ import annotations
 
 import argparse
@@ -129,7 +121,7 @@ def corner_line(row: dict) -> str:
 
 
 def main() -> int:
-    parser = argparse.ArgumentParser(description=__doc__.strip().splitlines()[0])
+    parser = argparse.ArgumentParser(description='Read the Class-E maps of every corner together.')
     parser.add_argument("folder", type=Path, nargs="?", default=Path("build/sizing"))
     parser.add_argument("--top", type=int, default=10)
     args = parser.parse_args()

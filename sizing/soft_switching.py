@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""Solve the finite-choke Class-E shunt capacitance and excess reactance.
-
-The shunt capacitor (cx) and the excess reactance (xe) are adjusted by
-transient runs of the stack until the drain is at zero volts with zero
-slope when the gate crosses half the driver rail rising. The runs use the
-ideal trapezoid gate drive of sizing/classe_map.py, a bench source for this
-exploration only.
-"""
-
 from __future__ import annotations
 
 import argparse
@@ -139,9 +130,12 @@ def report_line(name: str, point: Point) -> str:
 
 
 def main() -> int:
-    parser = argparse.ArgumentParser(description=__doc__.strip().splitlines()[0],
-                                     formatter_class=argparse.RawDescriptionHelpFormatter,
-                                     epilog=__doc__.strip().split("\n\n", 1)[1])
+    parser = argparse.ArgumentParser(
+        description="Solve the finite-choke Class-E shunt capacitance and excess reactance.",
+        epilog="The shunt capacitor (cx) and the excess reactance (xe) are adjusted until the "
+               "drain is at zero volts with zero slope when the gate crosses half the driver "
+               "rail rising. The runs use the ideal trapezoid gate drive of "
+               "sizing/classe_map.py, a bench source for this exploration only.")
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--rl", type=float, default=49.0)
     parser.add_argument("--ql", type=float, default=1.0)

@@ -1,5 +1,3 @@
-"""Cycle-by-cycle duty, swing and settle time on waveforms of known shape."""
-
 import math
 
 import numpy as np

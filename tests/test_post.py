@@ -1,5 +1,3 @@
-"""python3 -m paveclass.post as sign-off runs it, on records of known figures."""
-
 import math
 import os
 import re

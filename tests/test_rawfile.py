@@ -1,5 +1,3 @@
-"""The raw-file reader on files ngspice wrote, on round trips, and on damaged files."""
-
 import subprocess
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Tone levels and sidebands against analytic values."""
-
 import math
 
 import numpy as np

@@ -1,13 +1,4 @@
 # generates the raw test inputs into build/tests/cases (or the folder given); pytest runs it first.
-"""Test inputs for the paveclass measurement package.
-
-ngspice_*.raw    written by ngspice from ngspice_tran.sp and ngspice_ac.sp,
-                 the exact format the reader must take (the Date line blanked)
-main_small*.raw  a short, complete main-bench record (binary and ASCII); with
-                 --start 0.5e-9 --periods 8 it gives the figures in MAIN_SMALL
-other *.raw      damaged copies of main_small*.raw that must be rejected
-"""
-
 import shutil
 import subprocess
 import sys
