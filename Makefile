@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= 3
 
-.PHONY: all venv test pytest layout layout-png signoff pending typical bench crossings loss-split map gate-edges nominal soft-switching clean
+.PHONY: all venv test pytest layout layout-png rules signoff pending typical bench crossings loss-split map gate-edges nominal soft-switching clean
 
 all: test
 
@@ -15,8 +15,8 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/python3 -m pip install --no-cache-dir -q -r requirements.txt
 	touch $@
 
-# the test command: unit tests, every sign-off configuration, the open list
-test: venv pytest signoff pending
+# the test command: unit tests, the project's layout rules, every sign-off configuration, the open list
+test: venv pytest rules signoff pending
 
 pytest: venv
 	python3 -m pytest -q tests
@@ -36,6 +36,12 @@ build/layout/pa_core.gds: layout/pa_core.tcl
 build/extracted/pa_core_merged.spice: build/layout/pa_core.gds cells/pa_core.sp layout/extract.toml layout/merge_fingers.py
 	signoff extract layout/extract.toml pa_core --out build/extract-log
 	python3 layout/merge_fingers.py build/extracted/pa_core.spice $@
+
+# LU.b and the wide-line spacing rules, measured by the project's own scripts
+rules: build/layout/pa_core.gds
+	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE is not set, so the rule checks cannot run" >&2; exit 1; }
+	$$PYTHON_EXE layout/check_latchup.py build/layout/pa_core.gds
+	$$PYTHON_EXE layout/check_wide_spacing.py build/layout/pa_core.gds
 
 # committed beside its generator, layout/pa_core_png.py
 layout-png: layout

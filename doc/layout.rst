@@ -135,11 +135,49 @@ two rows and drops to the vss band through a Metal1 to TopMetal1 stack. Each
 driver row has a tie strip along its source side, 0.45 um from its active
 area, with Via1 to every source riser: p+ for the NMOS rows and n+ in the
 well for the PMOS rows, so the bodies are tied to the sources along the whole
-row. The farthest N+ point is the centre line of the lv row, 13.3 um from
-the tie rows. That figure was measured once with a KLayout script outside the
-project, on the drawing with stage 2 at 200/100 um, and the switch's cross
-section has not changed since. The project's own LU.b check is not written
-yet and stands in the open list.
+row. The farthest N+ point is on the centre line of the lv row, 13.31 um from
+the tie rows (``make rules``).
+
+Two of the kit's rules are also measured by the project's own scripts, which
+``make rules`` runs on ``build/layout/pa_core.gds`` as part of ``make test``.
+``layout/check_latchup.py`` checks that every part of every N+ area lies
+within 20 um of a substrate tie, which is stricter than the kit's deck. The
+deck flags only N+ areas with no part within 20 um of a tie, so a long row
+tied at one end passes it. The derivations follow the kit's deck. N+ is
+Activ outside pSD, nSD:block, NWell and PWell:block, and a tie is Activ under
+pSD outside NWell and PWell:block that holds a contact.
+``layout/check_wide_spacing.py`` checks the space beside wide lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layers
+     - Wide line
+     - Parallel run
+     - Space
+   * - Metal1
+     - wider than 0.3 um
+     - above 1 um
+     - 0.22 um
+   * - Metal2 to Metal5
+     - wider than 0.39 um
+     - above 1 um
+     - 0.24 um
+   * - Metal1 to Metal5
+     - wider than 10 um
+     - above 10 um
+     - 0.6 um
+   * - TopMetal2
+     - wider than 5 um
+     - above 50 um
+     - 5 um
+
+Both scripts read the layer numbers from the kit's KLayout layer properties
+and fail when the GDS, the cell or a layer that the rule needs is missing.
+The wide-line check runs without shielding, because the edges of a wide part
+coincide with the edges of its own metal and would hide the space between two
+wide lines. ``tests/test_rules.py`` runs both on small layouts written by
+``tests/cases/rule_layouts.py``.
 
 Buses and current density
 -------------------------
@@ -247,6 +285,12 @@ core, unless a row names another run.
      - Result
    * - DRC, the kit's KLayout deck
      - 0 errors (density and antenna rules not run)
+   * - LU.b, ``make rules``
+     - 6 N+ areas, farthest 13.31 um from a tie, 0 violations
+   * - Wide-line spacing, ``make rules``
+     - 0 violations; smallest space beside a wide line 0.27 um on Metal1,
+       0.72 um on Metal3 and 0.84 um on Metal5, none below 0.96 um on
+       Metal2 and Metal4
    * - LVS
      - match, 9 devices and 6 ports
    * - Extraction (capacitance only)
