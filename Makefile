@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= 3
 
-.PHONY: all venv test pytest layout layout-png rules signoff pending typical bench crossings loss-split map gate-edges nominal soft-switching clean
+.PHONY: all venv test pytest layout layout-png rules signoff pending typical bench crossings loss-split map gate-edges nominal soft-switching model model-sweeps clean
 
 all: test
 
@@ -102,6 +102,25 @@ nominal: venv
 	-signoff sim build/nominal/nominal.toml main --corner tt,ss_hot --schematic -j $(MAP_JOBS) \
 		--out build/nominal/variant
 	python3 sizing/nominal.py table build/nominal/chosen build/nominal/variant
+
+# the Class-E model against the transistors at one corner
+model: venv layout
+	signoff sim signoff/paveclass.toml model --corner $(CORNER) --out build/model
+
+# output power and drain efficiency against the drain rail, the bias pin and temperature at tt:
+# the model at five points of each, the transistors at the end points; each folder's
+# spec/values.csv is the record, failed points included
+SWEEP_VDD := 0.85,0.875,0.9,0.925,0.95
+SWEEP_BIAS := 1.6,1.65,1.7,1.75,1.8
+SWEEP_TEMP := -40,-9,27,56,85
+model-sweeps: venv layout
+	-signoff sim benches/model_sweep.toml model_only --corner tt --at vdd=$(SWEEP_VDD) -j $(JOBS) --out build/model-sweeps/vdd
+	-signoff sim signoff/paveclass.toml model --corner tt --at vdd=0.85,0.95 -j 2 --out build/model-sweeps/vdd_ends
+	-signoff sim benches/model_sweep.toml model_only --corner tt --at vbias_cascode=$(SWEEP_BIAS) -j $(JOBS) --out build/model-sweeps/bias
+	-signoff sim signoff/paveclass.toml model --corner tt --at vbias_cascode=1.6,1.8 -j 2 --out build/model-sweeps/bias_ends
+	-signoff sim benches/model_sweep.toml model_only --corner tt --at temp=$(SWEEP_TEMP) -j $(JOBS) --out build/model-sweeps/temp
+	-signoff sim signoff/paveclass.toml model --corner tt --at temp=-40,85 -j 2 --out build/model-sweeps/temp_ends
+	@for run in vdd vdd_ends bias bias_ends temp temp_ends; do echo "== $$run"; cat build/model-sweeps/$$run/spec/values.csv || exit 1; done
 
 soft-switching: venv
 	python3 sizing/soft_switching.py

@@ -1,0 +1,455 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import classe, cycles
+from .rawfile import RawError, read_raw
+from .spectrum import MeasureError, carrier_spectrum, dbm, whole_periods, window_mean
+
+CARRIER = 2.44e9
+PERIOD = 1 / CARRIER
+LOAD = 50.0
+SHUNT_SIDE = "20u"
+DRAIN_TOP = 3.4
+GATE_TOP = 1.45
+SWITCH_CURRENT = 30e-3
+WINDOW_START = 12e-9
+WINDOW_PERIODS = 24
+DRIVER_PERIODS = 9
+RIPPLE = 10e-3
+GATE_TOLERANCE = 5e-3
+GATE_HELD = 0.25
+OFF_SHARE = 1e-4
+ROOT = Path(__file__).resolve().parents[1]
+LOAD_NETWORK = ROOT / "cells" / "load_network.sp"
+
+
+class BenchError(Exception):
+    pass
+
+
+# decks are kept here as short templates, so the corner header, the cell netlist and
+# the raw file names stay in one place with the readers that depend on them
+PREAMBLE = """{title}
+.include {header}
+.include {netlist}
+"""
+
+STACK_DC = """
+vin in_hi 0 {gate_top}
+vquiet quiet 0 {{vdd_driver}}
+vbias bias 0 {{vbias_cascode}}
+vgate rail 0 0
+vdrain drain 0 0
+xcore in_hi drain bias rail quiet 0 pa_core
+
+vdriver_on driver_on 0 {{vdd_driver}}
+vbias_on bias_on 0 {{vbias_cascode}}
+ion 0 drain_on {switch_current}
+xcore_on driver_on drain_on bias_on driver_on driver_on 0 pa_core
+
+.control
+set num_threads=1
+op
+write stack_op.raw v(drain_on) v(xcore_on.mid)
+dc vdrain 0 {drain_top} 0.02 vgate 0 {gate_top} 0.05
+write stack_dc.raw v(drain) v(rail) v(xcore.gate) i(vdrain)
+.endc
+.end
+"""
+
+STACK_CHARGE = """
+vdriver driver 0 {{vdd_driver}}
+vbias bias 0 {{vbias_cascode}}
+vdrain drain 0 pwl(0 0 0.5n 0 {ramp_end}n {drain_top} {stop}n {drain_top})
+xcore 0 drain bias driver driver 0 pa_core
+vshunt shunt 0 pwl(0 0 0.5n 0 {ramp_end}n {drain_top} {stop}n {drain_top})
+xshunt shunt 0 cap_cmim w={side} l={side}
+
+.control
+set num_threads=1
+tran 5p {stop}n
+write stack_charge.raw v(drain) i(vdrain) i(vshunt)
+.endc
+.end
+"""
+
+SHUNT_AC = """
+vshunt shunt 0 dc {{vdd}} ac 1
+xshunt shunt 0 cap_cmim w={side} l={side}
+
+.control
+set num_threads=1
+ac lin 1 {carrier} {carrier}
+write shunt_ac.raw i(vshunt)
+.endc
+.end
+"""
+
+# lo drive as the main bench: 25 ps 10-90 % edges through 50 ohm from 2 ns
+LO_SOURCE = "vburst1 lo_src 0 pulse(0 1.2 2n 31.25p 31.25p 173.67p 409.836p 49)\n"
+
+DRIVER = """
+.include {root}/cells/pa.sp
+ldriver driver_src driver_pin 1n
+rdriver driver_pin vdd_driver 0.2
+vdriver driver_src 0 {{vdd_driver}}
+vbias bias_src 0 {{vbias_cascode}}
+rbias bias_src bias_cascode 1k
+rlo lo_src lo 50
+{lo}
+xpa lo drain bias_cascode vdd_driver 0 pa
+vdrain vdd 0 {{vdd}}
+lch vdd choke {lch}
+rch choke drain {choke_r}
+rl drain 0 {rl}
+
+.control
+set num_threads=1
+save v(xpa.xcore.gate) v(vdd_driver)
+tran 0.5p 16n
+let gate = v(xpa.xcore.gate)
+write driver.raw gate v(vdd_driver)
+.endc
+.end
+"""
+
+AMPLIFIER = """
+.include {root}/benches/amplifier.inc
+vdrain vdd 0 {{vdd}}
+vdriver driver_src 0 {{vdd_driver}}
+{lo}
+.control
+set num_threads=1
+save v(vdd) v(drain) v(out) v(xpa.xcore.gate) v(vdd_driver) i(vdrain)
+tran 0.5p 22n
+let p_drain = -v(vdd)*i(vdrain)
+let gate = v(xpa.xcore.gate)
+write amplifier.raw v(out) v(drain) p_drain gate v(vdd_driver)
+.endc
+.end
+"""
+
+
+def load_network_parameters(path=LOAD_NETWORK) -> dict:
+    text = Path(path).read_text()
+    line = next((row for row in text.splitlines()
+                 if row.lower().startswith(".subckt load_network")), None)
+    if line is None:
+        raise BenchError(f"{path}: no .subckt load_network line")
+    found = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line))
+    values = {}
+    for name in ("rl", "ql", "xe", "lch"):
+        if name not in found:
+            raise BenchError(f"{path}: .subckt load_network has no parameter {name}")
+        values[name] = spice_number(found[name], f"{path}: {name}")
+    return values
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text: str, where: str) -> float:
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise BenchError(f"{where}: {text!r} is not a number")
+    value = float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
+    if not (math.isfinite(value) and value > 0):
+        raise BenchError(f"{where}: {text!r} must be positive")
+    return value
+
+
+def finite(raw, name):
+    values = np.asarray(raw[name])
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"{raw.source}: vector {name} is not finite")
+    return values
+
+
+# readers
+def read_switch_table(path):
+    raw = read_raw(path)
+    drain = finite(raw, "drain")
+    rail = finite(raw, "rail")
+    gate = finite(raw, "xcore.gate")
+    current = -finite(raw, "i(vdrain)")
+    # Below the threshold the gate floats up to 75 mV off the rail at ss_cold (leakage
+    # through the stage-2 devices), which matters only if the switch then conducts.
+    held = rail >= GATE_HELD
+    error = float(np.max(np.abs(gate - rail)[held]))
+    leak = float(np.max(np.abs(current[~held]))) if (~held).any() else 0.0
+    if leak > OFF_SHARE * float(np.max(np.abs(current))):
+        raise BenchError(f"{raw.source}: the switch carries {1e6 * leak:.3g} uA with its "
+                         f"gate rail under {GATE_HELD} V")
+    if error > GATE_TOLERANCE:
+        raise BenchError(f"{raw.source}: the switch gate differs from the driver rail "
+                         f"port by up to {1e3 * error:.3g} mV, so the table is not "
+                         f"against the gate voltage")
+    drain_grid = np.unique(np.round(drain, 9))
+    gate_grid = np.unique(np.round(rail, 9))
+    if len(drain_grid) < 2 or len(gate_grid) < 2 \
+            or len(drain) != len(drain_grid) * len(gate_grid):
+        raise BenchError(f"{raw.source}: {len(drain)} points are not a full grid of "
+                         f"{len(gate_grid)} gate by {len(drain_grid)} drain levels")
+    table = np.full((len(gate_grid), len(drain_grid)), np.nan)
+    rows = np.searchsorted(gate_grid, np.round(rail, 9))
+    columns = np.searchsorted(drain_grid, np.round(drain, 9))
+    table[rows, columns] = current
+    if np.isnan(table).any():
+        raise BenchError(f"{raw.source}: the sweep leaves holes in the gate-drain grid")
+    return gate_grid, drain_grid, table
+
+
+def read_on_resistance(path):
+    raw = read_raw(path)
+    drain = float(finite(raw, "drain_on")[0])
+    mid = float(finite(raw, "xcore_on.mid")[0])
+    return mid / SWITCH_CURRENT, (drain - mid) / SWITCH_CURRENT
+
+
+def read_stack_charge(path, step=0.02):
+    raw = read_raw(path)
+    time = finite(raw, "time")
+    drain = finite(raw, "drain")
+    # source currents are minus the current into the device
+    current = -(finite(raw, "i(vdrain)") - finite(raw, "i(vshunt)"))
+    charge = np.concatenate(([0.0], np.cumsum((current[1:] + current[:-1])
+                                              * np.diff(time) / 2)))
+    top = drain.max()
+    ramp = (np.arange(len(drain)) <= int(np.argmax(drain >= top - 1e-9)))
+    ramp &= np.concatenate(([True], np.diff(drain) > 0)) | (drain <= 0)
+    start = int(np.nonzero(ramp & (drain <= 0))[0][-1]) if np.any(ramp & (drain <= 0)) \
+        else 0
+    volts, coulombs = drain[start:][ramp[start:]], charge[start:][ramp[start:]]
+    if len(volts) < 3 or volts[-1] < top - 1e-6 or np.any(np.diff(volts) <= 0):
+        raise BenchError(f"{raw.source}: the drain ramp is not a rising record")
+    grid = np.arange(0.0, top + step / 2, step)
+    values = np.interp(grid, volts, coulombs - coulombs[0])
+    if np.any(np.diff(values) <= 0):
+        raise BenchError(f"{raw.source}: the stack charge does not rise with the drain")
+    return grid, values
+
+
+def capacitance_at(voltage, charge, level, span=0.1):
+    low, high = level - span, level + span
+    if low < voltage[0] or high > voltage[-1]:
+        raise BenchError(f"{level:.3g} V is outside the charge table")
+    return (np.interp(high, voltage, charge) - np.interp(low, voltage, charge)) / (2 * span)
+
+
+def read_shunt(path):
+    raw = read_raw(path)
+    current = complex(np.asarray(raw["i(vshunt)"])[0])
+    if not np.isfinite(current) or current == 0:
+        raise BenchError(f"{raw.source}: no shunt current")
+    impedance = -1 / current
+    omega = 2 * math.pi * CARRIER
+    if not impedance.imag < 0:
+        raise BenchError(f"{raw.source}: the shunt is not capacitive ({impedance})")
+    return -1 / (omega * impedance.imag), impedance.real
+
+
+def gate_drive(time, gate, start, periods, period=PERIOD):
+    stop = start + whole_periods(1 / period, periods)
+    inside = (time >= start) & (time <= stop)
+    if not inside.any() or time[-1] < stop * (1 - 1e-9):
+        raise BenchError(f"the gate record ends before {stop * 1e9:.4g} ns")
+    low, high = float(gate[inside].min()), float(gate[inside].max())
+    # levels from the middle of each plateau, then again at the new half swing
+    for _ in range(2):
+        half = (low + high) / 2
+        rising = cycles.crossing_times(time, gate, half, True)
+        falling = cycles.crossing_times(time, gate, half, False)
+        highs, lows = [], []
+        for edge in rising[(rising >= start) & (rising < stop - period)]:
+            after = falling[falling > edge]
+            nxt = rising[rising > edge]
+            if not len(after) or not len(nxt) or after[0] > nxt[0]:
+                raise BenchError("the gate misses an edge in the window")
+            highs.append(plateau(time, gate, edge, after[0]))
+            lows.append(plateau(time, gate, after[0], nxt[0]))
+        if len(highs) < periods - 2:
+            raise BenchError(f"only {len(highs)} gate cycles in a window of {periods}")
+        low, high = float(np.mean(lows)), float(np.mean(highs))
+    if not high > low:
+        raise BenchError("the gate has no swing")
+    duty = cycles.analyze_cycles(time, gate, cycles.edges_from(start, period, periods),
+                                 low + high, 0.5).duty
+    rise = edge_time(time, gate, low, high, start, stop, True)
+    fall = edge_time(time, gate, low, high, start, stop, False)
+    return {"period": period, "duty": float(np.mean(duty)), "rise": rise, "fall": fall,
+            "low": low, "high": high}
+
+
+def plateau(time, values, begin, end):
+    # the central 40 % of a level keeps both edges out of its mean
+    length = end - begin
+    return window_mean(time, values, begin + 0.3 * length, end - 0.3 * length)
+
+
+def edge_time(time, values, low, high, start, stop, rising):
+    first, second = (0.1, 0.9) if rising else (0.9, 0.1)
+    near = cycles.crossing_times(time, values, low + first * (high - low), rising)
+    far = cycles.crossing_times(time, values, low + second * (high - low), rising)
+    spans = []
+    for edge in near[(near >= start) & (near < stop)]:
+        later = far[far > edge]
+        if not len(later) or later[0] - edge > PERIOD / 2:
+            raise BenchError("a gate edge does not complete within half a period")
+        spans.append(later[0] - edge)
+    if len(spans) < 2:
+        raise BenchError("too few gate edges in the window")
+    return float(np.mean(spans))
+
+
+def amplifier_figures(path):
+    raw = read_raw(path)
+    time = finite(raw, "time")
+    duration = whole_periods(CARRIER, WINDOW_PERIODS)
+    spectrum = carrier_spectrum(time, finite(raw, "out"), carrier=CARRIER,
+                                start=WINDOW_START, duration=duration)
+    amplitude = spectrum.amplitude(CARRIER)
+    pout_w = amplitude ** 2 / (2 * LOAD)
+    drain_w = window_mean(time, finite(raw, "p_drain"), WINDOW_START,
+                          WINDOW_START + duration)
+    if not drain_w > 0:
+        raise BenchError(f"mean drain power is {drain_w:.3g} W")
+
+    # as the main bench's measure: 40th rise through half the mean rail (sample mean)
+    gate = finite(raw, "gate")
+    half_rail = float(np.mean(finite(raw, "vdd_driver"))) / 2
+    rises = cycles.crossing_times(time, gate, half_rail, True)
+    if len(rises) < 40:
+        raise BenchError(f"only {len(rises)} gate rises in the amplifier run")
+    von = float(np.interp(rises[39], time, finite(raw, "drain")))
+    return {"pout_transistors_dbm": dbm(amplitude, LOAD),
+            "drain_eff_transistors_pct": 100 * pout_w / drain_w,
+            "von_transistors_v": von}
+
+
+def run_deck(folder, name, body, header, netlist):
+    deck = folder / f"{name}.sp"
+    deck.write_text(PREAMBLE.format(title=f"model bench: {name}", header=header,
+                                    netlist=netlist) + body)
+    log = folder / f"{name}.log"
+    with log.open("w") as out:
+        # amplifier.inc names its cells from $ROOT, as signoff sets it for decks
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, env=dict(os.environ, ROOT=str(ROOT)))
+    text = log.read_text(errors="replace")
+    if result.returncode or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE) \
+            or "timestep too small" in text:
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m paveclass.model_bench")
+    parser.add_argument("--model-only", action="store_true",
+                        help="block simulations and the model, without the whole amplifier")
+    args = parser.parse_args(argv)
+    try:
+        figures = run(args.model_only)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise BenchError(f"{name} is {value}, not a finite number")
+    except (BenchError, RawError, MeasureError, KeyError) as err:
+        print(f"paveclass.model_bench: error: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set: run the bench through signoff")
+    return value
+
+
+def run(model_only):
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    vdd = float(environment("SIGNOFF_VDD"))
+    network_parameters = load_network_parameters()
+    omega = 2 * math.pi * CARRIER
+
+    # block simulations
+    blocks = {
+        "stack_dc": STACK_DC.format(gate_top=GATE_TOP, drain_top=DRAIN_TOP,
+                                    switch_current=SWITCH_CURRENT),
+        "stack_charge": STACK_CHARGE.format(drain_top=DRAIN_TOP, ramp_end=0.5 + DRAIN_TOP,
+                                            stop=1.0 + DRAIN_TOP, side=SHUNT_SIDE),
+        "shunt_ac": SHUNT_AC.format(side=SHUNT_SIDE, carrier=CARRIER),
+        "driver": DRIVER.format(root=ROOT, lo=LO_SOURCE, lch=network_parameters["lch"],
+                                choke_r=omega * network_parameters["lch"] / 15,
+                                rl=network_parameters["rl"]),
+    }
+    if not model_only:
+        blocks["amplifier"] = AMPLIFIER.format(root=ROOT, lo=LO_SOURCE)
+    for name, body in blocks.items():
+        run_deck(folder, name, body, header, netlist)
+
+    gate_grid, drain_grid, current = read_switch_table(folder / "stack_dc.raw")
+    ron_lv, ron_hv = read_on_resistance(folder / "stack_op.raw")
+    voltage, charge = read_stack_charge(folder / "stack_charge.raw")
+    shunt_c, shunt_esr = read_shunt(folder / "shunt_ac.raw")
+    driver = read_raw(folder / "driver.raw")
+    drive = gate_drive(finite(driver, "time"), finite(driver, "gate"), WINDOW_START, DRIVER_PERIODS)
+
+    # model
+    network = classe.Network.from_load_network(shunt_c, shunt_esr, **network_parameters)
+    switch = classe.SwitchTable(gate_grid, drain_grid, current)
+    stack = classe.StackCharge(voltage, charge)
+    gate = classe.GateDrive(**drive)
+    try:
+        state = classe.steady_state(network, switch, stack, gate, vdd, frequency=CARRIER)
+        sideband = classe.drain_ripple_sidebands(network, switch, stack, gate, vdd=vdd,
+                                                 ripple=RIPPLE)[2]
+    except classe.ModelError as err:
+        raise BenchError(f"the model gives no steady state: {err}") from None
+    q_c = 1 / (omega * shunt_c * shunt_esr)
+    np.savez(folder / "model_waveforms.npz", time=state.time, v_drain=state.v_drain,
+             v_gate=state.v_gate, v_out=state.v_out)
+
+    figures = {}
+    pout_dbm = 10 * math.log10(state.pout_w / 1e-3)
+    if not model_only:
+        transistors = amplifier_figures(folder / "amplifier.raw")
+        figures["pout_error_db"] = pout_dbm - transistors["pout_transistors_dbm"]
+    figures["pout_dbm"] = pout_dbm
+    if not model_only:
+        figures["pout_transistors_dbm"] = transistors["pout_transistors_dbm"]
+    figures["drain_eff_pct"] = 100 * state.drain_eff
+    if not model_only:
+        figures["drain_eff_transistors_pct"] = transistors["drain_eff_transistors_pct"]
+    figures["tan_psi"] = classe.tan_psi(q_c)
+    figures["r_dc_ohm"] = classe.r_dc_ratio(q_c) * network_parameters["rl"]
+    figures["von_v"] = state.von
+    if not model_only:
+        figures["von_transistors_v"] = transistors["von_transistors_v"]
+    figures["vdrain_peak_v"] = state.vdrain_peak
+    figures["ron_lv_ohm"] = ron_lv
+    figures["ron_hv_ohm"] = ron_hv
+    figures["cout_ff"] = 1e15 * capacitance_at(voltage, charge, 2 * vdd)
+    figures["esr_mohm"] = 1e3 * shunt_esr
+    figures["duty_pct"] = 100 * drive["duty"]
+    figures["rise_ps"] = 1e12 * drive["rise"]
+    figures["fall_ps"] = 1e12 * drive["fall"]
+    figures["gate_high_v"] = drive["high"]
+    # quasi-static: steady states at the rail plus and minus the ripple
+    figures["drain_sideband_dbc"] = sideband
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(main())
