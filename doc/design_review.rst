@@ -58,8 +58,10 @@ sign-off pending list.
      - A model with a constant on-resistance and a linear output capacitance
        reads 0.8 to 1.35 dB high at ss.
      - high
-     - Open. It belongs to the Class-E model, which is not built yet.
-     - ``model_agreement`` (pending).
+     - The model solves the actual network with the stack's DC table and
+       off-state charge from block runs at the corner. It reads 0.17 to
+       0.82 dB high (Class-E model).
+     - ``model_agreement`` at every corner.
    * - R6
      - Balancing both edges of stage 2 leaves half of one edge's timing
        shift, because the output phase weights the turn-off edge near 0.8.

@@ -24,7 +24,7 @@ The drain rail (0.85 to 0.95 V) reaches the chip only through the choke. The cha
 
 ## Results
 
-Every figure below is from `signoff run signoff/paveclass.toml` at the commit that trimmed the stage-1 turn-on NMOS to 30 um, on the extracted `pa_core` (Magic's extraction of the drawn core with parallel fingers merged, wiring as capacitance only). The LO buffer, predriver and decoupling are not drawn and run as schematics, which is why signoff labels the rows "on the schematic". The core passes DRC, LVS and extraction in `signoff run signoff/pa_core.toml` and measures 4033 um2. The Class-E model is not built.
+Every figure below is from `signoff run signoff/paveclass.toml` at the commit that trimmed the stage-1 turn-on NMOS to 30 um, on the extracted `pa_core` (Magic's extraction of the drawn core with parallel fingers merged, wiring as capacitance only). The LO buffer, predriver and decoupling are not drawn and run as schematics, which is why signoff labels the rows "on the schematic". The core passes DRC, LVS and extraction in `signoff run signoff/pa_core.toml` and measures 4033 um2. The model row is from `signoff sim signoff/paveclass.toml model`, one corner at a time, at the commit that added the model bench.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Every figure below is from `signoff run signoff/paveclass.toml` at the commit th
 | Start-up from a dead driver rail (`startup.settle_ns`) | at most 50 ns | 19.5 | 46.9 | ss_cold | met |
 | Self-bias loop phase margin (`loop.phase_margin_deg`) | at least 45 deg | 92.2 | 92.2 | tt | met |
 | Switch-gate duty, 16 mismatch samples (`duty.duty_pct`) | 45 to 55% at tt | 51.6 to 54.0 | 54.0 | tt sample 15 | met |
-| Model against transistors (`model.pout_error_db`) | within 1 dB |  |  |  | not built |
+| Model against transistors (`model.pout_error_db`) | within 1 dB | +0.36 | +0.82 | ss_hot | met |
 | Power-added efficiency (`main.pae_pct`, stretch) | at least 30% at tt | 28.7 |  | tt | missed |
 | Output power (`main.pout_dbm`, stretch) | at least 8 dBm at tt | 9.42 |  | tt | met |
 | Drain peak during a 10 ns rail ramp (`startup.vdrain_peak`) | at most 3.6 V | 2.08 | 2.42 | ff_cold | met |
@@ -56,10 +56,10 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 
 ```
 make typical     # the main bench at typical, then its table
-make test        # unit tests, signoff run on every configuration, the open list
+make test        # unit tests, the layout rule checks, signoff run on every configuration, the open list
 ```
 
-Both set up a virtual environment in `build/venv` from `requirements.txt` first. `make bench BENCH=ripple_driver CORNER=ss_hot` runs one bench at one corner. `make map` runs the Class-E map at the five corners (1450 runs, 5 to 9 minutes a corner at two runs at a time), `make nominal` runs the whole amplifier at the specification's nominal Class-E point beside the chosen one, `make gate-edges` reads the switch-gate edges of the extracted core at every corner, `make crossings` runs every bench at the crossings of the ranges (figures in the error budget), and `make soft-switching` runs the soft-switching search. None of them is part of CI. `make layout` draws `pa_core` with Magic into `build/layout/` and writes its extraction with merged fingers into `build/extracted/`, and `make layout-png` draws the committed figure of it.
+Both set up a virtual environment in `build/venv` from `requirements.txt` first. `make bench BENCH=ripple_driver CORNER=ss_hot` runs one bench at one corner. `make map` runs the Class-E map at the five corners (1450 runs, 5 to 9 minutes a corner at two runs at a time), `make nominal` runs the whole amplifier at the specification's nominal Class-E point beside the chosen one, `make gate-edges` reads the switch-gate edges of the extracted core at every corner, `make crossings` runs every bench at the crossings of the ranges (figures in the error budget), and `make soft-switching` runs the soft-switching search. `make model CORNER=ss_hot` runs the Class-E model against the transistors at one corner, and `make model-sweeps` sweeps the drain rail, the bias pin and temperature with the model. None of them is part of CI. `make rules` measures LU.b and the wide-line spacing rules on the drawn core with the project's own scripts, and is part of `make test`. `make layout` draws `pa_core` with Magic into `build/layout/` and writes its extraction with merged fingers into `build/extracted/`, and `make layout-png` draws the committed figure of it.
 
 ## Layout of the repository
 
@@ -67,11 +67,11 @@ Both set up a virtual environment in `build/venv` from `requirements.txt` first.
 |---|---|
 | `cells/` | one subcircuit a file: `lo_buffer`, `predriver`, `pa_core`, `decoupling` (leaf cells), `pa` (the amplifier), `load_network` (lumped bench model) |
 | `benches/` | ngspice decks, one a bench, and the shared amplifier fixture |
-| `paveclass/` | measurement code: raw-file reader, FFT over whole periods, sidebands, AM/PM split, cycle duty and edge timing, bench post scripts |
+| `paveclass/` | measurement code: raw-file reader, FFT over whole periods, sidebands, AM/PM split, cycle duty and edge timing, bench post scripts; the Class-E model (`classe.py`) and its bench (`model_bench.py`) |
 | `sizing/` | the Class-E sizing map, the nominal point, the gate-edge reader and the soft-switching search |
-| `layout/` | the Magic script that draws `pa_core` with its size table, the configuration that extracts it and the finger-merging step, and the figure's generator |
+| `layout/` | the Magic script that draws `pa_core` with its size table, the configuration that extracts it and the finger-merging step, the project's own LU.b and wide-line spacing checks, and the figure's generator |
 | `signoff/` | the sign-off configurations (the amplifier, and `pa_core` alone), the locked limits and the open list |
-| `tests/` | unit tests; `tests/cases/` holds the inputs the project writes itself |
-| `doc/` | error budget, sizing, layout, design review, and a note for each design failure in `doc/notes/` |
+| `tests/` | unit tests; `tests/cases/` holds the inputs the project writes itself, `tests/faults/` the planted faults (deliberate test bugs applied to a copy by signoff) |
+| `doc/` | error budget, Class-E model, sizing, layout, design review, and a note for each design failure in `doc/notes/` |
 
 The raw-file reader is the project's own. It reads the binary and ASCII forms that ngspice writes and rejects truncated and garbled files, which the tests need to show.
