@@ -113,7 +113,115 @@ the corners, against -42.9 to -44.9 dBc from the ``ripple_drain`` bench (see
 
 The driver-rail sideband function (``driver_ripple_sidebands``) is written
 and unit-tested, but no bench yet feeds it the edge timing per millivolt, and
-the driver jitter floor from ``.noise`` is not built. ``make model-sweeps``
-(output power and drain efficiency against the drain rail, the bias pin and
-temperature, with the transistors at the end points) is written and was not
-run. All three stand in the open list.
+the driver jitter floor from ``.noise`` is not built. Both stand in the open
+list.
+
+Sweeps
+------
+
+``make model-sweeps`` runs the model at five points of the drain rail, the
+bias pin and temperature at tt, each point with its own block runs, and the
+whole amplifier at the end points (extracted core). Each folder's
+``spec/values.csv`` under ``build/model-sweeps/`` is its record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Model
+     - Model efficiency
+     - Transistors
+     - Transistor efficiency
+     - Error
+   * - Drain rail 0.85 V
+     - 9.26 dBm
+     - 46.8%
+     - 8.92 dBm
+     - 40.5%
+     - +0.34 dB
+   * - Drain rail 0.875 V
+     - 9.53 dBm
+     - 47.1%
+     - 
+     - 
+     - 
+   * - Drain rail 0.9 V
+     - 9.78 dBm
+     - 47.4%
+     - 
+     - 
+     - 
+   * - Drain rail 0.925 V
+     - 10.03 dBm
+     - 47.7%
+     - 
+     - 
+     - 
+   * - Drain rail 0.95 V
+     - 10.27 dBm
+     - 47.9%
+     - 9.89 dBm
+     - 41.5%
+     - +0.38 dB
+   * - Bias pin 1.6 V
+     - 9.65 dBm
+     - 47.3%
+     - 9.22 dBm
+     - 40.4%
+     - +0.43 dB
+   * - Bias pin 1.65 V
+     - 9.73 dBm
+     - 47.4%
+     - 
+     - 
+     - 
+   * - Bias pin 1.7 V
+     - 9.78 dBm
+     - 47.4%
+     - 
+     - 
+     - 
+   * - Bias pin 1.75 V
+     - 9.82 dBm
+     - 47.3%
+     - 
+     - 
+     - 
+   * - Bias pin 1.8 V
+     - 9.85 dBm
+     - 47.0%
+     - 9.54 dBm
+     - 41.2%
+     - +0.31 dB
+   * - Temperature -40 C
+     - 10.24 dBm
+     - 50.9%
+     - 9.96 dBm
+     - 45.2%
+     - +0.28 dB
+   * - Temperature -9 C
+     - 10.04 dBm
+     - 49.3%
+     - 
+     - 
+     - 
+   * - Temperature 27 C
+     - 9.78 dBm
+     - 47.4%
+     - 
+     - 
+     - 
+   * - Temperature 56 C
+     - 9.55 dBm
+     - 45.8%
+     - 
+     - 
+     - 
+   * - Temperature 85 C
+     - 9.30 dBm
+     - 44.2%
+     - 8.84 dBm
+     - 37.2%
+     - +0.46 dB
+
+The model stays 0.28 to 0.46 dB above the transistors over every sweep.

@@ -183,16 +183,17 @@ def read_switch_table(path):
     current = -finite(raw, "i(vdrain)")
     # Below the threshold the gate floats up to 75 mV off the rail at ss_cold (leakage
     # through the stage-2 devices), which matters only if the switch then conducts.
-    held = rail >= GATE_HELD
-    error = float(np.max(np.abs(gate - rail)[held]))
-    leak = float(np.max(np.abs(current[~held]))) if (~held).any() else 0.0
-    if leak > OFF_SHARE * float(np.max(np.abs(current))):
-        raise BenchError(f"{raw.source}: the switch carries {1e6 * leak:.3g} uA with its "
-                         f"gate rail under {GATE_HELD} V")
-    if error > GATE_TOLERANCE:
+    off_rail = np.abs(gate - rail) > GATE_TOLERANCE
+    if np.any(off_rail & (rail >= GATE_HELD)):
+        error = float(np.max(np.abs(gate - rail)[rail >= GATE_HELD]))
         raise BenchError(f"{raw.source}: the switch gate differs from the driver rail "
                          f"port by up to {1e3 * error:.3g} mV, so the table is not "
                          f"against the gate voltage")
+    if off_rail.any():
+        leak = float(np.max(np.abs(current[off_rail])))
+        if leak > OFF_SHARE * float(np.max(np.abs(current))):
+            raise BenchError(f"{raw.source}: the switch carries {1e6 * leak:.3g} uA where "
+                             f"its gate is off the rail")
     drain_grid = np.unique(np.round(drain, 9))
     gate_grid = np.unique(np.round(rail, 9))
     if len(drain_grid) < 2 or len(gate_grid) < 2 \
