@@ -1,0 +1,273 @@
+paveclass datasheet
+===================
+
+paveclass is a 2.44 GHz cascode Class-E power amplifier for the radio of a
+wireless microcontroller, in IHP SG13G2. It delivers 9.4 dBm into 50 ohms at
+41% drain efficiency from a 0.9 V drain rail at typical, and at least 7.06 dBm
+at 33% over the corners. The LO enters through an AC-coupled, resistively
+self-biased sg13_lv inverter and a predriver, a tapered sg13_lv chain drives an
+sg13_lv switch, and an sg13_hv common-gate device above it holds the drain
+swing. The choke, the series resonator and the L-match are off chip.
+
+Every figure below is from one ``signoff run signoff/paveclass.toml`` (the CI
+run on a clean clone at the commit that recorded the model sweeps), on the
+extracted core with the LO buffer, predriver and decoupling as schematics,
+unless a line names another run. The core figures are from ``signoff run
+signoff/pa_core.toml`` in the same CI run.
+
+Block diagram
+-------------
+
+::
+
+   lo --|Cc|--+--[inv]--[predriver]--+--[stage 1, raw]---[stage 2 pmos]--+-- gate --+
+              +--Rfb--+              +--[stage 1, quiet]-[stage 2 nmos]--+          |
+          lo_buffer      vdd_input                                          hv | bias_cascode
+                                                                            lv | mid
+   decoupling: vdd_driver -R- vdd_quiet -R- vdd_input                    pa_core: drain
+   off chip: vdd -- choke -- drain -- resonator (X 15 ohm) -- L-match -- 50 ohm
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Notes
+   * - ``lo``
+     - input
+     - 0 to 1.2 V, 2.44 GHz, from 50 ohm, 25 ps edges
+     - AC-coupled on chip; parks low between bursts
+   * - ``drain``
+     - output
+     - up to 3.01 V peak over the corners
+     - to the choke and the series resonator
+   * - ``bias_cascode``
+     - bias
+     - 1.6 to 1.8 V, static, through 1 kohm in the benches
+     - decoupled on chip
+   * - ``vdd_driver``
+     - supply
+     - 1.08 to 1.32 V
+     - driver rail, filtered on chip into ``vdd_quiet`` and ``vdd_input``
+   * - ``vss``
+     - ground
+     -
+     - one substrate ground
+
+Port rules
+----------
+
+The chain from ``lo`` to the switch gate has four inversions, so a low ``lo``
+holds the switch off. A burst must end with ``lo`` low. A high park holds the
+switch on until the buffer's input bias recovers, and the release overdrives
+the drain: the main bench with the LO parked high for 3 ns gave 3.42 V at tt
+and 4.90 V at ff_cold on restart (schematic, run once outside CI), against the
+3.6 V rating of the drain.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Drain rail
+     - Driver rail
+     - Bias pin
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 0.90 V
+     - 1.20 V
+     - 1.70 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - ss
+     - 0.85 V
+     - 1.08 V
+     - 1.60 V
+     - 85 C
+     - wcs
+   * - ss_cold
+     - ss
+     - 0.85 V
+     - 1.08 V
+     - 1.60 V
+     - -40 C
+     - wcs
+   * - ff_hot
+     - ff
+     - 0.95 V
+     - 1.32 V
+     - 1.80 V
+     - 85 C
+     - bcs
+   * - ff_cold
+     - ff
+     - 0.95 V
+     - 1.32 V
+     - 1.80 V
+     - -40 C
+     - bcs
+
+Electrical characteristics
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Output power (dBm)
+     - 9.42
+     - 7.06
+     - 8.35
+     - 9.90
+     - 10.86
+   * - Drain efficiency (%)
+     - 41.1
+     - 33.3
+     - 41.3
+     - 39.5
+     - 46.6
+   * - Power-added efficiency (%)
+     - 28.7
+     - 22.9
+     - 29.5
+     - 25.9
+     - 32.1
+   * - Drain-rail power (mW)
+     - 21.3
+     - 15.2
+     - 16.5
+     - 24.8
+     - 26.1
+   * - Driver-rail power (mW)
+     - 8.37
+     - 6.02
+     - 6.04
+     - 11.65
+     - 10.95
+   * - Bias-pin power (mW)
+     - 0.015
+     - 0.009
+     - 0.009
+     - 0.018
+     - 0.020
+   * - Total supply power (mW)
+     - 29.7
+     - 21.3
+     - 22.6
+     - 36.4
+     - 37.1
+   * - Drain at switch turn-on (V)
+     - 0.84
+     - 0.79
+     - 0.68
+     - 0.93
+     - 0.85
+   * - Drain peak (V)
+     - 2.54
+     - 2.72
+     - 3.01
+     - 2.42
+     - 2.72
+   * - Common-node peak (V)
+     - 1.05
+     - 1.00
+     - 1.03
+     - 1.16
+     - 1.17
+   * - Second harmonic (dBc)
+     - -22.0
+     - -26.3
+     - -24.1
+     - -21.3
+     - -21.1
+   * - Third harmonic (dBc)
+     - -41.9
+     - -37.0
+     - -36.6
+     - -44.8
+     - -42.2
+   * - Driver-rail sideband, 20 mV at 48.8 MHz (dBc)
+     - -38.6
+     - -37.4
+     - -36.6
+     - -44.0
+     - -43.3
+   * - Drain-rail sideband, 10 mV at 48.8 MHz (dBc)
+     - -42.9
+     - -44.9
+     - -44.5
+     - -44.2
+     - -44.1
+   * - Start-up from a dead driver rail (ns)
+     - 19.5
+     - 42.4
+     - 46.9
+     - 13.3
+     - 13.3
+   * - Drain peak during a 10 ns rail ramp (V)
+     - 2.08
+     - 1.66
+     - 1.84
+     - 2.22
+     - 2.42
+   * - Self-bias loop phase margin (deg)
+     - 92.2
+     - 94.3
+     - 93.6
+     - 99.4
+     - 94.2
+   * - Stack output capacitance (fF)
+     - 376.4
+     - 379.6
+     - 380.0
+     - 373.1
+     - 374.7
+   * - Model output power (dBm)
+     - 9.78
+     - 7.88
+     - 8.95
+     - 10.21
+     - 11.03
+   * - Model less transistors (dB)
+     - +0.36
+     - +0.82
+     - +0.61
+     - +0.31
+     - +0.17
+
+The supply power at the ff corners exceeds 35 mW. The specification limits it
+at typical only (29.7 mW). The drain voltage at turn-on is the transistors'
+(``von_transistors_v`` of the model bench, the 40th rising gate edge). The
+switch-gate duty over 16 mismatch samples at tt is 51.6 to 54.0%.
+
+Area
+----
+
+The drawn core (switch devices, shunt capacitor, last two driver stages)
+measures 4033 um2 from its layout. The decoupling is not drawn. From its
+devices it takes about 0.08 mm2, an estimate: 78750 um2 of MIM (fourteen
+75 um squares) placed over 79600 um2 of thin-oxide MOS gate, resistors and
+spacing not counted.
+
+Not in this datasheet
+---------------------
+
+The plots (waveforms at tt and ss_hot, output power and efficiency against
+corner and drain rail, the ripple spectrum) and the make target that
+regenerates them are not written yet, and the driver jitter floor is not
+built. Both stand in the open list.
