@@ -27,6 +27,13 @@ def test_stack_bench_reference_equals_shunt():
     assert shunt_in_stack_bench() == width
 
 
+def test_model_bench_reference_equals_shunt():
+    from paveclass import model_bench
+
+    width, _ = shunt_in_core()
+    assert model_bench.SHUNT_SIDE == width
+
+
 def load_resistance():
     text = (ROOT / "cells/load_network.sp").read_text()
     match = re.search(r"^\.subckt load_network .* rl=(\S+)", text, re.MULTILINE)
