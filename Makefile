@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= 3
 
-.PHONY: all venv test pytest layout layout-png rules signoff pending typical bench crossings loss-split map gate-edges nominal soft-switching model model-sweeps clean
+.PHONY: all venv test pytest layout layout-png rules signoff pending typical bench crossings loss-split map gate-edges nominal soft-switching model model-sweeps datasheet-plots clean
 
 all: test
 
@@ -121,6 +121,18 @@ model-sweeps: venv layout
 	-signoff sim benches/model_sweep.toml model_only --corner tt --at temp=$(SWEEP_TEMP) -j $(JOBS) --out build/model-sweeps/temp
 	-signoff sim signoff/paveclass.toml model --corner tt --at temp=-40,85 -j 2 --out build/model-sweeps/temp_ends
 	@for run in vdd vdd_ends bias bias_ends temp temp_ends; do echo "== $$run"; cat build/model-sweeps/$$run/spec/values.csv || exit 1; done
+
+# the datasheet's plots from fresh runs on the extracted core, two runs at a time
+# A failed run does not stop make, because the plot script then names the run and the figure it lacks.
+DATASHEET := build/datasheet
+datasheet-plots: venv layout
+	rm -rf $(DATASHEET)
+	-signoff sim signoff/paveclass.toml main --corner tt,ss_hot -j 2 --out $(DATASHEET)/main
+	-signoff sim signoff/paveclass.toml ripple_drain ripple_driver --corner tt -j 2 --out $(DATASHEET)/ripple
+	-signoff sim signoff/paveclass.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2 --out $(DATASHEET)/model
+	-signoff sim benches/model_sweep.toml model_only --corner tt --at vdd=$(SWEEP_VDD) -j 2 --out $(DATASHEET)/vdd
+	-signoff sim signoff/paveclass.toml model --corner tt --at vdd=0.85,0.95 -j 2 --out $(DATASHEET)/vdd_ends
+	python3 doc/plot_datasheet.py $(DATASHEET) --vdd $(SWEEP_VDD) --out doc/figures
 
 soft-switching: venv
 	python3 sizing/soft_switching.py

@@ -55,6 +55,6 @@ let p_stack = v(drain)*(i_choke - i_res)
 
 let gate = v(xpa.xcore.gate)
 write main.raw v(out) p_drain p_driver p_bias p_lo p_choke p_resonator p_match p_stack
-+ gate v(vdd_driver)
++ gate v(vdd_driver) v(drain) v(xpa.xcore.mid)
 .endc
 .end

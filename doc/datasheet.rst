@@ -255,6 +255,50 @@ at typical only (29.7 mW). The drain voltage at turn-on is the transistors'
 (``von_transistors_v`` of the model bench, the 40th rising gate edge). The
 switch-gate duty over 16 mismatch samples at tt is 51.6 to 54.0%.
 
+Typical characteristics
+-----------------------
+
+The plots are drawn by ``doc/plot_datasheet.py`` from fresh runs of
+``make datasheet-plots`` at commit 56e3440 with the change that added the
+plots, which also adds the drain and the common node to the main bench's
+record. Their figures agree with the tables above.
+
+.. figure:: figures/datasheet_waveforms.png
+
+   Drain, common node (``mid``), switch gate and output over three carrier
+   periods from 12 ns, the start of the steady window, at tt and ss_hot. The
+   dashed lines are the 3.6 V drain and 1.4 V common-node limits. The drain
+   peaks in the table occur when the LO starts and restarts, and in the steady
+   window the drain reaches 2.09 V at tt and 1.67 V at ss_hot. Main bench on
+   the extracted core (``make datasheet-plots`` at 56e3440 with the plot
+   change).
+
+.. figure:: figures/datasheet_corners.png
+
+   Output power and drain efficiency at every corner, the Class-E model beside
+   the transistors. The dashed lines are the 6 dBm and 30% limits, which the
+   transistors must meet. Model bench, with its block runs and the whole
+   amplifier on the extracted core (``make datasheet-plots`` at 56e3440 with
+   the plot change).
+
+.. figure:: figures/datasheet_drain_rail.png
+
+   Output power and drain efficiency against the drain rail at tt. The line is
+   the model at five points, each with its own block runs, and the squares are
+   the transistors at the ends of the range. Model bench on the extracted core
+   (``make datasheet-plots`` at 56e3440 with the plot change).
+
+.. figure:: figures/datasheet_ripple_spectrum.png
+
+   Output spectrum around the carrier at tt with 10 mV of ripple on the drain
+   rail and 20 mV on the driver rail, both at 48.8 MHz. The bins are those of
+   the sideband measurement, two ripple periods from 12 ns and so 24.4 MHz
+   apart. The ripple sidebands are marked with their levels, and the dashed
+   lines are the limits. The bins next to the carrier hold no ripple tone but
+   the leakage of the output's slow drift in phase and amplitude over the
+   window. Ripple benches on the extracted core (``make datasheet-plots`` at
+   56e3440 with the plot change).
+
 Area
 ----
 
@@ -264,10 +308,12 @@ devices it takes about 0.08 mm2, an estimate: 78750 um2 of MIM (fourteen
 75 um squares) placed over 79600 um2 of thin-oxide MOS gate, resistors and
 spacing not counted.
 
+.. figure:: figures/pa_core_layout.png
+
+   The drawn core, from ``build/layout/pa_core.gds`` (layout, made by
+   ``make layout-png``).
+
 Not in this datasheet
 ---------------------
 
-The plots (waveforms at tt and ss_hot, output power and efficiency against
-corner and drain rail, the ripple spectrum) and the make target that
-regenerates them are not written yet, and the driver jitter floor is not
-built. Both stand in the open list.
+The driver jitter floor is not built. It stands in the open list.
