@@ -269,5 +269,6 @@ Not in this datasheet
 
 The plots (waveforms at tt and ss_hot, output power and efficiency against
 corner and drain rail, the ripple spectrum) and the make target that
-regenerates them are not written yet, and the driver jitter floor is not
-built. Both stand in the open list.
+regenerates them are not written yet, and stand in the open list. The driver
+jitter floor, an estimate from ``.noise``, is given in *Class-E model* at tt
+and ss_cold only.

@@ -32,7 +32,11 @@ extracted core alone (DC sweep, off-state ramp, on-resistance), a lone
 cap_cmim of the shunt's size (ESR), the ``pa`` cell with its drain fed
 through the choke into R_L (gate duty and edges), and the whole amplifier as
 the main bench runs it (the transistors' output power). It then runs the
-model and prints ``pout_error_db``, model less transistors.
+model and prints ``pout_error_db``, model less transistors. The same bench
+also runs the driver block with a rippled driver rail and the ``.noise``
+decks of the driver chain, described under *Supply ripple* and *Driver
+jitter floor*. The ``model_only`` bench of ``make model-sweeps`` leaves both
+out.
 
 Figures from ``signoff sim signoff/paveclass.toml model --corner C``, one
 corner at a time, on the extracted core (the LO buffer, predriver and
@@ -111,10 +115,191 @@ leaves out the choke's response at 48.8 MHz. It gives -43.1 to -43.7 dBc over
 the corners, against -42.9 to -44.9 dBc from the ``ripple_drain`` bench (see
 *Error budget*).
 
-The driver-rail sideband function (``driver_ripple_sidebands``) is written
-and unit-tested, but no bench yet feeds it the edge timing per millivolt, and
-the driver jitter floor from ``.noise`` is not built. Both stand in the open
-list.
+Driver rail
+~~~~~~~~~~~
+
+For the driver rail the bench runs the driver block a second time with the
+rail of the ``ripple_driver`` bench (20 mV peak at 48.8 MHz behind 1 nH and
+0.2 ohm) and the LO running from 2 ns. Over two ripple periods from 32 ns it
+measures the turn-on and turn-off edge timing and the gate high level against
+the ripple at the chip's driver pin. The window starts at about twice the
+15.5 ns time constant of the quiet rail, so the start transient of the
+filtered rails has mostly settled.
+
+Each sensitivity is a phasor against the rail, because the quiet and input
+rails reach the LO buffer, predriver and one half of stage 1 through RC
+sections that shift the ripple by up to 90 degrees (see the note
+"Driver-ripple sideband at ss_cold"). The model takes the steady states for
+the real parts at plus and minus the ripple, and again for the imaginary
+parts. With the rail at r cos(W t) the output phasor then moves as
+1 + P cos(W t) - Q sin(W t), where P and Q are the two relative changes, the
+amplitude in the real part and the phase in the imaginary part. The upper
+sideband is \|P + jQ\|/2 and the lower \|P - jQ\|/2, and the bench prints the
+larger (``driver_sideband_dbc``). The AM index is \|Re P + j Re Q\| and the
+phase deviation \|Im P + j Im Q\| (``driver_am_dbc`` and ``driver_pm_dbc``,
+each as the sideband it would make alone).
+
+Figures from ``signoff sim signoff/paveclass.toml model --corner C`` and
+``signoff sim signoff/paveclass.toml ripple_driver --corner C``, one bench at
+one corner at a time, on the extracted core (the LO buffer, predriver and
+decoupling as schematics). Edge timing is in ps/mV and the gate high level in
+mV/mV, each as in-phase and quadrature parts. A negative quadrature part lags
+the rail. The ripple bench prints the in-phase parts only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, model
+     - tt, ripple bench
+     - ss_cold, model
+     - ss_cold, ripple bench
+   * - Larger sideband
+     - -38.1 dBc
+     - -38.6 dBc
+     - -34.4 dBc
+     - -36.6 dBc
+   * - AM part
+     - -53.2 dBc
+     - -55.3 dBc
+     - -50.2 dBc
+     - -51.3 dBc
+   * - PM part
+     - -39.3 dBc
+     - -40.0 dBc
+     - -35.6 dBc
+     - -36.1 dBc
+   * - Turn-on edge
+     - -0.005 + j0.030
+     - -0.000
+     - +0.034 + j0.055
+     - +0.042
+   * - Turn-off edge
+     - +0.028 + j0.072
+     - +0.032
+     - -0.028 + j0.124
+     - -0.013
+   * - Gate high level
+     - 1.021 + j0.017
+     -
+     - 1.030 - j0.031
+     -
+   * - Ripple at the pin
+     - 20.3 mV
+     -
+     - 20.3 mV
+     -
+
+The model is 0.5 dB above the bench at tt and 2.2 dB above it at ss_cold,
+and its phase part is within 0.7 dB at both. The quadrature parts of the
+edge timing are as large as the in-phase parts or larger. Run again on the
+same records with the in-phase parts alone, the model gives -44.7 dBc at tt
+and -47.7 dBc at ss_cold, so it must take the quadrature. Read from the same records over the ripple bench's
+own window from 12 ns, the driver block's edge phasors match the whole
+amplifier's within 0.004 ps/mV, and the model then gives -37.6 and
+-33.5 dBc. The ss_cold gap therefore does not come from the window, and its
+cause was not run down.
+
+Driver jitter floor
+-------------------
+
+ngspice has no periodic noise analysis, and its devices make no noise in a
+transient run. The jitter of the clocked chain is therefore an estimate from
+``.noise`` at a fixed operating point, taken one stage at a time.
+
+The bench first finds the point where the switch gate sits at half the raw
+rail, with the predriver input driven from the gate through a bounded gain.
+Each stage is then run in its own copy of the chain, with its own rails, rail
+filter, bias and drain load, and with every node up to its input held by a
+source at that point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Input
+     - Output
+   * - LO buffer
+     - LO source at 0 V behind 50 ohm and the coupling capacitor, self-biased rest
+     - ``buffered``
+   * - Predriver
+     - ``buffered`` held
+     - ``in``
+   * - Stage 1, PMOS half
+     - ``in`` held
+     - ``s1p``
+   * - Stage 1, NMOS half
+     - ``in`` held
+     - ``s1n``
+   * - Stage 2
+     - ``in``, ``s1n`` and ``s1p`` held
+     - ``gate``
+
+The held sources take up the noise of every earlier stage, so each output
+carries the stage's own devices, its load and the rail filter. The core's
+copy is opened at ``s1n``, ``s1p`` and ``gate``, which are labelled nets of
+both the schematic and the extraction.
+
+The output noise density is integrated from 1 MHz to 10 GHz. Noise below
+1 MHz is mostly flicker noise, which appears as close-in phase noise and not
+as the floor. Noise faster than an edge averages out while the edge crosses.
+The fastest 10-90% edge in the chain takes 51 ps (the predriver output
+falling at tt), and 0.35 over it is 6.9 GHz, so a band to 10 GHz holds all the
+noise that an edge can respond to.
+Each stage's deviation is sigma_t = v_n,rms / slew, with the slew taken at the
+stage's operating level from the driver block's transient at the same corner.
+The stages are independent, so they add in power. The turn-on edge sets the
+phase of the output (the LO buffer, predriver, PMOS half of stage 1 and
+stage 2), and with one such edge per carrier period and white jitter the
+floor is L = 10 log10((2 pi f0 sigma_t)^2 / f0).
+
+Note that the operating point is each stage's point of highest gain and
+lowest output pole, which an edge passes in a few tens of picoseconds. The
+estimate is therefore likely to read high.
+
+Figures from ``signoff sim signoff/paveclass.toml model --corner C``, one
+corner at a time, on the extracted core (the LO buffer, predriver and
+decoupling as schematics).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - LO buffer
+     - 22.7 fs
+     - 16.4 fs
+   * - Predriver
+     - 24.0 fs
+     - 32.3 fs
+   * - Stage 1, PMOS half
+     - 22.6 fs
+     - 30.4 fs
+   * - Stage 1, NMOS half
+     - 41.3 fs
+     - 55.9 fs
+   * - Stage 2
+     - 13.3 fs
+     - 19.6 fs
+   * - Turn-on edge (``jitter_fs``)
+     - 45.4 fs
+     - 58.2 fs
+   * - Turn-off edge (``jitter_off_fs``)
+     - 54.5 fs
+     - 69.4 fs
+   * - Floor (``jitter_floor_dbc_hz``)
+     - -157.0 dBc/Hz
+     - -154.9 dBc/Hz
+
+The kit's poly resistors make thermal noise in these runs. A deck of its own
+feeds the LO buffer's feedback resistor (rhigh, 1 um by 2 um) and the rail
+filter's resistor (rppd, 50 um by 2.8 um) 1 uA each and compares their noise
+at 10 MHz with 4kT/R at the run's temperature. The ratio is 1.000 for both at
+tt (27 C) and at ss_cold (-40 C), printed as ``rhigh_noise_ratio`` and
+``rppd_noise_ratio``, so no resistor noise is added by hand. Note that rhigh
+also has flicker noise that grows with its current, which adds 3% at 1 MHz
+and 10 uA.
 
 Sweeps
 ------

@@ -12,7 +12,7 @@ __all__ = [
     "ModelError", "Nominal", "nominal", "tan_psi", "v_ci", "v_cq", "r_load_for", "r_dc_ratio",
     "esr_loss", "on_resistance_loss", "Network", "GateDrive", "SwitchTable", "IdealSwitch",
     "StackCharge", "LinearCharge", "SteadyState", "steady_state", "drain_ripple_sidebands",
-    "driver_ripple_sidebands",
+    "driver_ripple_sidebands", "modulation_sidebands",
 ]
 
 
@@ -699,28 +699,63 @@ def drain_ripple_sidebands(network: Network, switch, stack: StackCharge, gate: G
 
 
 def driver_ripple_sidebands(network: Network, switch, stack: StackCharge, gate: GateDrive,
-                            vdd: float, ripple: float, turn_on_s_per_v: float,
-                            turn_off_s_per_v: float, high_v_per_v: float, *,
+                            vdd: float, ripple: float, turn_on_s_per_v: complex,
+                            turn_off_s_per_v: complex, high_v_per_v: complex, *,
                             frequency: float = 2.44e9,
                             points: int = 256) -> tuple[float, float, float]:
-    """AM, PM and combined sideband levels (dBc) for a driver supply ripple of `ripple` peak.
+    """AM, PM and larger sideband levels (dBc) for a driver supply ripple of `ripple` peak.
 
     The ripple delays the turn-on and turn-off edges by their sensitivities and moves the
     gate's high level. A turn-on delay shifts the whole output, so it enters as a phase.
+    Each sensitivity is a phasor against the rail ripple, so a filtered rail can put part
+    of it in quadrature.
     """
+    # With the rail at ripple cos(W t), a sensitivity S moves its quantity by
+    # ripple (Re S cos(W t) - Im S sin(W t)). The output phasor is quasi-static and linear
+    # in these moves, so out(t) / out_0 = 1 + P cos(W t) - Q sin(W t), where P is the
+    # change for the real parts of the sensitivities at a rail of +ripple and Q the change
+    # for their imaginary parts.
     if not ripple > 0:
         raise ModelError(f"ripple {ripple!r} V must be positive")
+    sensitivities = np.array([turn_on_s_per_v, turn_off_s_per_v, high_v_per_v], dtype=complex)
+    if not np.all(np.isfinite(sensitivities)):
+        raise ModelError("the driver-rail sensitivities must be finite")
     start = _steady_state(network, switch, stack, gate, vdd, frequency, points)[1]
-    extremes = []
-    for sign in (-1, 1):
-        on_delay = sign * ripple * turn_on_s_per_v
-        off_delay = sign * ripple * turn_off_s_per_v
-        moved = GateDrive(period=gate.period,
-                          duty=gate.duty + (off_delay - on_delay) / gate.period,
-                          rise=gate.rise, fall=gate.fall, low=gate.low,
-                          high=gate.high + sign * ripple * high_v_per_v)
-        state = _steady_state(network, switch, stack, moved, vdd, frequency, points, start)[0]
-        extremes.append((state, on_delay))
-    (low, low_delay), (high, high_delay) = extremes
-    shift = -2 * PI * frequency * (high_delay - low_delay)
-    return _sidebands(low, high, shift)
+
+    def change(parts):
+        on, off, high = parts
+        extremes = []
+        for sign in (-1, 1):
+            on_delay, off_delay = sign * ripple * on, sign * ripple * off
+            moved = GateDrive(period=gate.period,
+                              duty=gate.duty + (off_delay - on_delay) / gate.period,
+                              rise=gate.rise, fall=gate.fall, low=gate.low,
+                              high=gate.high + sign * ripple * high)
+            state = _steady_state(network, switch, stack, moved, vdd, frequency, points,
+                                  start)[0]
+            extremes.append((state.out_phasor, on_delay))
+        (low, low_delay), (high, high_delay) = extremes
+        # half differences over the mean, as drain_ripple_sidebands takes them
+        amplitude = (abs(high) - abs(low)) / (abs(high) + abs(low))
+        phase = math.remainder(np.angle(high / low)
+                               - 2 * PI * frequency * (high_delay - low_delay), 2 * PI) / 2
+        return complex(amplitude, phase)
+
+    in_phase = change(sensitivities.real)
+    quadrature = change(sensitivities.imag) if np.any(sensitivities.imag) else 0j
+    return modulation_sidebands(in_phase, quadrature)
+
+
+def modulation_sidebands(in_phase: complex, quadrature: complex) -> tuple[float, float, float]:
+    """AM, PM and larger sideband levels (dBc) of out / out_0 = 1 + P cos(W t) - Q sin(W t).
+
+    P and Q are relative output changes, the real part amplitude and the imaginary part
+    phase (rad). Written as ((P + jQ) e^jWt + (P - jQ) e^-jWt) / 2, the upper sideband is
+    |P + jQ| / 2 and the lower |P - jQ| / 2. The AM index is |Re P + j Re Q| and the PM
+    deviation |Im P + j Im Q|. With Q zero both sidebands are |P| / 2.
+    """
+    m_am = abs(complex(in_phase.real, quadrature.real))
+    m_pm = abs(complex(in_phase.imag, quadrature.imag))
+    upper = abs(in_phase + 1j * quadrature) / 2
+    lower = abs(in_phase - 1j * quadrature) / 2
+    return _level(m_am / 2), _level(m_pm / 2), _level(max(upper, lower))

@@ -11,7 +11,7 @@ from .spectrum import END_TOLERANCE, MeasureError, ShortRecordError, clean_recor
 __all__ = [
     "NotSettledError", "Cycles", "edges_from", "edges_back_from_end", "analyze_cycles",
     "first_crossing", "settle_start", "settle_time", "crossing_times",
-    "timing_sensitivity",
+    "timing_sensitivity", "timing_phasor", "high_level_phasor",
 ]
 
 
@@ -193,10 +193,19 @@ def timing_sensitivity(time, gate, rail, *, period: float, ripple: float, start:
     error is divided by the ripple tone of the rail. Positive means the edge
     comes later while the rail is high.
     """
+    return timing_phasor(time, gate, rail, period=period, ripple=ripple, start=start,
+                         stop=stop, rising=rising, fraction=fraction).real
+
+
+def timing_phasor(time, gate, rail, *, period: float, ripple: float, start: float,
+                  stop: float, rising: bool, fraction: float = 0.5) -> complex:
+    """Edge delay per volt of rail as a phasor against the rail's ripple (s/V).
+
+    The real part is `timing_sensitivity`. A negative imaginary part is a delay that
+    lags the rail by a quarter of the ripple period.
+    """
     t = np.asarray(time, dtype=float)
-    if (stop - start) * ripple < 1 - END_TOLERANCE:
-        raise ShortRecordError(f"a window of {(stop - start) * 1e9:.4g} ns is shorter than "
-                               f"a period of {ripple / 1e6:.4g} MHz")
+    _check_window(start, stop, ripple)
     level = fraction * window_mean(t, rail, start, stop)
     edges = crossing_times(t, gate, level, rising)
     edges = edges[(edges >= start) & (edges < stop)]
@@ -206,9 +215,45 @@ def timing_sensitivity(time, gate, rail, *, period: float, ripple: float, start:
     cycle = np.round((edges - edges[0]) / period)
     if np.any(np.diff(cycle) != 1):
         raise MeasureError("the gate misses or doubles an edge in the window")
-    grid = np.linspace(start, stop, 64 * max(1, int(round((stop - start) * ripple))) + 1)
-    rail_tone = tone_phasor(grid, np.interp(grid, t, rail), ripple)
-    if abs(rail_tone) == 0:
-        raise MeasureError(f"the rail carries no {ripple / 1e6:.4g} MHz ripple")
     error_tone = tone_phasor(edges, edges - edges[0] - cycle * period, ripple)
-    return (error_tone / rail_tone).real
+    return error_tone / _rail_tone(t, rail, ripple, start, stop)
+
+
+def high_level_phasor(time, gate, rail, *, period: float, ripple: float, start: float,
+                      stop: float, fraction: float = 0.5) -> complex:
+    """High level of `gate` per volt of rail, as a phasor against the rail's ripple (V/V).
+
+    Each high level is the mean over the central 40 % of the time above `fraction`
+    of the mean rail, placed at the middle of that time.
+    """
+    t = np.asarray(time, dtype=float)
+    _check_window(start, stop, ripple)
+    level = fraction * window_mean(t, rail, start, stop)
+    rises = crossing_times(t, gate, level, True)
+    falls = crossing_times(t, gate, level, False)
+    centres, highs = [], []
+    for rise in rises[(rises >= start) & (rises < stop)]:
+        fall = falls[falls > rise]
+        if not len(fall) or fall[0] - rise > period or fall[0] > t[-1]:
+            continue
+        length = fall[0] - rise
+        centres.append(rise + length / 2)
+        highs.append(window_mean(t, gate, rise + 0.3 * length, fall[0] - 0.3 * length))
+    if len(highs) < 5:
+        raise MeasureError(f"only {len(highs)} high levels in the window")
+    return tone_phasor(np.array(centres), np.array(highs), ripple) \
+        / _rail_tone(t, rail, ripple, start, stop)
+
+
+def _check_window(start, stop, ripple):
+    if (stop - start) * ripple < 1 - END_TOLERANCE:
+        raise ShortRecordError(f"a window of {(stop - start) * 1e9:.4g} ns is shorter than "
+                               f"a period of {ripple / 1e6:.4g} MHz")
+
+
+def _rail_tone(t, rail, ripple, start, stop):
+    grid = np.linspace(start, stop, 64 * max(1, int(round((stop - start) * ripple))) + 1)
+    tone = tone_phasor(grid, np.interp(grid, t, rail), ripple)
+    if abs(tone) == 0:
+        raise MeasureError(f"the rail carries no {ripple / 1e6:.4g} MHz ripple")
+    return tone

@@ -8,9 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import classe, cycles
-from .rawfile import RawError, read_raw
-from .spectrum import MeasureError, carrier_spectrum, dbm, whole_periods, window_mean
+from . import classe, cycles, jitter
+from .rawfile import RawError, plain_name, read_raw
+from .spectrum import MeasureError, carrier_spectrum, dbm, tone_phasor, whole_periods, \
+    window_mean
 
 CARRIER = 2.44e9
 PERIOD = 1 / CARRIER
@@ -23,6 +24,11 @@ WINDOW_START = 12e-9
 WINDOW_PERIODS = 24
 DRIVER_PERIODS = 9
 RIPPLE = 10e-3
+DRIVER_RIPPLE = 48.8e6
+RIPPLE_START = 32e-9
+RIPPLE_PERIODS = 2
+NOISE_BAND = (1e6, 10e9)
+RESISTOR_CURRENT = 1e-6
 GATE_TOLERANCE = 5e-3
 GATE_HELD = 0.25
 OFF_SHARE = 1e-4
@@ -112,10 +118,139 @@ rl drain 0 {rl}
 
 .control
 set num_threads=1
-save v(xpa.xcore.gate) v(vdd_driver)
+save v(xpa.xcore.gate) v(vdd_driver) v(xpa.buffered) v(xpa.in) v(xpa.xcore.s1n) v(xpa.xcore.s1p) v(xpa.vdd_input) v(xpa.vdd_quiet)
 tran 0.5p 16n
 let gate = v(xpa.xcore.gate)
-write driver.raw gate v(vdd_driver)
+write driver.raw gate v(vdd_driver) v(xpa.buffered) v(xpa.in) v(xpa.xcore.s1n) v(xpa.xcore.s1p) v(xpa.vdd_input) v(xpa.vdd_quiet)
+.endc
+.end
+"""
+
+# the driver block with the ripple_driver bench's rail: 20 mV at 48.8 MHz behind 1 nH and 0.2 ohm
+DRIVER_RIPPLE_DECK = """
+.include {root}/cells/pa.sp
+ldriver driver_src driver_pin 1n
+rdriver driver_pin vdd_driver 0.2
+vdriver driver_src 0 dc {{vdd_driver}} sin({{vdd_driver}} 20m 48.8meg)
+vbias bias_src 0 {{vbias_cascode}}
+rbias bias_src bias_cascode 1k
+rlo lo_src lo 50
+vlo lo_src 0 pulse(0 1.2 2n 31.25p 31.25p 173.67p 409.836p)
+xpa lo drain bias_cascode vdd_driver 0 pa
+vdrain vdd 0 {{vdd}}
+lch vdd choke {lch}
+rch choke drain {choke_r}
+rl drain 0 {rl}
+
+.control
+set num_threads=1
+save v(xpa.xcore.gate) v(vdd_driver)
+tran 0.5p {stop}n
+let gate = v(xpa.xcore.gate)
+write driver_ripple.raw gate v(vdd_driver)
+.endc
+.end
+"""
+
+# One copy of the chain with its own rails, load and bias for each stage under test, so
+# that no copy hears another's noise through a shared rail. The core is opened at s1n,
+# s1p and gate, so a stage input can be held by a source.
+CHAIN = """
+vdriver{s} driver_src{s} 0 {{vdd_driver}}
+ldriver{s} driver_src{s} driver_pin{s} 1n
+rdriver{s} driver_pin{s} vdd_driver{s} 0.2
+vbias{s} bias_src{s} 0 {{vbias_cascode}}
+rbias{s} bias_src{s} bias_cascode{s} 1k
+vdrain{s} vdd{s} 0 {{vdd}}
+lch{s} vdd{s} choke{s} {lch}
+rch{s} choke{s} drain{s} {choke_r}
+rl{s} drain{s} 0 {rl}
+xpredriver{s} buffered{s} in{s} vdd_input{s} 0 predriver
+xcore{s} in{s} drain{s} bias_cascode{s} vdd_driver{s} vdd_quiet{s} 0 s1n{s} s1p{s} gate{s}
++ pa_core_open
+xdecoupling{s} vdd_driver{s} vdd_quiet{s} vdd_input{s} bias_cascode{s} 0 decoupling
+"""
+
+# The predriver input follows the switch gate through a bounded gain of 60, so the
+# operating point has the gate at half the raw rail. An unbounded loop also finds a
+# point with the input rail collapsed. The point is read once and held by plain
+# sources in the noise deck, because the loop would also cancel the noise.
+CHAIN_TRIP = """
+.include open_core.spice
+{chain}
+btrip buffered_t 0 v = {{0.5*vdd_driver}} + 0.3 * tanh(200 * (v(gate_t) - 0.5 * v(vdd_driver_t)))
+
+.control
+set num_threads=1
+op
+write chain_trip.raw
+.endc
+.end
+"""
+
+# Only the buffer copy has the lo buffer, at rest behind the lo source's 50 ohm. The
+# other copies hold the chain at the trip point up to the stage under test.
+CHAIN_NOISE = """
+.include open_core.spice
+{chains}
+rlo_b lo_src_b lo_b 50
+vlo_b lo_src_b 0 dc 0 ac 1
+xbuffer_b lo_b buffered_b vdd_input_b 0 lo_buffer
+
+vhold_p buffered_p 0 dc {buffered} ac 1
+
+vhold_1 buffered_1 0 dc {buffered}
+vhold_1i in_1 0 dc {inner} ac 1
+
+vhold_2 buffered_2 0 dc {buffered}
+vhold_2i in_2 0 dc {inner}
+vhold_2n s1n_2 0 dc {s1n} ac 1
+vhold_2p s1p_2 0 dc {s1p}
+
+.control
+set num_threads=1
+op
+write chain_rest.raw
+noise v(buffered_b) vlo_b dec 20 1k 100g
+setplot previous
+write noise_buffer.raw onoise_spectrum
+noise v(in_p) vhold_p dec 20 1k 100g
+setplot previous
+write noise_predriver.raw onoise_spectrum
+noise v(s1n_1) vhold_1i dec 20 1k 100g
+setplot previous
+write noise_stage1n.raw onoise_spectrum
+noise v(s1p_1) vhold_1i dec 20 1k 100g
+setplot previous
+write noise_stage1p.raw onoise_spectrum
+noise v(gate_2) vhold_2n dec 20 1k 100g
+setplot previous
+write noise_stage2.raw onoise_spectrum
+.endc
+.end
+"""
+
+# the kit's poly resistors as the lo buffer's feedback and the rail filter draw them,
+# each fed a small current so its resistance can be read from the operating point.
+# Read at 10 MHz and 1 uA, because rhigh's flicker noise grows with its current and
+# adds 3 % at 1 MHz and 10 uA.
+RESISTOR_NOISE = """
+btemp celsius 0 v = temper
+ihigh 0 high dc {current} ac 1
+xhigh high 0 0 rhigh w=1u l=2u
+ippd 0 ppd dc {current} ac 1
+xppd ppd 0 0 rppd w=50u l=2.8u
+
+.control
+set num_threads=1
+op
+write resistor_op.raw
+noise v(high) ihigh dec 1 10meg 100meg
+setplot previous
+write noise_rhigh.raw onoise_spectrum
+noise v(ppd) ippd dec 1 10meg 100meg
+setplot previous
+write noise_rppd.raw onoise_spectrum
 .endc
 .end
 """
@@ -336,6 +471,102 @@ def amplifier_figures(path):
             "von_transistors_v": von}
 
 
+OPEN_PORTS = ("s1n", "s1p", "gate")
+
+
+def open_core(netlist, target, ports=OPEN_PORTS):
+    """Copy pa_core from `netlist` into `target` as pa_core_open, with `ports` added."""
+    lines = Path(netlist).read_text().splitlines()
+    begin = next((index for index, line in enumerate(lines)
+                  if re.match(r"\s*\.subckt\s+pa_core\s", line, re.IGNORECASE)), None)
+    if begin is None:
+        raise BenchError(f"{netlist}: no .subckt pa_core")
+    end = next((index for index in range(begin + 1, len(lines))
+                if re.match(r"\s*\.ends\b", lines[index], re.IGNORECASE)), None)
+    if end is None:
+        raise BenchError(f"{netlist}: .subckt pa_core has no .ends")
+    last = begin
+    while last + 1 < end and lines[last + 1].lstrip().startswith("+"):
+        last += 1
+    words = " ".join([lines[begin]] + [line.lstrip()[1:] for line in lines[begin + 1:last + 1]])
+    words = words.split()[2:]
+    nodes = [word for word in words if "=" not in word]
+    parameters = [word for word in words if "=" in word]
+    body = lines[last + 1:end]
+    text = "\n".join(body).lower()
+    for port in ports:
+        if port in (node.lower() for node in nodes):
+            raise BenchError(f"{netlist}: {port} is already a port of pa_core")
+        if not re.search(rf"(?<![\w.]){port}(?![\w.])", text):
+            raise BenchError(f"{netlist}: pa_core has no net {port}")
+    header = " ".join([".subckt pa_core_open"] + nodes + list(ports) + parameters)
+    Path(target).write_text("\n".join([header] + body + [".ends pa_core_open", ""]))
+
+
+def operating_point(path):
+    raw = read_raw(path)
+    return {plain_name(name): float(np.real(finite(raw, name)[0])) for name in raw}
+
+
+def noise_density(path):
+    """Frequency and one-sided output noise density (V^2/Hz) of an ngspice noise plot."""
+    raw = read_raw(path)
+    density = finite(raw, "onoise_spectrum")
+    return np.real(finite(raw, "frequency")), np.real(density) ** 2
+
+
+def driver_ripple_sensitivities(path):
+    """Edge timing (s/V) and gate high level (V/V) against the driver rail, as phasors."""
+    raw = read_raw(path)
+    time, gate, rail = finite(raw, "time"), finite(raw, "gate"), finite(raw, "vdd_driver")
+    window = dict(period=PERIOD, ripple=DRIVER_RIPPLE, start=RIPPLE_START,
+                  stop=RIPPLE_START + whole_periods(DRIVER_RIPPLE, RIPPLE_PERIODS))
+    if time[-1] < window["stop"] * (1 - 1e-9):
+        raise BenchError(f"{raw.source}: the record ends before {window['stop'] * 1e9:.4g} ns")
+    inside = (time >= window["start"]) & (time <= window["stop"])
+    return {"turn_on": cycles.timing_phasor(time, gate, rail, rising=True, **window),
+            "turn_off": cycles.timing_phasor(time, gate, rail, rising=False, **window),
+            "high": cycles.high_level_phasor(time, gate, rail, **window),
+            "ripple": abs(tone_phasor(time[inside], rail[inside], DRIVER_RIPPLE))}
+
+
+# stage, noise plot, node of the driver record, node of the rest point, output rising
+TURN_ON_PATH = (("buffer", "noise_buffer", "xpa.buffered", "buffered_b", False),
+                ("predriver", "noise_predriver", "xpa.in", "in_p", True),
+                ("stage1p", "noise_stage1p", "xpa.xcore.s1p", "s1p_1", False),
+                ("stage2", "noise_stage2", "gate", "gate_2", True))
+TURN_OFF_PATH = (("buffer", "noise_buffer", "xpa.buffered", "buffered_b", True),
+                 ("predriver", "noise_predriver", "xpa.in", "in_p", False),
+                 ("stage1n", "noise_stage1n", "xpa.xcore.s1n", "s1n_1", True),
+                 ("stage2", "noise_stage2", "gate", "gate_2", False))
+
+
+def stage_jitter(folder, driver, path):
+    """Edge deviation (s) of each stage on `path`, its noise over its slew at its rest level."""
+    rest = operating_point(folder / "chain_rest.raw")
+    time = finite(driver, "time")
+    stop = WINDOW_START + whole_periods(CARRIER, DRIVER_PERIODS)
+    deviations = {}
+    for stage, plot, node, rest_node, rising in path:
+        frequency, density = noise_density(folder / f"{plot}.raw")
+        noise_rms = math.sqrt(jitter.band_power(frequency, density, *NOISE_BAND))
+        slew = jitter.slew_at(time, finite(driver, node), rest[rest_node], rising,
+                              WINDOW_START, stop)
+        deviations[stage] = jitter.edge_jitter(noise_rms, slew)
+    return deviations
+
+
+def resistor_noise_ratios(folder, current):
+    """Noise of rhigh and rppd over 4 k T R at the run's temperature."""
+    point = operating_point(folder / "resistor_op.raw")
+    ratios = {}
+    for name, node in (("rhigh", "high"), ("rppd", "ppd")):
+        density = noise_density(folder / f"noise_{name}.raw")[1][0]
+        ratios[name] = density / jitter.thermal_density(point[node] / current,
+                                                        point["celsius"])
+    return ratios
+
+
 def run_deck(folder, name, body, header, netlist):
     deck = folder / f"{name}.sp"
     deck.write_text(PREAMBLE.format(title=f"model bench: {name}", header=header,
@@ -395,10 +626,32 @@ def run(model_only):
                                 choke_r=omega * network_parameters["lch"] / 15,
                                 rl=network_parameters["rl"]),
     }
+    load = dict(lch=network_parameters["lch"], choke_r=omega * network_parameters["lch"] / 15,
+                rl=network_parameters["rl"])
     if not model_only:
         blocks["amplifier"] = AMPLIFIER.format(root=ROOT, lo=LO_SOURCE)
+        stop = RIPPLE_START + whole_periods(DRIVER_RIPPLE, RIPPLE_PERIODS) + 0.5e-9
+        blocks["driver_ripple"] = DRIVER_RIPPLE_DECK.format(root=ROOT, stop=round(stop * 1e9, 3),
+                                                            **load)
+        blocks["resistor_noise"] = RESISTOR_NOISE.format(current=RESISTOR_CURRENT)
     for name, body in blocks.items():
         run_deck(folder, name, body, header, netlist)
+
+    # driver chain at the trip point, then each stage's own noise with its input held
+    if not model_only:
+        open_core(netlist, folder / "open_core.spice")
+        run_deck(folder, "chain_trip", CHAIN_TRIP.format(chain=CHAIN.format(s="_t", **load)),
+                 header, netlist)
+        trip = operating_point(folder / "chain_trip.raw")
+        half = trip["vdd_driver_t"] / 2
+        if abs(trip["gate_t"] - half) > 0.01 * half:
+            raise BenchError(f"the trip point puts the switch gate at {trip['gate_t']:.4g} V, "
+                             f"not at half the raw rail ({half:.4g} V)")
+        chains = "".join(CHAIN.format(s=suffix, **load) for suffix in ("_b", "_p", "_1", "_2"))
+        run_deck(folder, "chain_noise",
+                 CHAIN_NOISE.format(chains=chains, buffered=trip["buffered_t"],
+                                    inner=trip["in_t"], s1n=trip["s1n_t"], s1p=trip["s1p_t"]),
+                 header, netlist)
 
     gate_grid, drain_grid, current = read_switch_table(folder / "stack_dc.raw")
     ron_lv, ron_hv = read_on_resistance(folder / "stack_op.raw")
@@ -449,6 +702,38 @@ def run(model_only):
     figures["gate_high_v"] = drive["high"]
     # quasi-static: steady states at the rail plus and minus the ripple
     figures["drain_sideband_dbc"] = sideband
+    if model_only:
+        return figures
+
+    # driver rail: edge timing and gate high level per volt at the chip, then the model
+    sensitivity = driver_ripple_sensitivities(folder / "driver_ripple.raw")
+    try:
+        am, pm, larger = classe.driver_ripple_sidebands(
+            network, switch, stack, gate, vdd, sensitivity["ripple"], sensitivity["turn_on"],
+            sensitivity["turn_off"], sensitivity["high"], frequency=CARRIER)
+    except classe.ModelError as err:
+        raise BenchError(f"the model gives no driver-rail sideband: {err}") from None
+    figures["driver_sideband_dbc"] = larger
+    figures["driver_am_dbc"] = am
+    figures["driver_pm_dbc"] = pm
+    figures["driver_ripple_mv"] = 1e3 * sensitivity["ripple"]
+    for name in ("turn_on", "turn_off"):
+        figures[f"{name}_ps_per_mv"] = 1e9 * sensitivity[name].real
+        figures[f"{name}_quadrature_ps_per_mv"] = 1e9 * sensitivity[name].imag
+    figures["gate_high_mv_per_mv"] = sensitivity["high"].real
+    figures["gate_high_quadrature_mv_per_mv"] = sensitivity["high"].imag
+
+    # jitter floor from .noise of each stage
+    turn_on = stage_jitter(folder, driver, TURN_ON_PATH)
+    turn_off = stage_jitter(folder, driver, TURN_OFF_PATH)
+    for stage, deviation in {**turn_on, **turn_off}.items():
+        figures[f"{stage}_jitter_fs"] = 1e15 * deviation
+    sigma_t = jitter.combined_jitter(turn_on.values())
+    figures["jitter_fs"] = 1e15 * sigma_t
+    figures["jitter_off_fs"] = 1e15 * jitter.combined_jitter(turn_off.values())
+    figures["jitter_floor_dbc_hz"] = jitter.phase_noise_floor(sigma_t, CARRIER)
+    for name, ratio in resistor_noise_ratios(folder, RESISTOR_CURRENT).items():
+        figures[f"{name}_noise_ratio"] = ratio
     return figures
 
 

@@ -295,3 +295,27 @@ def test_driver_ripple_timing_is_phase():
     assert pm == pytest.approx(-82.31, abs=0.01)
     assert am < -100
     assert sideband == pytest.approx(pm, abs=0.01)
+
+
+def test_driver_ripple_timing_in_quadrature_is_phase():
+    # the same 1 ps/V lagging the rail by 90 degrees gives the same phase deviation
+    am, pm, sideband = classe.driver_ripple_sidebands(
+        ideal_network(), IdealSwitch(), LinearCharge(0.0), IDEAL_GATE, VDD, 0.01,
+        -1e-12j, -1e-12j, 0.0, frequency=F_C)
+    assert pm == pytest.approx(-82.31, abs=0.01)
+    assert am < -100
+    assert sideband == pytest.approx(pm, abs=0.01)
+
+
+def test_modulation_sidebands_in_phase_and_quadrature():
+    # AM index 0.01 in phase with 0.01 rad of PM: each sideband sqrt(2) 0.005, -43.01 dBc
+    am, pm, sideband = classe.modulation_sidebands(0.01 + 0.01j, 0j)
+    assert am == pytest.approx(-46.02, abs=0.01)
+    assert pm == pytest.approx(-46.02, abs=0.01)
+    assert sideband == pytest.approx(-43.01, abs=0.01)
+
+    # PM lagging the AM by 90 degrees: one sideband 0.01 (-40.00 dBc), the other gone
+    am, pm, sideband = classe.modulation_sidebands(0.01 + 0j, 0.01j)
+    assert am == pytest.approx(-46.02, abs=0.01)
+    assert pm == pytest.approx(-46.02, abs=0.01)
+    assert sideband == pytest.approx(-40.00, abs=0.01)

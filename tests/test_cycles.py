@@ -194,3 +194,24 @@ def test_edge_timing_over_less_than_a_ripple_period_fails():
     with pytest.raises(ShortRecordError, match="shorter than a period"):
         cycles.timing_sensitivity(time, gate, rail, period=1 / 2.44e9, ripple=48.8e6,
                                   start=20 / 2.44e9, stop=60 / 2.44e9, rising=True)
+
+
+def test_edge_timing_in_quadrature_with_rail():
+    # rail 20 mV cos, edges 4 ps sin: 0.2 ps/mV lagging the rail by 90 degrees
+    time, gate, rail = modulated_gate(rise_ps=4.0, fall_ps=4.0, rail_phase=math.pi / 2)
+    phasor = cycles.timing_phasor(time, gate, rail, period=1 / 2.44e9, ripple=48.8e6,
+                                  start=20 / 2.44e9, stop=70 / 2.44e9, rising=True)
+    assert phasor.imag * 1e9 == pytest.approx(-0.2, rel=0.02)
+    assert abs(phasor.real * 1e9) < 0.01
+
+
+def test_high_level_per_volt_of_rail():
+    # high level 1.2 V plus half the rail's ripple
+    time = np.arange(0, 100 * PERIOD, 1e-12)
+    rail = 1.2 + 0.02 * np.sin(2 * math.pi * 48.8e6 * time)
+    high = 1.2 + 0.5 * (rail - 1.2)
+    gate = np.where(np.mod(time, PERIOD) < PERIOD / 2, high, 0.0)
+    phasor = cycles.high_level_phasor(time, gate, rail, period=PERIOD, ripple=48.8e6,
+                                      start=20 * PERIOD, stop=70 * PERIOD)
+    assert phasor.real == pytest.approx(0.5, rel=0.01)
+    assert abs(phasor.imag) < 0.01

@@ -84,3 +84,26 @@ def test_missing_or_garbled_raw_fails(tmp_path):
     (tmp_path / "garbled.raw").write_bytes(b"Title: x\nPlotname: AC\nNo. Variables: 2\n\x00\x01")
     with pytest.raises(RawError):
         model_bench.read_stack_charge(tmp_path / "garbled.raw")
+
+
+def test_open_core_adds_the_inner_nets_as_ports(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lo_buffer lo out vdd_input vss\n.ends lo_buffer\n"
+                       ".subckt pa_core in drain bias_cascode vdd_driver vdd_quiet vss\n"
+                       "X0 gate s1n vss vss sg13_lv_nmos w=5u l=0.13u m=28\n"
+                       "X3 gate s1p vdd_driver vdd_driver sg13_lv_pmos w=5u l=0.13u m=58\n"
+                       ".ends pa_core\n")
+    model_bench.open_core(netlist, tmp_path / "open.spice")
+    lines = (tmp_path / "open.spice").read_text().splitlines()
+    assert lines[0] == (".subckt pa_core_open in drain bias_cascode vdd_driver vdd_quiet vss "
+                        "s1n s1p gate")
+    assert lines[1].startswith("X0 gate s1n")
+    assert lines[-1] == ".ends pa_core_open"
+
+
+def test_open_core_needs_the_inner_nets(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pa_core in drain bias_cascode vdd_driver vdd_quiet vss\n"
+                       "X0 gate s1 vss vss sg13_lv_nmos w=5u l=0.13u\n.ends pa_core\n")
+    with pytest.raises(BenchError, match="no net s1n"):
+        model_bench.open_core(netlist, tmp_path / "open.spice")
