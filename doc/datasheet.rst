@@ -316,4 +316,5 @@ spacing not counted.
 Not in this datasheet
 ---------------------
 
-The driver jitter floor is not built. It stands in the open list.
+The driver jitter floor, an estimate from ``.noise``, is given in *Class-E
+model* at tt and ss_cold only.
