@@ -13,6 +13,7 @@ save v(drain) v(xpa.xcore.mid) v(xpa.xcore.gate) v(vdd_driver)
 run
 meas tran vdrain_peak max v(drain)
 meas tran vmid_peak max v(xpa.xcore.mid)
+meas tran driver_rail_peak max v(vdd_driver)
 let gate = v(xpa.xcore.gate)
 write startup.raw gate v(vdd_driver)
 .endc

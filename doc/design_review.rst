@@ -6,7 +6,9 @@ second review of the plan added two cases on burst stop and power-up. The
 first landing was then read as a whole (cells, benches, configuration, open
 list, documents, notes and the ``main`` waveforms at ss_hot), which gave
 cases L1 to L6. The driver-ripple change of L4 was read by a reviewer with no
-part in the design before it was built, which gave D1 to D3. Each
+part in the design before it was built, which gave D1 to D3, and the power-up
+bypass of the driver-rail filter was read the same way, which gave P1 to P5.
+Each
 row gives the failing case, its severity, the change made or the reason for
 none, and the bench or run that covers it. Rows still open are also on the
 sign-off pending list.
@@ -177,6 +179,55 @@ sign-off pending list.
        area.
      - medium
      - The two sections share the 64,000 um2 of MOS gate that the single
-       section had (513 pF and 308 pF), so the decoupling stays under the
-       MIM capacitors.
-     - Device sizes in ``cells/decoupling.sp``.
+       section had (513 pF and 308 pF). Found in P5: with the damper's
+       15,600 um2 the MOS gate comes to 79,600 um2 against 78,750 um2 of
+       MIM, so 850 um2 of it lies outside the MIM area.
+     - Device sizes in ``cells/decoupling.sp``; the area estimate in the
+       datasheet.
+   * - P1
+     - While bypassed the filtered rails sit at the raw rail, and the duty
+       rises above its steady value. At ss_hot it reaches 55.3 to 55.5% for
+       about 17 ns with the first proposal, and start-up depends on when the
+       timer lets go, which spreads from about 12 to 32 ns with the kit's
+       rhigh and MIM tolerances.
+     - medium
+     - The bypass devices were cut to 300 and 180 um and the timer set to
+       30 ns, so the rails are charged before it lets go at every corner.
+       At ss_hot the duty still reaches 55.0% while bypassed, and start-up
+       takes 29.6 ns there, the longest of the five corners and six
+       crossings (note "Start-up with best-case passives at ss").
+     - ``startup`` at every corner, and ``make crossings``.
+   * - P2
+     - The settle figure took the first run of ten good cycles and never
+       looked at later ones, so a drive that passes through the window and
+       leaves it again would read as settled.
+     - medium
+     - The settle figure is now the start of the run of good cycles that
+       lasts to the end of the record, with at least ten cycles.
+     - Unit tests of the settle measure with a run that leaves the window
+       and a drive that fails before the end.
+   * - P3
+     - With 1200 and 800 um bypass devices the 821 pF of filter
+       capacitance charges straight from the 1 nH lead, and the raw rail
+       rings to 1.166 V at ff_hot_low, against 1.103 V before.
+     - high
+     - With 300 and 180 um the bypass limits the charging current, and the
+       raw rail peaks at 1.349 V at ff_cold against 1.352 V without the
+       bypass (1.45 V with the first proposal).
+     - ``startup`` prints ``driver_rail_peak`` at every corner.
+   * - P4
+     - The bypass helps only a fast ramp from a dead rail. It lets go
+       before the rail is up in a ramp much longer than the timer, and a
+       short dropout does not re-arm it.
+     - low
+     - Neither case is slower than before (ss_hot, scratch runs of the
+       startup deck): a 50 ns ramp settles 7.6 ns after the rail is up
+       (34.8 ns before), and a 10 ns dropout to 0 V settles 41.4 ns after
+       the rail returns (39.4 ns before).
+     - Not a bench; the note gives the runs.
+   * - P5
+     - The bypass adds devices outside the MIM area, and the MOS
+       decoupling already exceeds it by 850 um2 (see D3).
+     - low
+     - The datasheet's decoupling estimate counts both.
+     - The area estimate in the datasheet.

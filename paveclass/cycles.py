@@ -126,29 +126,29 @@ def first_crossing(time, values, level: float) -> float:
 
 def settle_start(cycles: Cycles, count: int = 10, min_swing: float = 0.9,
                  duty_low: float = 0.45, duty_high: float = 0.55) -> float:
-    """Start of the first of `count` consecutive good cycles.
+    """Start of the run of good cycles that lasts to the end of the record.
 
-    A good cycle has swing >= min_swing and duty_low <= duty <= duty_high.
-    Raises `NotSettledError` if there is no such run.
+    A good cycle has swing >= min_swing and duty_low <= duty <= duty_high. The
+    run must hold at least `count` cycles. A drive that passes through the
+    window and leaves it again has not settled, so an earlier run does not count.
+    Raises `NotSettledError` if the last `count` cycles are not all good.
     """
     if count < 1:
         raise MeasureError(f"count must be at least 1, got {count}")
     good = ((cycles.swing >= min_swing) & (cycles.duty >= duty_low)
             & (cycles.duty <= duty_high))
-    run = 0
-    best = 0
-    for k, ok in enumerate(good):
-        run = run + 1 if ok else 0
-        best = max(best, run)
-        if run == count:
-            return float(cycles.starts[k - count + 1])
+    bad = np.nonzero(~good)[0]
+    first = int(bad[-1]) + 1 if len(bad) else 0
+    if len(cycles) - first >= count:
+        return float(cycles.starts[first])
     last = len(cycles) - 1
-    detail = (f"; the last cycle has duty {100 * cycles.duty[last]:.1f}% and swing "
-              f"{100 * cycles.swing[last]:.1f}% of the reference") if len(cycles) else ""
+    detail = (f"; the last bad cycle starts at {1e9 * cycles.starts[bad[-1]]:.4g} ns with "
+              f"duty {100 * cycles.duty[bad[-1]]:.1f}% and swing "
+              f"{100 * cycles.swing[bad[-1]]:.1f}% of the reference") if len(bad) else ""
     raise NotSettledError(
-        f"no {count} consecutive cycles with swing >= {100 * min_swing:.0f}% and duty "
-        f"{100 * duty_low:.0f} to {100 * duty_high:.0f}% among {len(cycles)} cycles "
-        f"(longest run {best}){detail}")
+        f"the last {count} of {len(cycles)} cycles are not all good (swing >= "
+        f"{100 * min_swing:.0f}%, duty {100 * duty_low:.0f} to {100 * duty_high:.0f}%): "
+        f"{last - first + 1} good cycles end the record{detail}")
 
 
 def settle_time(time, values, reference, *, period: float, reference_time: float,

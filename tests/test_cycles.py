@@ -119,6 +119,24 @@ def test_settle_needs_consecutive_cycles():
     assert abs(settle - (on + 10 * PERIOD - 4.5e-9)) <= PERIOD
 
 
+def test_settle_ignores_a_run_that_leaves_the_window():
+    # good from 10 ns for twenty cycles, then five dead cycles, then good to the end.
+    on = 10e-9
+    time, gate = square(60e-9, 0.5, on=on, gaps=range(20, 25))
+    rail = rail_ramp(time)
+    settle = settle_time(time, gate, rail, period=PERIOD, reference_time=4.5e-9)
+    assert abs(settle - (on + 25 * PERIOD - 4.5e-9)) <= PERIOD
+
+
+def test_drive_that_fails_before_the_end_never_settles():
+    on = 10e-9
+    count = int((60e-9 - on) / PERIOD)
+    time, gate = square(60e-9, 0.5, on=on, gaps=range(count - 5, count + 2))
+    rail = rail_ramp(time)
+    with pytest.raises(NotSettledError, match="0 good cycles end the record"):
+        settle_time(time, gate, rail, period=PERIOD, reference_time=4.5e-9)
+
+
 def test_settle_start_of_given_cycles():
     time, gate = square(60e-9, 0.5, on=20e-9)
     cycles = analyze_cycles(time, gate, edges_from(0.0, PERIOD, 140), 1.2, 0.5)
@@ -130,7 +148,7 @@ def test_settle_start_of_given_cycles():
 def test_never_settles(duty, high):
     time, gate = square(60e-9, duty, high=high, on=5e-9)
     rail = rail_ramp(time)
-    with pytest.raises(NotSettledError, match="no 10 consecutive cycles"):
+    with pytest.raises(NotSettledError, match="the last 10 of"):
         settle_time(time, gate, rail, period=PERIOD, reference_time=4.5e-9)
 
 

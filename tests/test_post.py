@@ -288,7 +288,7 @@ def test_startup_settle_time(tmp_path):
 @pytest.mark.parametrize("duty, swing", [(0.4, 1.0), (0.5, 0.8)])
 def test_startup_never_settles_fails(tmp_path, duty, swing):
     write_raw(tmp_path / "startup.raw", gate_record(60e-9, duty, on=10e-9, swing=swing))
-    fails(post(tmp_path, "startup"), "no 10 consecutive cycles")
+    fails(post(tmp_path, "startup"), "the last 10 of")
 
 
 def test_startup_rail_already_up_fails(tmp_path):
