@@ -5,8 +5,8 @@ vdrain vdd 0 dc {vdd} sin({vdd} 10m 48.8meg)
 vdriver driver_src 0 {vdd_driver}
 vlo lo_src 0 pulse(0 1.2 1n 31.25p 31.25p 173.67p 409.836p)
 
-* two ripple periods after 12 ns of settling
-.tran 0.5p 53n
+* two ripple periods after 32 ns, twice the quiet rail's time constant, of settling
+.tran 0.5p 73n
 
 .control
 set num_threads=1

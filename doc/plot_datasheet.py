@@ -32,6 +32,7 @@ FONT = 8
 
 # windows of the post steps in signoff/paveclass.toml
 STEADY_START = 12e-9
+RIPPLE_START = 32e-9
 RIPPLE_PERIODS = 2
 
 WAVEFORM_PERIODS = 3
@@ -248,7 +249,7 @@ def plot_ripple(base: Path):
     for axes, (bench, row, title) in zip(panels, benches):
         raw = read_raw(run_folder(base, "ripple", bench, "tt") / f"{bench}.raw")
         spectrum = carrier_spectrum(record_vector(raw, "time"), record_vector(raw, "out"),
-                                    carrier=CARRIER, start=STEADY_START, duration=duration)
+                                    carrier=CARRIER, start=RIPPLE_START, duration=duration)
         reference = spectrum.amplitude(CARRIER)
         levels = np.array([dbc(spectrum.amplitude(CARRIER + offset), reference)
                            for offset in offsets])
