@@ -9,10 +9,15 @@ the driver's own power comes on top.
 Unless a table names another run, every figure is from ``signoff run
 signoff/paveclass.toml`` on the extracted ``pa_core`` at the commit that
 trimmed the stage-1 turn-on NMOS to 30 um (the run behind the README's
-table). The LO buffer, predriver and decoupling are schematics in every run.
+table at that time). The LO buffer, predriver and decoupling are schematics in
+every run.
 Schematic figures are from ``signoff sim signoff/paveclass.toml main
 ripple_driver ripple_drain startup loop duty stack --corner tt,ss_hot
---schematic`` at the same commit.
+--schematic`` at the same commit. Two changes came later: the ripple
+benches now measure from 32 ns instead of 12 ns (note "Output drift inside
+the ripple window"), and the decoupling bypasses its filter at power-up. They
+are in these tables only where a row or paragraph says so, and the datasheet
+holds every row from a run after both.
 
 Design point
 ------------

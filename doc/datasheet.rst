@@ -9,11 +9,12 @@ self-biased sg13_lv inverter and a predriver, a tapered sg13_lv chain drives an
 sg13_lv switch, and an sg13_hv common-gate device above it holds the drain
 swing. The choke, the series resonator and the L-match are off chip.
 
-Every figure below is from one ``signoff run signoff/paveclass.toml`` (the CI
-run on a clean clone at the commit that recorded the model sweeps), on the
+Every figure below is from one ``signoff run signoff/paveclass.toml`` at the
+commit that moved the ripple benches' window to 32 ns (0573c09), on the
 extracted core with the LO buffer, predriver and decoupling as schematics,
 unless a line names another run. The core figures are from ``signoff run
-signoff/pa_core.toml`` in the same CI run.
+signoff/pa_core.toml`` in the CI run at the commit that recorded the model
+sweeps, and the core has not changed since.
 
 Block diagram
 -------------
@@ -24,7 +25,7 @@ Block diagram
               +--Rfb--+              +--[stage 1, quiet]-[stage 2 nmos]--+          |
           lo_buffer      vdd_input                                          hv | bias_cascode
                                                                             lv | mid
-   decoupling: vdd_driver -R- vdd_quiet -R- vdd_input                    pa_core: drain
+   decoupling: vdd_driver -R- vdd_quiet -R- vdd_input, R bypassed at power-up   pa_core: drain
    off chip: vdd -- choke -- drain -- resonator (X 15 ohm) -- L-match -- 50 ohm
 
 Ports
@@ -202,29 +203,41 @@ Electrical characteristics
      - -44.8
      - -42.2
    * - Driver-rail sideband, 20 mV at 48.8 MHz (dBc)
-     - -38.6
-     - -37.4
-     - -36.6
-     - -44.0
-     - -43.3
+     - -39.2
+     - -37.1
+     - -35.9
+     - -44.6
+     - -43.9
    * - Drain-rail sideband, 10 mV at 48.8 MHz (dBc)
-     - -42.9
-     - -44.9
      - -44.5
-     - -44.2
-     - -44.1
+     - -45.6
+     - -45.7
+     - -44.3
+     - -44.3
    * - Start-up from a dead driver rail (ns)
-     - 19.5
-     - 42.4
-     - 46.9
-     - 13.3
-     - 13.3
+     - 4.5
+     - 29.6
+     - 11.1
+     - 2.0
+     - 2.0
    * - Drain peak during a 10 ns rail ramp (V)
-     - 2.08
-     - 1.66
-     - 1.84
-     - 2.22
-     - 2.42
+     - 2.09
+     - 1.67
+     - 1.87
+     - 2.23
+     - 2.44
+   * - Common-node peak during a 10 ns rail ramp (V)
+     - 1.03
+     - 0.96
+     - 0.99
+     - 1.16
+     - 1.16
+   * - Driver-rail peak during a 10 ns rail ramp (V)
+     - 1.22
+     - 1.09
+     - 1.10
+     - 1.35
+     - 1.35
    * - Self-bias loop phase margin (deg)
      - 92.2
      - 94.3
@@ -249,19 +262,35 @@ Electrical characteristics
      - +0.61
      - +0.31
      - +0.17
+   * - Driver jitter floor, estimate (dBc/Hz)
+     - -157.0
+     - -152.3
+     - -154.8
+     - -159.3
+     - -161.7
 
 The supply power at the ff corners exceeds 35 mW. The specification limits it
 at typical only (29.7 mW). The drain voltage at turn-on is the transistors'
 (``von_transistors_v`` of the model bench, the 40th rising gate edge). The
-switch-gate duty over 16 mismatch samples at tt is 51.6 to 54.0%.
+switch-gate duty over 16 mismatch samples at tt is 51.6 to 54.0%. The ripple
+sidebands are measured over two ripple periods from 32 ns. The jitter floor is
+an estimate from ``.noise`` of each stage of the driver chain, because
+ngspice has no periodic noise analysis (see *Class-E model*).
+
+Start-up is measured from the driver rail reaching 90% to the first of the
+good cycles (full swing, 45 to 55% duty) that last to the end of the run.
+While the rail comes up, a timer in the decoupling cell holds both filter
+resistors shorted, and it lets go 22 to 39 ns after a 10 ns ramp. The drive
+settles no later than without the bypass after a slower ramp or a short
+dropout (note "Start-up with best-case passives at ss").
 
 Typical characteristics
 -----------------------
 
 The plots are drawn by ``doc/plot_datasheet.py`` from fresh runs of
-``make datasheet-plots`` at commit 56e3440 with the change that added the
-plots, which also adds the drain and the common node to the main bench's
-record. Their figures agree with the tables above.
+``make datasheet-plots`` at commit 0573c09, the commit of the run behind the
+tables, with only the model bench's names for its jitter figures changed,
+which the plots do not read. Their figures agree with the tables above.
 
 .. figure:: figures/datasheet_waveforms.png
 
@@ -270,34 +299,30 @@ record. Their figures agree with the tables above.
    dashed lines are the 3.6 V drain and 1.4 V common-node limits. The drain
    peaks in the table occur when the LO starts and restarts, and in the steady
    window the drain reaches 2.09 V at tt and 1.67 V at ss_hot. Main bench on
-   the extracted core (``make datasheet-plots`` at 56e3440 with the plot
-   change).
+   the extracted core (``make datasheet-plots`` at 0573c09).
 
 .. figure:: figures/datasheet_corners.png
 
    Output power and drain efficiency at every corner, the Class-E model beside
    the transistors. The dashed lines are the 6 dBm and 30% limits, which the
    transistors must meet. Model bench, with its block runs and the whole
-   amplifier on the extracted core (``make datasheet-plots`` at 56e3440 with
-   the plot change).
+   amplifier on the extracted core (``make datasheet-plots`` at 0573c09).
 
 .. figure:: figures/datasheet_drain_rail.png
 
    Output power and drain efficiency against the drain rail at tt. The line is
    the model at five points, each with its own block runs, and the squares are
    the transistors at the ends of the range. Model bench on the extracted core
-   (``make datasheet-plots`` at 56e3440 with the plot change).
+   (``make datasheet-plots`` at 0573c09).
 
 .. figure:: figures/datasheet_ripple_spectrum.png
 
    Output spectrum around the carrier at tt with 10 mV of ripple on the drain
    rail and 20 mV on the driver rail, both at 48.8 MHz. The bins are those of
-   the sideband measurement, two ripple periods from 12 ns and so 24.4 MHz
+   the sideband measurement, two ripple periods from 32 ns and so 24.4 MHz
    apart. The ripple sidebands are marked with their levels, and the dashed
-   lines are the limits. The bins next to the carrier hold no ripple tone but
-   the leakage of the output's slow drift in phase and amplitude over the
-   window. Ripple benches on the extracted core (``make datasheet-plots`` at
-   56e3440 with the plot change).
+   lines are the limits. Ripple benches on the extracted core
+   (``make datasheet-plots`` at 0573c09).
 
 Area
 ----
@@ -305,8 +330,10 @@ Area
 The drawn core (switch devices, shunt capacitor, last two driver stages)
 measures 4033 um2 from its layout. The decoupling is not drawn. From its
 devices it takes about 0.08 mm2, an estimate: 78750 um2 of MIM (fourteen
-75 um squares) placed over 79600 um2 of thin-oxide MOS gate, resistors and
-spacing not counted.
+75 um squares) placed over 79600 um2 of thin-oxide MOS gate, so 850 um2 of
+the gate lies outside the MIM. The power-up bypass adds a 676 um2 MIM and
+542 um of thin-oxide device width (70 um2 of gate) beside them. Resistors,
+wells and spacing are not counted.
 
 .. figure:: figures/pa_core_layout.png
 

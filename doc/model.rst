@@ -109,11 +109,14 @@ output power from 9.78 to 7.82 dBm, against 7.81 dBm from the transistors
 Supply ripple
 -------------
 
-The bench also prints the drain-rail sideband for 10 mV of ripple, from
-steady states at the rail plus and minus the ripple. This is quasi-static and
-leaves out the choke's response at 48.8 MHz. It gives -43.1 to -43.7 dBc over
-the corners, against -42.9 to -44.9 dBc from the ``ripple_drain`` bench (see
-*Error budget*).
+The bench also prints the drain-rail sideband for 10 mV of ripple, from steady
+states at the rail plus and minus the ripple. This is quasi-static and leaves
+out the choke's response at 48.8 MHz. In ``signoff run
+signoff/paveclass.toml`` at the commit that moved the ripple benches' window
+to 32 ns (the run behind the datasheet), on the extracted core with the LO
+buffer, predriver and decoupling as schematics, it gives -43.1 to -43.7 dBc
+over the corners, against -44.3 to -45.7 dBc from the ``ripple_drain`` bench,
+so the model reads 0.6 to 2.5 dB high.
 
 Driver rail
 ~~~~~~~~~~~
@@ -139,66 +142,99 @@ larger (``driver_sideband_dbc``). The AM index is \|Re P + j Re Q\| and the
 phase deviation \|Im P + j Im Q\| (``driver_am_dbc`` and ``driver_pm_dbc``,
 each as the sideband it would make alone).
 
-Figures from ``signoff sim signoff/paveclass.toml model --corner C`` and
-``signoff sim signoff/paveclass.toml ripple_driver --corner C``, one bench at
-one corner at a time, on the extracted core (the LO buffer, predriver and
-decoupling as schematics). Edge timing is in ps/mV and the gate high level in
-mV/mV, each as in-phase and quadrature parts. A negative quadrature part lags
-the rail. The ripple bench prints the in-phase parts only.
+Figures from ``signoff run signoff/paveclass.toml`` at the commit that moved
+the ripple benches' window to 32 ns (the run behind the datasheet), on the
+extracted core with the LO buffer, predriver and decoupling as schematics. The
+model's figures are those of the ``model`` bench and the bench's those of
+``ripple_driver``. Edge timing is in ps/mV and the gate high level in mV/mV,
+as in-phase and quadrature parts, and a negative quadrature part lags the
+rail. The ripple bench prints the in-phase parts only.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt, model
-     - tt, ripple bench
-     - ss_cold, model
-     - ss_cold, ripple bench
-   * - Larger sideband
+   * - Corner
+     - Sideband, model
+     - Sideband, bench
+     - AM, model
+     - AM, bench
+     - PM, model
+     - PM, bench
+     - Turn-on edge, model
+     - Turn-on edge, bench
+     - Turn-off edge, model
+     - Turn-off edge, bench
+     - Gate high level, model
+   * - tt
      - -38.1 dBc
-     - -38.6 dBc
-     - -34.4 dBc
-     - -36.6 dBc
-   * - AM part
-     - -53.2 dBc
-     - -55.3 dBc
-     - -50.2 dBc
-     - -51.3 dBc
-   * - PM part
+     - -39.2 dBc
+     - -53.1 dBc
+     - -55.8 dBc
      - -39.3 dBc
-     - -40.0 dBc
-     - -35.6 dBc
-     - -36.1 dBc
-   * - Turn-on edge
+     - -40.5 dBc
      - -0.005 + j0.030
-     - -0.000
-     - +0.034 + j0.055
-     - +0.042
-   * - Turn-off edge
+     - -0.005
      - +0.028 + j0.072
-     - +0.032
-     - -0.028 + j0.124
-     - -0.013
-   * - Gate high level
+     - +0.028
      - 1.021 + j0.017
-     -
-     - 1.030 - j0.031
-     -
-   * - Ripple at the pin
-     - 20.3 mV
-     -
-     - 20.3 mV
-     -
+   * - ss_hot
+     - -35.7 dBc
+     - -37.1 dBc
+     - -51.4 dBc
+     - -53.2 dBc
+     - -37.0 dBc
+     - -38.0 dBc
+     - +0.037 + j0.049
+     - +0.036
+     - -0.014 + j0.106
+     - -0.014
+     - 0.999 - j0.015
+   * - ss_cold
+     - -34.4 dBc
+     - -35.9 dBc
+     - -50.1 dBc
+     - -51.4 dBc
+     - -35.7 dBc
+     - -36.7 dBc
+     - +0.033 + j0.055
+     - +0.033
+     - -0.028 + j0.124
+     - -0.029
+     - 1.030 - j0.032
+   * - ff_hot
+     - -43.7 dBc
+     - -44.6 dBc
+     - -58.2 dBc
+     - -61.4 dBc
+     - -45.2 dBc
+     - -45.9 dBc
+     - -0.006 + j0.018
+     - -0.007
+     - +0.017 + j0.037
+     - +0.018
+     - 0.999 + j0.011
+   * - ff_cold
+     - -42.8 dBc
+     - -43.9 dBc
+     - -57.5 dBc
+     - -60.6 dBc
+     - -44.1 dBc
+     - -45.2 dBc
+     - -0.005 + j0.019
+     - -0.006
+     - +0.017 + j0.041
+     - +0.017
+     - 1.000 + j0.010
 
-The model is 0.5 dB above the bench at tt and 2.2 dB above it at ss_cold,
-and its phase part is within 0.7 dB at both. The quadrature parts of the
-edge timing are as large as the in-phase parts or larger. Run again on the
-same records with the in-phase parts alone, the model gives -44.7 dBc at tt
-and -47.7 dBc at ss_cold, so it must take the quadrature. Read from the same records over the ripple bench's
-own window from 12 ns, the driver block's edge phasors match the whole
-amplifier's within 0.004 ps/mV, and the model then gives -37.6 and
--33.5 dBc. The ss_cold gap therefore does not come from the window, and its
-cause was not run down.
+The model reads 0.8 to 1.5 dB above the bench, most at ss_cold, and its
+phase part 0.7 to 1.4 dB above. The ripple at the pin is 20.3 mV at every
+corner. The in-phase edge timing of the driver block agrees with the whole
+amplifier's within 0.002 ps/mV, and the quadrature parts are as large as the
+in-phase parts or larger. Before this run, with the model's figures from
+``signoff sim ... model --corner C`` at tt and ss_cold and a scratch script
+on the same records, the in-phase parts alone gave -44.7 dBc at tt and
+-47.7 dBc at ss_cold, so the model must take the quadrature. The remaining gap
+was not run down.
 
 Driver jitter floor
 -------------------
@@ -257,46 +293,80 @@ Note that the operating point is each stage's point of highest gain and
 lowest output pole, which an edge passes in a few tens of picoseconds. The
 estimate is therefore likely to read high.
 
-Figures from ``signoff sim signoff/paveclass.toml model --corner C``, one
-corner at a time, on the extracted core (the LO buffer, predriver and
-decoupling as schematics).
+Figures from ``signoff run signoff/paveclass.toml`` at the commit that moved
+the ripple benches' window to 32 ns, on the extracted core with the LO buffer,
+predriver and decoupling as schematics. Each stage's deviation is in fs, for
+the edge it passes on the way to the switch's turn-on and turn-off. The bench
+prints them as ``<stage>_on_jitter_fs`` and ``<stage>_off_jitter_fs``. In that
+run a stage on both paths printed only its turn-off figure, and its turn-on
+figure was read from the same records with the bench's own ``stage_jitter``.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_hot
      - ss_cold
-   * - LO buffer
-     - 22.7 fs
-     - 16.4 fs
-   * - Predriver
-     - 24.0 fs
-     - 32.3 fs
-   * - Stage 1, PMOS half
-     - 22.6 fs
-     - 30.4 fs
-   * - Stage 1, NMOS half
-     - 41.3 fs
-     - 55.9 fs
-   * - Stage 2
-     - 13.3 fs
-     - 19.6 fs
+     - ff_hot
+     - ff_cold
+   * - LO buffer, turn-on / turn-off
+     - 23.4 / 22.7
+     - 34.5 / 27.2
+     - 28.5 / 16.4
+     - 17.5 / 19.7
+     - 14.9 / 14.8
+   * - Predriver, turn-on / turn-off
+     - 30.1 / 23.9
+     - 54.0 / 44.4
+     - 39.0 / 32.3
+     - 23.6 / 20.0
+     - 16.6 / 13.5
+   * - Stage 1 PMOS half, turn-on
+     - 22.7
+     - 41.4
+     - 30.6
+     - 17.1
+     - 13.0
+   * - Stage 1 NMOS half, turn-off
+     - 41.5
+     - 71.2
+     - 56.0
+     - 30.3
+     - 23.7
+   * - Stage 2, turn-on / turn-off
+     - 9.7 / 13.3
+     - 15.9 / 24.1
+     - 11.6 / 19.6
+     - 8.1 / 9.3
+     - 5.9 / 7.3
    * - Turn-on edge (``jitter_fs``)
-     - 45.4 fs
-     - 58.2 fs
+     - 45.4
+     - 78.0
+     - 58.3
+     - 34.9
+     - 26.6
    * - Turn-off edge (``jitter_off_fs``)
-     - 54.5 fs
-     - 69.4 fs
+     - 54.6
+     - 91.4
+     - 69.5
+     - 42.3
+     - 31.9
    * - Floor (``jitter_floor_dbc_hz``)
      - -157.0 dBc/Hz
-     - -154.9 dBc/Hz
+     - -152.3 dBc/Hz
+     - -154.8 dBc/Hz
+     - -159.3 dBc/Hz
+     - -161.7 dBc/Hz
+
+The slow corners have the slowest edges and so the largest deviation, and
+the floor is -152.3 dBc/Hz at ss_hot.
 
 The kit's poly resistors make thermal noise in these runs. A deck of its own
 feeds the LO buffer's feedback resistor (rhigh, 1 um by 2 um) and the rail
 filter's resistor (rppd, 50 um by 2.8 um) 1 uA each and compares their noise
 at 10 MHz with 4kT/R at the run's temperature. The ratio is 1.000 for both at
-tt (27 C) and at ss_cold (-40 C), printed as ``rhigh_noise_ratio`` and
+every corner (27 C, 85 C and -40 C), printed as ``rhigh_noise_ratio`` and
 ``rppd_noise_ratio``, so no resistor noise is added by hand. Note that rhigh
 also has flicker noise that grows with its current, which adds 3% at 1 MHz
 and 10 uA.

@@ -726,8 +726,9 @@ def run(model_only):
     # jitter floor from .noise of each stage
     turn_on = stage_jitter(folder, driver, TURN_ON_PATH)
     turn_off = stage_jitter(folder, driver, TURN_OFF_PATH)
-    for stage, deviation in {**turn_on, **turn_off}.items():
-        figures[f"{stage}_jitter_fs"] = 1e15 * deviation
+    for edge, deviations in (("on", turn_on), ("off", turn_off)):
+        for stage, deviation in deviations.items():
+            figures[f"{stage}_{edge}_jitter_fs"] = 1e15 * deviation
     sigma_t = jitter.combined_jitter(turn_on.values())
     figures["jitter_fs"] = 1e15 * sigma_t
     figures["jitter_off_fs"] = 1e15 * jitter.combined_jitter(turn_off.values())
