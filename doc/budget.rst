@@ -427,20 +427,20 @@ mismatch samples. The corners are defined in ``benches/crossings.toml``.
      - 1.03
      - 1.14
      - 1.17
-   * - ``driver_ripple`` (dBc)
-     - -39.0
-     - -38.2
-     - -35.3
-     - -33.8
+   * - ``driver_ripple`` (dBc), 32 ns window
+     - -40.1
+     - -38.5
+     - -34.7
+     - -32.8
+     - -45.4
+     - -44.6
+   * - ``drain_ripple`` (dBc), 32 ns window
+     - -45.1
+     - -43.8
+     - -46.4
+     - -47.2
      - -44.5
-     - -43.6
-   * - ``drain_ripple`` (dBc)
-     - -42.6
-     - -43.1
-     - -53.0
-     - -54.7
-     - -44.0
-     - -43.7
+     - -44.5
    * - ``supply_power`` (mW)
      - 33.7
      - 25.9
@@ -498,8 +498,13 @@ ss"). The decoupling cell now bypasses both filter sections while the driver
 rail comes up, and the rows marked as the bypass run are from ``signoff sim
 benches/crossings.toml startup`` with it, on the extracted core. The other
 benches start from the operating point, where the bypass is off, and were not
-run again. The supply power exceeds 35 mW at
-ff_hot_wcs and ff_cold_wcs (36.0 and 36.7 mW), where the specification bounds
-it at typical only. The driver-rail sideband at ss_cold_bcs, -33.8 dBc, is
-the smallest margin of any row at any crossing. The drain efficiency stays at
+run again. The ripple rows marked with the 32 ns window are from
+``signoff sim benches/crossings.toml ripple_driver ripple_drain`` after the
+ripple benches' window moved (note "Output drift inside the ripple window").
+With the earlier window the driver-rail sideband at ss_cold_bcs read
+-33.8 dBc. It now reads -32.8 dBc against -33 dBc, so the row misses at that
+crossing by 0.2 dB (note "Driver-rail sideband with best-case passives at
+ss"), and it stands in the open list as ``crossing_driver_ripple``. The
+supply power exceeds 35 mW at ff_hot_wcs and ff_cold_wcs (36.0 and 36.7 mW),
+where the specification bounds it at typical only. The drain efficiency stays at
 or above 32.5% and the output power at or above 6.54 dBm at every crossing.
