@@ -101,11 +101,12 @@ write shunt_ac.raw i(vshunt)
 # lo drive as the main bench: 25 ps 10-90 % edges through 50 ohm from 2 ns
 LO_SOURCE = "vburst1 lo_src 0 pulse(0 1.2 2n 31.25p 31.25p 173.67p 409.836p 49)\n"
 
+# the pa cell with its drain through the choke into R_L; {rail} is the driver source's value
 DRIVER = """
 .include {root}/cells/pa.sp
 ldriver driver_src driver_pin 1n
 rdriver driver_pin vdd_driver 0.2
-vdriver driver_src 0 {{vdd_driver}}
+vdriver driver_src 0 {rail}
 vbias bias_src 0 {{vbias_cascode}}
 rbias bias_src bias_cascode 1k
 rlo lo_src lo 50
@@ -118,39 +119,20 @@ rl drain 0 {rl}
 
 .control
 set num_threads=1
-save v(xpa.xcore.gate) v(vdd_driver) v(xpa.buffered) v(xpa.in) v(xpa.xcore.s1n) v(xpa.xcore.s1p) v(xpa.vdd_input) v(xpa.vdd_quiet)
-tran 0.5p 16n
-let gate = v(xpa.xcore.gate)
-write driver.raw gate v(vdd_driver) v(xpa.buffered) v(xpa.in) v(xpa.xcore.s1n) v(xpa.xcore.s1p) v(xpa.vdd_input) v(xpa.vdd_quiet)
-.endc
-.end
-"""
-
-# the driver block with the ripple_driver bench's rail: 20 mV at 48.8 MHz behind 1 nH and 0.2 ohm
-DRIVER_RIPPLE_DECK = """
-.include {root}/cells/pa.sp
-ldriver driver_src driver_pin 1n
-rdriver driver_pin vdd_driver 0.2
-vdriver driver_src 0 dc {{vdd_driver}} sin({{vdd_driver}} 20m 48.8meg)
-vbias bias_src 0 {{vbias_cascode}}
-rbias bias_src bias_cascode 1k
-rlo lo_src lo 50
-vlo lo_src 0 pulse(0 1.2 2n 31.25p 31.25p 173.67p 409.836p)
-xpa lo drain bias_cascode vdd_driver 0 pa
-vdrain vdd 0 {{vdd}}
-lch vdd choke {lch}
-rch choke drain {choke_r}
-rl drain 0 {rl}
-
-.control
-set num_threads=1
-save v(xpa.xcore.gate) v(vdd_driver)
+save v(xpa.xcore.gate) {vectors}
 tran 0.5p {stop}n
 let gate = v(xpa.xcore.gate)
-write driver_ripple.raw gate v(vdd_driver)
+write {raw}.raw gate {vectors}
 .endc
 .end
 """
+DRIVER_VECTORS = ("v(vdd_driver) v(xpa.buffered) v(xpa.in) v(xpa.xcore.s1n) v(xpa.xcore.s1p) "
+                  "v(xpa.vdd_input) v(xpa.vdd_quiet)")
+
+# the ripple_driver bench's rail, 20 mV behind the same 1 nH and 0.2 ohm, and an lo that
+# runs on through the ripple window
+RIPPLE_RAIL = f"dc {{vdd_driver}} sin({{vdd_driver}} 20m {DRIVER_RIPPLE / 1e6:g}meg)"
+RIPPLE_LO = "vlo lo_src 0 pulse(0 1.2 2n 31.25p 31.25p 173.67p 409.836p)\n"
 
 # One copy of the chain with its own rails, load and bias for each stage under test, so
 # that no copy hears another's noise through a shared rail. The core is opened at s1n,
@@ -616,23 +598,24 @@ def run(model_only):
     omega = 2 * math.pi * CARRIER
 
     # block simulations
+    load = dict(lch=network_parameters["lch"], choke_r=omega * network_parameters["lch"] / 15,
+                rl=network_parameters["rl"])
     blocks = {
         "stack_dc": STACK_DC.format(gate_top=GATE_TOP, drain_top=DRAIN_TOP,
                                     switch_current=SWITCH_CURRENT),
         "stack_charge": STACK_CHARGE.format(drain_top=DRAIN_TOP, ramp_end=0.5 + DRAIN_TOP,
                                             stop=1.0 + DRAIN_TOP, side=SHUNT_SIDE),
         "shunt_ac": SHUNT_AC.format(side=SHUNT_SIDE, carrier=CARRIER),
-        "driver": DRIVER.format(root=ROOT, lo=LO_SOURCE, lch=network_parameters["lch"],
-                                choke_r=omega * network_parameters["lch"] / 15,
-                                rl=network_parameters["rl"]),
+        "driver": DRIVER.format(root=ROOT, rail="{vdd_driver}", lo=LO_SOURCE,
+                                vectors=DRIVER_VECTORS, stop=16, raw="driver", **load),
     }
-    load = dict(lch=network_parameters["lch"], choke_r=omega * network_parameters["lch"] / 15,
-                rl=network_parameters["rl"])
     if not model_only:
         blocks["amplifier"] = AMPLIFIER.format(root=ROOT, lo=LO_SOURCE)
         stop = RIPPLE_START + whole_periods(DRIVER_RIPPLE, RIPPLE_PERIODS) + 0.5e-9
-        blocks["driver_ripple"] = DRIVER_RIPPLE_DECK.format(root=ROOT, stop=round(stop * 1e9, 3),
-                                                            **load)
+        blocks["driver_ripple"] = DRIVER.format(root=ROOT, rail=RIPPLE_RAIL, lo=RIPPLE_LO,
+                                                vectors="v(vdd_driver)",
+                                                stop=round(stop * 1e9, 3), raw="driver_ripple",
+                                                **load)
         blocks["resistor_noise"] = RESISTOR_NOISE.format(current=RESISTOR_CURRENT)
     for name, body in blocks.items():
         run_deck(folder, name, body, header, netlist)
