@@ -65,7 +65,8 @@ bench: venv layout
 	signoff sim signoff/paveclass.toml $(BENCH) --corner $(CORNER)
 
 # every bench once at the crossings of the ranges, outside ci; figures are recorded in doc/budget.rst
-CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_bcs,ss_cold_bcs,ff_hot_wcs,ff_cold_wcs
+# benches/crossings.toml is written by benches/crossings.py
+CROSSINGS ?= $(shell python3 benches/crossings.py --names)
 crossings: venv layout
 	signoff sim benches/crossings.toml main ripple_driver ripple_drain startup loop duty stack \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
