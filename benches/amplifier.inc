@@ -9,5 +9,8 @@ vbias bias_src 0 {vbias_cascode}
 rbias bias_src bias_cascode 1k
 rlo lo_src lo 50
 
-xpa lo drain bias_cascode vdd_driver 0 pa
+* drive enable held high, as a standard cell's output: its pmos to the driver rail
+rdrive_en vdd_driver drive_en 2k
+
+xpa lo drain bias_cascode drive_en vdd_driver 0 pa
 xload vdd drain out load_network
