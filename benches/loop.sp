@@ -15,7 +15,8 @@ xdecoupling_a vdd_driver_a vdd_quiet_a vdd_input_a bias_cascode_a 0 decoupling
 vlo_a lo_src_a 0 dc 0
 rlo_a lo_src_a lo_a 50
 xbuffer_a lo_a out_a vdd_input_a 0 lo_buffer
-xpredriver_a out_a in_a vdd_input_a 0 predriver
+rdrive_en_a vdd_driver_a drive_en_a 2k
+xpredriver_a out_a in_a drive_en_a vdd_input_a 0 predriver
 iinject_a 0 out_a dc 0 ac 1
 
 * copy b, current into the gate node
@@ -28,7 +29,8 @@ xdecoupling_b vdd_driver_b vdd_quiet_b vdd_input_b bias_cascode_b 0 decoupling
 vlo_b lo_src_b 0 dc 0
 rlo_b lo_src_b lo_b 50
 xbuffer_b lo_b out_b vdd_input_b 0 lo_buffer
-xpredriver_b out_b in_b vdd_input_b 0 predriver
+rdrive_en_b vdd_driver_b drive_en_b 2k
+xpredriver_b out_b in_b drive_en_b vdd_input_b 0 predriver
 iinject_b 0 xbuffer_b.gate dc 0 ac 1
 
 .control
