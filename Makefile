@@ -67,8 +67,9 @@ bench: venv layout
 # every bench once at the crossings of the ranges, outside ci; figures are recorded in doc/budget.rst
 # benches/crossings.toml is written by benches/crossings.py
 CROSSINGS ?= $(shell python3 benches/crossings.py --names)
+CROSSING_BENCHES ?= main ripple_driver ripple_drain startup loop duty stack
 crossings: venv layout
-	signoff sim benches/crossings.toml main ripple_driver ripple_drain startup loop duty stack \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 	@cat build/crossings/spec/table.md
 
