@@ -11,8 +11,8 @@ import numpy as np
 
 from . import cycles
 from .rawfile import RawData, RawError, plain_name, read_raw
-from .spectrum import MeasureError, carrier_spectrum, dbc, dbm, envelope_modulation, \
-    sidebands_dbc, whole_periods, window_mean
+from .spectrum import MeasureError, carrier_spectrum, dbc, dbm, difference_sidebands_dbc, \
+    envelope_modulation, sidebands_dbc, whole_periods, window_mean
 
 CARRIER = 2.44e9
 RIPPLE = 48.8e6
@@ -23,6 +23,10 @@ MAIN_POWERS = SUPPLIES + ("lo",)
 # the driver rail's final value is its mean over the end of the startup record.
 FINAL_SPAN = 2e-9
 POWER_NAME = re.compile(r"p_[a-z0-9_]+")
+# the quiet record's rail may keep this share of the ripple's tone, and differ by this
+# many volts in its mean, before the two records count as different runs.
+QUIET_TONE = 1e-4
+QUIET_OFFSET = 1e-5
 
 
 class PostError(Exception):
@@ -111,29 +115,71 @@ def run_main(args: argparse.Namespace) -> dict[str, float]:
 
 
 def run_ripple(args: argparse.Namespace) -> dict[str, float]:
-    raw = open_record(args.raw or "ripple")
+    name = args.raw or "ripple"
+    raw = open_record(name)
+    quiet = open_record(args.quiet or f"{name}_quiet")
     duration = whole_periods(args.ripple, args.ripple_periods)
     time = vector(raw, "time")
-    spectrum = carrier_spectrum(time, vector(raw, "out"), carrier=args.carrier,
-                                start=args.start, duration=duration)
-    sides = sidebands_dbc(spectrum, args.carrier, args.ripple)
+    quiet_time = vector(quiet, "time")
+    window = dict(carrier=args.carrier, start=args.start, duration=duration)
+    spectrum = carrier_spectrum(time, vector(raw, "out"), **window)
+    quiet_spectrum = carrier_spectrum(quiet_time, vector(quiet, "out"), **window)
+    rail_mv = check_quiet_rail(args, raw, quiet, window)
+
+    # sidebands of the ripple record less the quiet one; the quiet record's own are the floor
+    sides = difference_sidebands_dbc(spectrum, quiet_spectrum, args.carrier, args.ripple)
+    floor = sidebands_dbc(quiet_spectrum, args.carrier, args.ripple)
+    single = sidebands_dbc(spectrum, args.carrier, args.ripple)
     figures = {
         "carrier_dbm": dbm(spectrum.amplitude(args.carrier), args.load),
         "sideband_low_dbc": sides.low,
         "sideband_high_dbc": sides.high,
         "sideband_dbc": sides.worse,
+        "floor_low_dbc": floor.low,
+        "floor_high_dbc": floor.high,
+        "floor_dbc": floor.worse,
+        "single_record_dbc": single.worse,
+        "rail_ripple_mv": rail_mv,
     }
-    am, pm = envelope_modulation(spectrum, args.carrier, args.ripple)
+    am, pm = envelope_modulation(spectrum, args.carrier, args.ripple, quiet=quiet_spectrum)
     figures["am_sideband_dbc"] = dbc(am / 2, 1.0)
     figures["pm_sideband_dbc"] = dbc(pm / 2, 1.0)
+
+    # edge timing from the ripple record alone
     if args.edges:
-        for name, rising in (("turn_on", True), ("turn_off", False)):
+        for edge, rising in (("turn_on", True), ("turn_off", False)):
             seconds_per_volt = cycles.timing_sensitivity(
                 time, vector(raw, "gate"), vector(raw, "vdd_driver"),
                 period=1 / args.carrier, ripple=args.ripple, start=args.start,
                 stop=args.start + duration, rising=rising)
-            figures[f"{name}_ps_per_mv"] = seconds_per_volt * 1e9
+            figures[f"{edge}_ps_per_mv"] = seconds_per_volt * 1e9
     return figures
+
+
+def check_quiet_rail(args: argparse.Namespace, raw: RawData, quiet: RawData,
+                     window: dict) -> float:
+    """Ripple in mV on the rail source of the ripple record, after checking the quiet one.
+
+    The quiet record must carry the same rail with no tone at the ripple
+    frequency, or the difference of the two would not be the ripple's own.
+    """
+    levels = []
+    for record in (raw, quiet):
+        rail = carrier_spectrum(vector(record, "time"), vector(record, "rail"), **window)
+        levels.append((rail.amplitude(0.0), rail.amplitude(args.ripple)))
+    (mean, tone), (quiet_mean, quiet_tone) = levels
+    if not tone > 0:
+        raise PostError(f"{raw.source}: the rail carries no tone at "
+                        f"{args.ripple / 1e6:.6g} MHz")
+    if quiet_tone > QUIET_TONE * tone:
+        raise PostError(f"{quiet.source}: the rail still carries {quiet_tone * 1e3:.4g} mV at "
+                        f"{args.ripple / 1e6:.6g} MHz against {tone * 1e3:.4g} mV with the "
+                        f"ripple, so the ripple was not turned off")
+    if abs(quiet_mean - mean) > QUIET_OFFSET:
+        raise PostError(f"{quiet.source}: the rail averages {quiet_mean:.6g} V against "
+                        f"{mean:.6g} V with the ripple, so the two records differ in more "
+                        f"than the ripple")
+    return 1e3 * tone
 
 
 def run_startup(args: argparse.Namespace) -> dict[str, float]:
@@ -195,11 +241,15 @@ def build_parser() -> argparse.ArgumentParser:
     sub.add_argument("--periods", type=int, default=40,
                      help="window length in carrier periods (default: %(default)s)")
 
-    sub = bench("ripple", run_ripple, "sidebands from supply ripple", start=20e-9, load=True)
+    sub = bench("ripple", run_ripple, "sidebands from supply ripple, less a quiet record",
+                start=20e-9, load=True)
     sub.add_argument("--ripple", type=float, default=RIPPLE, metavar="HZ",
                      help="ripple frequency (default: %(default)g)")
     sub.add_argument("--ripple-periods", type=int, default=2,
                      help="window length in ripple periods (default: %(default)s)")
+    sub.add_argument("--quiet", metavar="NAME", default=None,
+                     help="the same record without the ripple, $SIGNOFF_DIR/NAME.raw "
+                          "(default: the --raw name with _quiet)")
     sub.add_argument("--edges", action="store_true",
                      help="also the switch-gate edge timing per mV of rail, from the "
                           "vectors gate and vdd_driver")

@@ -8,7 +8,8 @@ import numpy as np
 __all__ = [
     "MeasureError", "OffGridError", "ShortRecordError", "Spectrum", "Sidebands",
     "clean_record", "resample", "whole_periods", "carrier_spectrum", "window_mean",
-    "dbm", "dbc", "sidebands_dbc", "tone_phasor", "envelope_modulation",
+    "dbm", "dbc", "sidebands_dbc", "difference_sidebands_dbc", "tone_phasor",
+    "envelope_modulation",
 ]
 
 # a frequency times the window length may differ from a whole number by this
@@ -245,6 +246,34 @@ def sidebands_dbc(spectrum: Spectrum, carrier: float, offset: float) -> Sideband
                      high=dbc(spectrum.amplitude(carrier + offset), reference))
 
 
+def difference_sidebands_dbc(spectrum: Spectrum, quiet: Spectrum, carrier: float,
+                             offset: float) -> Sidebands:
+    """Sidebands of `spectrum` less `quiet`, bin by bin, relative to the carrier of `spectrum`.
+
+    Both spectra must come from the same window on the same grid, so that a
+    drift common to both records cancels in every bin.
+    """
+    if not 0 < offset < carrier:
+        raise MeasureError(f"offset {offset!r} Hz must be between 0 and the carrier")
+    _check_same_grid(spectrum, quiet)
+    reference = spectrum.amplitude(carrier)
+
+    def level(freq: float) -> float:
+        index = spectrum.bin(freq)
+        return dbc(2 * abs(spectrum.coefficients[index] - quiet.coefficients[index]), reference)
+
+    return Sidebands(low=level(carrier - offset), high=level(carrier + offset))
+
+
+def _check_same_grid(spectrum: Spectrum, quiet: Spectrum) -> None:
+    if (spectrum.start, spectrum.duration, spectrum.points) != \
+            (quiet.start, quiet.duration, quiet.points):
+        raise MeasureError(
+            f"the two spectra are on different grids: {spectrum.points} points over "
+            f"{spectrum.duration * 1e9:.6g} ns from {spectrum.start * 1e9:.6g} ns against "
+            f"{quiet.points} over {quiet.duration * 1e9:.6g} ns from {quiet.start * 1e9:.6g} ns")
+
+
 def tone_phasor(time, values, freq: float) -> complex:
     """Phasor p of the tone at `freq`, values ~ Re(p exp(j w t)) + a + b t.
 
@@ -263,25 +292,43 @@ def tone_phasor(time, values, freq: float) -> complex:
     return complex(coef[0], -coef[1])
 
 
-def envelope_modulation(spectrum: Spectrum, carrier: float, ripple: float) -> tuple[float, float]:
+def envelope_modulation(spectrum: Spectrum, carrier: float, ripple: float,
+                        quiet: Spectrum | None = None) -> tuple[float, float]:
     """AM index and PM deviation (rad) of the carrier at the ripple frequency.
 
     The spectrum's resampled window is demodulated one carrier period at a
     time, and the tone at `ripple` is taken from the amplitude (relative to
-    its mean) and the unwrapped phase of those periods.
+    its mean) and the unwrapped phase of those periods. With `quiet`, the
+    same window of a record without the ripple, its amplitude and phase are
+    taken off period by period first, so that a drift common to both cancels.
     """
     count = spectrum.bin(carrier)
+    cycle = _carrier_cycles(spectrum, carrier, count)
+    centres = spectrum.start + (np.arange(count) + 0.5) / carrier
+    amplitude = np.abs(cycle)
+    if not amplitude.mean() > 0:
+        raise MeasureError("the record holds no carrier to demodulate")
+    if quiet is None:
+        envelope = amplitude
+        phase = np.unwrap(np.angle(cycle))
+    else:
+        _check_same_grid(spectrum, quiet)
+        still = _carrier_cycles(quiet, carrier, count)
+        if not np.all(np.abs(still) > 0):
+            raise MeasureError("the quiet record has a period without carrier")
+        envelope = amplitude - np.abs(still)
+        phase = np.unwrap(np.angle(cycle / still))
+    am = abs(tone_phasor(centres, envelope / amplitude.mean(), ripple))
+    pm = abs(tone_phasor(centres, phase, ripple))
+    return am, pm
+
+
+def _carrier_cycles(spectrum: Spectrum, carrier: float, count: int) -> np.ndarray:
+    """Complex carrier amplitude of each of the window's `count` carrier periods."""
     if count < 1 or spectrum.points % count:
         raise OffGridError(f"the {spectrum.points} samples do not split into the "
                            f"{count} carrier periods of the window")
     points = spectrum.points // count
     grid = spectrum.start + np.arange(spectrum.points) * (spectrum.duration / spectrum.points)
     phase = np.exp(-2j * math.pi * carrier * grid).reshape(count, points)
-    cycle = 2 * np.mean(spectrum.samples.reshape(count, points) * phase, axis=1)
-    centres = spectrum.start + (np.arange(count) + 0.5) / carrier
-    amplitude = np.abs(cycle)
-    if not amplitude.mean() > 0:
-        raise MeasureError("the record holds no carrier to demodulate")
-    am = abs(tone_phasor(centres, amplitude / amplitude.mean(), ripple))
-    pm = abs(tone_phasor(centres, np.unwrap(np.angle(cycle)), ripple))
-    return am, pm
+    return 2 * np.mean(spectrum.samples.reshape(count, points) * phase, axis=1)

@@ -228,37 +228,81 @@ write main.raw out p_drain p_driver p_bias p_lo
 
 # ---- ripple ---------------------------------------------------------------
 
-def ripple_record(low, high, stop=62e-9):
-    time = ragged_time(stop)
+def ripple_record(low, high, stop=62e-9, drift=0.0, rail=0.02, seed=1):
+    """Output with two sidebands on a carrier that settles, and the rail source."""
+    time = ragged_time(stop, seed=seed)
     phase = 2 * np.pi * F_C * time
     ripple = 2 * np.pi * F_M * time
-    out = 0.9 * (np.cos(phase) + low * np.cos(phase - ripple + 0.2)
+    settle = 1 + drift * np.exp(-time / 12e-9)
+    out = 0.9 * (settle * np.cos(phase) + low * np.cos(phase - ripple + 0.2)
                  + high * np.cos(phase + ripple + 1.3))
-    return {"time": time, "out": out}
+    return {"time": time, "out": out, "rail": 1.2 + rail * np.sin(ripple)}
+
+
+def write_ripple(folder, low, high, name="ripple_driver", drift=0.0, quiet_rail=0.0, **kw):
+    write_raw(folder / f"{name}.raw", ripple_record(low, high, drift=drift, **kw))
+    write_raw(folder / f"{name}_quiet.raw",
+              ripple_record(0.0, 0.0, drift=drift, rail=quiet_rail, seed=2, **kw))
+
+
+RIPPLE_FIGURES = ["carrier_dbm", "sideband_low_dbc", "sideband_high_dbc", "sideband_dbc",
+                  "floor_low_dbc", "floor_high_dbc", "floor_dbc", "single_record_dbc",
+                  "rail_ripple_mv", "am_sideband_dbc", "pm_sideband_dbc"]
 
 
 @pytest.mark.parametrize("low, high", [(0.02, 0.005), (0.005, 0.02)])
 def test_ripple_sidebands(tmp_path, low, high):
-    write_raw(tmp_path / "ripple_driver.raw", ripple_record(low, high))
+    write_ripple(tmp_path, low, high)
     got = figures(post(tmp_path, "ripple", "--raw", "ripple_driver"))
-    assert list(got) == ["carrier_dbm", "sideband_low_dbc", "sideband_high_dbc",
-                         "sideband_dbc", "am_sideband_dbc", "pm_sideband_dbc"]
+    assert list(got) == RIPPLE_FIGURES
     assert got["carrier_dbm"] == pytest.approx(10 * math.log10(0.81 / 100 / 1e-3), abs=0.1)
     assert got["sideband_low_dbc"] == pytest.approx(20 * math.log10(low), abs=0.1)
     assert got["sideband_high_dbc"] == pytest.approx(20 * math.log10(high), abs=0.1)
     assert got["sideband_dbc"] == pytest.approx(20 * math.log10(max(low, high)), abs=0.1)
+    assert got["single_record_dbc"] == pytest.approx(got["sideband_dbc"], abs=0.1)
+    assert got["floor_dbc"] < -90
+    assert got["rail_ripple_mv"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_ripple_drift_is_taken_off(tmp_path):
+    write_ripple(tmp_path, 0.01, 0.004, drift=0.5)
+    got = figures(post(tmp_path, "ripple", "--raw", "ripple_driver"))
+    # dBc of the record's own carrier, which the drift lifts by its mean over the window
+    carrier = 10 ** ((got["carrier_dbm"] - 10 * math.log10(0.81 / 100 / 1e-3)) / 20)
+    assert got["sideband_low_dbc"] == pytest.approx(-40 - 20 * math.log10(carrier), abs=0.05)
+    assert got["floor_dbc"] > -50
+    assert abs(got["single_record_dbc"] - got["sideband_dbc"]) > 0.5
 
 
 def test_ripple_default_raw_name(tmp_path):
-    write_raw(tmp_path / "ripple.raw", ripple_record(0.01, 0.01))
+    write_ripple(tmp_path, 0.01, 0.01, name="ripple")
     assert figures(post(tmp_path, "ripple"))["sideband_dbc"] == pytest.approx(-40, abs=0.1)
     fails(post(tmp_path, "ripple", "--raw", "ripple_drain"), "ripple_drain.raw", "not found")
 
 
+def test_ripple_needs_its_quiet_record(tmp_path):
+    write_raw(tmp_path / "ripple_drain.raw", ripple_record(0.01, 0.01))
+    fails(post(tmp_path, "ripple", "--raw", "ripple_drain"), "ripple_drain_quiet.raw",
+          "not found")
+
+
+def test_ripple_left_on_in_the_quiet_record_fails(tmp_path):
+    write_ripple(tmp_path, 0.01, 0.01, quiet_rail=0.02)
+    fails(post(tmp_path, "ripple", "--raw", "ripple_driver"), "ripple was not turned off")
+
+
+def test_ripple_quiet_record_on_another_rail_fails(tmp_path):
+    write_ripple(tmp_path, 0.01, 0.01)
+    quiet = ripple_record(0.0, 0.0, rail=0.0, seed=2)
+    quiet["rail"] = quiet["rail"] + 0.01
+    write_raw(tmp_path / "ripple_driver_quiet.raw", quiet)
+    fails(post(tmp_path, "ripple", "--raw", "ripple_driver"), "differ in more than the ripple")
+
+
 def test_ripple_off_grid_and_short_fail(tmp_path):
-    write_raw(tmp_path / "ripple.raw", ripple_record(0.01, 0.01))
+    write_ripple(tmp_path, 0.01, 0.01, name="ripple")
     fails(post(tmp_path, "ripple", "--ripple", 50e6), "not a whole number")
-    write_raw(tmp_path / "ripple.raw", ripple_record(0.01, 0.01, stop=55e-9))
+    write_ripple(tmp_path, 0.01, 0.01, name="ripple", stop=55e-9)
     fails(post(tmp_path, "ripple"), "not inside the record")
 
 

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from paveclass.spectrum import (OffGridError, ShortRecordError, Spectrum, envelope_modulation,
-                                carrier_spectrum, dbm, sidebands_dbc, whole_periods,
+from paveclass.spectrum import (MeasureError, OffGridError, ShortRecordError, Spectrum,
+                                carrier_spectrum, dbm, difference_sidebands_dbc,
+                                envelope_modulation, sidebands_dbc, whole_periods,
                                 window_mean)
 
 F_C = 2.44e9
@@ -151,6 +152,93 @@ def test_am_pm_sidebands_are_on_the_right_side(beta):
     assert sides.high == pytest.approx(upper, abs=0.1)
     assert sides.low == pytest.approx(lower, abs=0.1)
     assert sides.worse == pytest.approx(max(upper, lower), abs=0.1)
+
+
+# ripple record less a quiet record
+
+def drifting(time, low, high, drift, am=0.0, pm=0.0):
+    """Two-tone, AM and PM on a carrier whose amplitude and phase settle with a 12 ns mode."""
+    settle = drift * np.exp(-time / 12e-9)
+    ripple = 2 * np.pi * F_M * time
+    phase = 2 * np.pi * F_C * time + 0.5 * settle + pm * np.sin(ripple)
+    return ((1 + settle) * (1 + am * np.cos(ripple)) * np.cos(phase)
+            + low * np.cos(2 * np.pi * (F_C - F_M) * time + 0.4)
+            + high * np.cos(2 * np.pi * (F_C + F_M) * time - 0.9))
+
+
+def records(low, high, drift, am=0.0, pm=0.0):
+    """The ripple record and the quiet one, each on its own ragged time steps."""
+    ripple_time, quiet_time = ragged_time(62e-9, seed=3), ragged_time(62e-9, seed=8)
+    ripple = ripple_spectrum(ripple_time, drifting(ripple_time, low, high, drift, am, pm))
+    quiet = ripple_spectrum(quiet_time, drifting(quiet_time, 0.0, 0.0, drift))
+    return ripple, quiet
+
+
+def relative(level, ripple):
+    """A tone of `level` volts in dBc of the ripple record's own carrier."""
+    return db(level / ripple.amplitude(F_C))
+
+
+@pytest.mark.parametrize("drift", [0.0, 0.5], ids=["steady", "drifting"])
+def test_difference_returns_the_sidebands_under_a_drift(drift):
+    ripple, quiet = records(0.01, 0.004, drift)
+    sides = difference_sidebands_dbc(ripple, quiet, F_C, F_M)
+    assert sides.low == pytest.approx(relative(0.01, ripple), abs=0.02)
+    assert sides.high == pytest.approx(relative(0.004, ripple), abs=0.02)
+    single = sidebands_dbc(ripple, F_C, F_M)
+    floor = sidebands_dbc(quiet, F_C, F_M)
+    if drift:
+        # the drift alone leaks into the sideband bins of each record
+        assert floor.worse > -50.0
+        assert abs(single.high - relative(0.004, ripple)) > 1.0
+    else:
+        assert floor.worse < -100.0
+        assert single.low == pytest.approx(relative(0.01, ripple), abs=0.02)
+
+
+def test_difference_follows_a_doubled_sideband():
+    one = difference_sidebands_dbc(*records(0.005, 0.002, 0.5), F_C, F_M)
+    two = difference_sidebands_dbc(*records(0.010, 0.004, 0.5), F_C, F_M)
+    assert two.low - one.low == pytest.approx(db(2), abs=0.02)
+    assert two.high - one.high == pytest.approx(db(2), abs=0.02)
+
+
+@pytest.mark.parametrize("low, high", [(0.01, 0.002), (0.002, 0.01)])
+def test_difference_worse_sideband_either_order(low, high):
+    ripple, quiet = records(low, high, 0.5)
+    sides = difference_sidebands_dbc(ripple, quiet, F_C, F_M)
+    assert sides.worse == pytest.approx(relative(max(low, high), ripple), abs=0.02)
+    assert (sides.low > sides.high) == (low > high)
+
+
+def test_quiet_record_of_the_same_tones_leaves_nothing():
+    time = ragged_time(62e-9, seed=5)
+    ripple = ripple_spectrum(time, drifting(time, 0.01, 0.01, 0.5))
+    sides = difference_sidebands_dbc(ripple, ripple, F_C, F_M)
+    assert sides.worse == -math.inf
+
+
+def test_difference_needs_one_grid():
+    time = ragged_time(62e-9)
+    values = drifting(time, 0.01, 0.01, 0.5)
+    ripple = ripple_spectrum(time, values)
+    later = carrier_spectrum(time, values, carrier=F_C, start=20e-9 + PERIOD,
+                             duration=whole_periods(F_M, 2))
+    with pytest.raises(MeasureError, match="different grids"):
+        difference_sidebands_dbc(ripple, later, F_C, F_M)
+    with pytest.raises(MeasureError, match="different grids"):
+        envelope_modulation(ripple, F_C, F_M, quiet=later)
+
+
+@pytest.mark.parametrize("am, pm", [(0.02, 0.0), (0.0, 0.02), (0.01, 0.03)])
+def test_envelope_modulation_less_a_quiet_record(am, pm):
+    ripple, quiet = records(0.0, 0.0, 0.5, am=am, pm=pm)
+    got_am, got_pm = envelope_modulation(ripple, F_C, F_M, quiet=quiet)
+    # one-period demodulation reads an AM index 2 to 3 % low beside 0.03 rad of PM
+    assert got_am == pytest.approx(am, rel=0.03, abs=2e-4)
+    assert got_pm == pytest.approx(pm, rel=0.03, abs=2e-4)
+    alone_am, alone_pm = envelope_modulation(ripple, F_C, F_M)
+    assert max(abs(alone_am - am), abs(alone_pm - pm)) > 1e-3
 
 
 # ---- windows and bins -----------------------------------------------------
