@@ -11,7 +11,7 @@ from . import spectrum
 __all__ = [
     "ModelError", "Nominal", "nominal", "tan_psi", "v_ci", "v_cq", "r_load_for", "r_dc_ratio",
     "esr_loss", "on_resistance_loss", "Network", "GateDrive", "SwitchTable", "IdealSwitch",
-    "StackCharge", "LinearCharge", "SteadyState", "steady_state", "drain_ripple_sidebands",
+    "CascodeStack", "StackCharge", "LinearCharge", "SteadyState", "steady_state", "drain_ripple_sidebands",
     "driver_ripple_sidebands", "modulation_sidebands",
 ]
 
@@ -317,15 +317,24 @@ class SwitchTable:
         return index, (clipped - grid[index]) / width, width, inside
 
     def _evaluate(self, vg, vd):
-        g_index, g_share, _, _ = self._locate(self.gate, np.asarray(vg, dtype=float))
+        current, _, conductance = self.derivatives(vg, vd)
+        return current, conductance
+
+    def derivatives(self, vg, vd):
+        """Current and its derivatives in gate and in drain voltage."""
+        g_index, g_share, g_width, g_inside = self._locate(self.gate, np.asarray(vg, dtype=float))
         d_index, d_share, d_width, inside = self._locate(self.drain, np.asarray(vd, dtype=float))
-        low = self.table[g_index, d_index] * (1 - g_share) \
-            + self.table[g_index + 1, d_index] * g_share
-        high = self.table[g_index, d_index + 1] * (1 - g_share) \
-            + self.table[g_index + 1, d_index + 1] * g_share
+        corner = self.table
+        low = corner[g_index, d_index] * (1 - g_share) + corner[g_index + 1, d_index] * g_share
+        high = corner[g_index, d_index + 1] * (1 - g_share) \
+            + corner[g_index + 1, d_index + 1] * g_share
         current = low + (high - low) * d_share
         conductance = np.where(inside, (high - low) / d_width, 0.0)
-        return current, conductance
+        near = corner[g_index, d_index] * (1 - d_share) + corner[g_index, d_index + 1] * d_share
+        far = corner[g_index + 1, d_index] * (1 - d_share) \
+            + corner[g_index + 1, d_index + 1] * d_share
+        transconductance = np.where(g_inside, (far - near) / g_width, 0.0)
+        return current, transconductance, conductance
 
     def current(self, vg, vd):
         current, _ = self._evaluate(vg, vd)
@@ -348,6 +357,25 @@ class IdealSwitch:
         if not (0 < self.r_on < self.r_off and math.isfinite(self.r_off)):
             raise ModelError(f"ideal switch needs 0 < r_on < r_off, got {self.r_on!r}, "
                              f"{self.r_off!r}")
+
+
+class CascodeStack:
+    """The switch as its two devices with the common node between them.
+
+    `lv` is the switch device's current into the common node's ground path against gate
+    and common-node voltage, `hv` the cascode's current from the drain into the common
+    node against common-node and drain voltage (negative where it conducts backwards),
+    and `mid` the charge of the common node alone. The drain's own charge is the
+    `stack` of the model.
+    """
+
+    def __init__(self, lv: SwitchTable, hv: SwitchTable, mid: StackCharge):
+        for name, table in (("lv", lv), ("hv", hv)):
+            if not isinstance(table, SwitchTable):
+                raise ModelError(f"{name} must be a SwitchTable, got {table!r}")
+        if not isinstance(mid, StackCharge):
+            raise ModelError(f"mid must be a StackCharge, got {mid!r}")
+        self.lv, self.hv, self.mid = lv, hv, mid
 
 
 class StackCharge:
@@ -411,6 +439,7 @@ class SteadyState:
     converged: bool
     residual: float
     iterations: int
+    losses: dict
 
 
 # two-stage Radau IIA, order 3, stiffly accurate
@@ -437,9 +466,11 @@ class _Circuit:
         names += ["v_shunt"] if shunt_node else []
         names += ["i_series", "v_resonator", "v_out"]
         names += ["v_match"] if match_node else []
+        names += ["v_mid"] if isinstance(switch, CascodeStack) else []
         self.names = names
         at = {name: index for index, name in enumerate(names)}
         self.drain = at["v_drain"]
+        self.mid = at.get("v_mid")
         size = len(names)
         mass = np.zeros((size, size))
         linear = np.zeros((size, size))
@@ -510,11 +541,16 @@ class _Circuit:
         return steps
 
     def charge(self, x):
-        return self.mass @ x + self._stack_vector(self.stack.charge(x[self.drain]))
+        value = self.mass @ x + self._stack_vector(self.stack.charge(x[self.drain]))
+        if self.mid is not None:
+            value[self.mid] += self.switch.mid.charge(x[self.mid])
+        return value
 
     def charge_jacobian(self, x):
         jacobian = self.mass.copy()
         jacobian[self.drain, self.drain] += self.stack.capacitance(x[self.drain])
+        if self.mid is not None:
+            jacobian[self.mid, self.mid] += self.switch.mid.capacitance(x[self.mid])
         return jacobian
 
     def _stack_vector(self, value):
@@ -525,13 +561,22 @@ class _Circuit:
     def flow(self, x, level):
         """f(x) and its Jacobian for one gate level (or ideal switch conductance)."""
         vd = x[self.drain]
+        value = self.linear @ x + self.source
+        jacobian = self.linear.copy()
+        if self.mid is not None:
+            drain, mid = self.drain, self.mid
+            cascode, by_mid, by_drain = self.switch.hv.derivatives(x[mid], vd)
+            switch, _, by_own = self.switch.lv.derivatives(level, x[mid])
+            value[drain] -= cascode
+            value[mid] += cascode - switch
+            jacobian[drain, [drain, mid]] -= [by_drain, by_mid]
+            jacobian[mid, [drain, mid]] += [by_drain, by_mid - by_own]
+            return value, jacobian
         if isinstance(self.switch, IdealSwitch):
             current, conductance = level * vd, level
         else:
             current, conductance = self.switch._evaluate(level, vd)
-        value = self.linear @ x + self.source
         value[self.drain] -= current
-        jacobian = self.linear.copy()
         jacobian[self.drain, self.drain] -= conductance
         return value, jacobian
 
@@ -607,8 +652,9 @@ class _Circuit:
 
 def _solve(network: Network, switch, stack: StackCharge, gate: GateDrive, vdd: float,
            frequency: float, points: int, start: np.ndarray | None = None):
-    if not isinstance(switch, (IdealSwitch, SwitchTable)):
-        raise ModelError(f"switch must be an IdealSwitch or a SwitchTable, got {switch!r}")
+    if not isinstance(switch, (IdealSwitch, SwitchTable, CascodeStack)):
+        raise ModelError(f"switch must be an IdealSwitch, a SwitchTable or a CascodeStack, "
+                         f"got {switch!r}")
     if not (frequency > 0 and abs(gate.period * frequency - 1) < 1e-9):
         raise ModelError(f"the gate period {gate.period!r} s is not one period of "
                          f"{frequency!r} Hz")
@@ -667,8 +713,32 @@ def _steady_state(network, switch, stack, gate, vdd, frequency, points, start=No
         time=time, v_drain=v_drain, v_out=v_out, v_gate=gate.voltage(time), i_choke=i_choke,
         pout_w=pout, p_dc_w=p_dc, drain_eff=pout / p_dc, von=float(v_drain[0]),
         vdrain_peak=float(np.max(v_drain)), out_phasor=phasor, converged=True,
-        residual=residual, iterations=iterations)
+        residual=residual, iterations=iterations, losses=_losses(network, column))
     return result, samples[0]
+
+
+def _losses(network: Network, column: dict) -> dict:
+    """Mean power (W) in each lossy element over the period, and into the drain node.
+
+    The drain node takes the switch's loss and the shunt ESR's. The load's share counts
+    every harmonic.
+    """
+    def mean(values):
+        return float(np.mean(values[:-1]))
+
+    v_drain, i_choke, i_series = column["v_drain"], column["i_choke"], column["i_series"]
+    v_out = column["v_out"]
+    losses = {
+        "drain_node": mean(v_drain * (i_choke - i_series)),
+        "choke": network.choke_r * mean(i_choke ** 2),
+        "series": (network.resonator_r + network.match_r) * mean(i_series ** 2),
+        "load": mean(v_out ** 2) / network.load_r,
+    }
+    losses["shunt_esr"] = mean((v_drain - column["v_shunt"]) ** 2) / network.shunt_esr \
+        if "v_shunt" in column else 0.0
+    losses["match_c"] = mean((v_out - column["v_match"]) ** 2) / network.match_c_r \
+        if "v_match" in column else 0.0
+    return losses
 
 
 def _level(value: float) -> float:

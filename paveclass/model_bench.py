@@ -18,6 +18,7 @@ PERIOD = 1 / CARRIER
 LOAD = 50.0
 SHUNT_SIDE = "20u"
 DRAIN_TOP = 3.4
+MID_TOP = 2.0
 GATE_TOP = 1.45
 SWITCH_CURRENT = 30e-3
 WINDOW_START = 12e-9
@@ -47,14 +48,7 @@ PREAMBLE = """{title}
 .include {netlist}
 """
 
-STACK_DC = """
-vin in_hi 0 {gate_top}
-vquiet quiet 0 {{vdd_driver}}
-vbias bias 0 {{vbias_cascode}}
-vgate rail 0 0
-vdrain drain 0 0
-xcore in_hi drain bias rail quiet 0 pa_core
-
+STACK_ON = """
 vdriver_on driver_on 0 {{vdd_driver}}
 vbias_on bias_on 0 {{vbias_cascode}}
 ion 0 drain_on {switch_current}
@@ -64,8 +58,6 @@ xcore_on driver_on drain_on bias_on driver_on driver_on 0 pa_core
 set num_threads=1
 op
 write stack_op.raw v(drain_on) v(xcore_on.mid)
-dc vdrain 0 {drain_top} 0.02 vgate 0 {gate_top} 0.05
-write stack_dc.raw v(drain) v(rail) v(xcore.gate) i(vdrain)
 .endc
 .end
 """
@@ -81,7 +73,60 @@ xshunt shunt 0 cap_cmim w={side} l={side}
 .control
 set num_threads=1
 tran 5p {stop}n
-write stack_charge.raw v(drain) i(vdrain) i(vshunt)
+write stack_charge.raw v(drain) i(vdrain) i(vshunt) v(xcore.mid)
+.endc
+.end
+"""
+
+# The stack as two devices: the lv table with the drain tied to the common node, so the
+# cascode carries nothing; the hv table with the switch off; and the common node's charge
+# with the drain tied to it, so the drain's own charge comes from the other source.
+LV_DC = """
+.include open_mid.spice
+vin in_hi 0 {gate_top}
+vquiet quiet 0 {{vdd_driver}}
+vbias bias 0 {{vbias_cascode}}
+vgate rail 0 0
+vmid mid 0 0
+edrain drain 0 mid 0 1
+xcore in_hi drain bias rail quiet 0 mid pa_core_mid
+
+.control
+set num_threads=1
+dc vmid 0 {mid_top} 0.02 vgate 0 {gate_top} 0.05
+write lv_dc.raw v(mid) v(rail) v(xcore.gate) i(vmid)
+.endc
+.end
+"""
+
+HV_DC = """
+.include open_mid.spice
+vdriver driver 0 {{vdd_driver}}
+vbias bias 0 {{vbias_cascode}}
+vdrain drain 0 0
+vmid mid 0 0
+xcore 0 drain bias driver driver 0 mid pa_core_mid
+
+.control
+set num_threads=1
+dc vdrain 0 {drain_top} 0.02 vmid 0 {mid_top} 0.02
+write hv_dc.raw v(drain) v(mid) i(vdrain)
+.endc
+.end
+"""
+
+MID_CHARGE = """
+.include open_mid.spice
+vdriver driver 0 {{vdd_driver}}
+vbias bias 0 {{vbias_cascode}}
+vmid mid 0 pwl(0 0 0.5n 0 {ramp_end}n {mid_top} {stop}n {mid_top})
+edrain drain 0 mid 0 1
+xcore 0 drain bias driver driver 0 mid pa_core_mid
+
+.control
+set num_threads=1
+tran 5p {stop}n
+write mid_charge.raw v(mid) i(vmid)
 .endc
 .end
 """
@@ -110,8 +155,9 @@ vdriver driver_src 0 {rail}
 vbias bias_src 0 {{vbias_cascode}}
 rbias bias_src bias_cascode 1k
 rlo lo_src lo 50
+rdrive_en vdd_driver drive_en 2k
 {lo}
-xpa lo drain bias_cascode vdd_driver 0 pa
+xpa lo drain bias_cascode drive_en vdd_driver 0 pa
 vdrain vdd 0 {{vdd}}
 lch vdd choke {lch}
 rch choke drain {choke_r}
@@ -147,7 +193,8 @@ vdrain{s} vdd{s} 0 {{vdd}}
 lch{s} vdd{s} choke{s} {lch}
 rch{s} choke{s} drain{s} {choke_r}
 rl{s} drain{s} 0 {rl}
-xpredriver{s} buffered{s} in{s} vdd_input{s} 0 predriver
+rdrive_en{s} vdd_driver{s} drive_en{s} 2k
+xpredriver{s} buffered{s} in{s} drive_en{s} vdd_input{s} 0 predriver
 xcore{s} in{s} drain{s} bias_cascode{s} vdd_driver{s} vdd_quiet{s} 0 s1n{s} s1p{s} gate{s}
 + pa_core_open
 xdecoupling{s} vdd_driver{s} vdd_quiet{s} vdd_input{s} bias_cascode{s} 0 decoupling
@@ -245,10 +292,12 @@ vdriver driver_src 0 {{vdd_driver}}
 .control
 set num_threads=1
 save v(vdd) v(drain) v(out) v(xpa.xcore.gate) v(vdd_driver) i(vdrain)
++ i(v.xload.vsense_choke) i(v.xload.vsense_res)
 tran 0.5p 22n
 let p_drain = -v(vdd)*i(vdrain)
+let p_stack = v(drain)*(i(v.xload.vsense_choke) - i(v.xload.vsense_res))
 let gate = v(xpa.xcore.gate)
-write amplifier.raw v(out) v(drain) p_drain gate v(vdd_driver)
+write amplifier.raw v(out) v(drain) p_drain p_stack gate v(vdd_driver)
 .endc
 .end
 """
@@ -292,12 +341,12 @@ def finite(raw, name):
 
 
 # readers
-def read_switch_table(path):
+def read_switch_table(path, drain_node="drain", source="i(vdrain)"):
     raw = read_raw(path)
-    drain = finite(raw, "drain")
+    drain = finite(raw, drain_node)
     rail = finite(raw, "rail")
     gate = finite(raw, "xcore.gate")
-    current = -finite(raw, "i(vdrain)")
+    current = -finite(raw, source)
     # Below the threshold the gate floats up to 75 mV off the rail at ss_cold (leakage
     # through the stage-2 devices), which matters only if the switch then conducts.
     off_rail = np.abs(gate - rail) > GATE_TOLERANCE
@@ -311,19 +360,29 @@ def read_switch_table(path):
         if leak > OFF_SHARE * float(np.max(np.abs(current))):
             raise BenchError(f"{raw.source}: the switch carries {1e6 * leak:.3g} uA where "
                              f"its gate is off the rail")
-    drain_grid = np.unique(np.round(drain, 9))
-    gate_grid = np.unique(np.round(rail, 9))
-    if len(drain_grid) < 2 or len(gate_grid) < 2 \
-            or len(drain) != len(drain_grid) * len(gate_grid):
-        raise BenchError(f"{raw.source}: {len(drain)} points are not a full grid of "
-                         f"{len(gate_grid)} gate by {len(drain_grid)} drain levels")
-    table = np.full((len(gate_grid), len(drain_grid)), np.nan)
-    rows = np.searchsorted(gate_grid, np.round(rail, 9))
-    columns = np.searchsorted(drain_grid, np.round(drain, 9))
-    table[rows, columns] = current
+    return grid_table(raw.source, rail, drain, current)
+
+
+def grid_table(source, rows, columns, current):
+    """Current on the grid of two swept voltages, rows by columns."""
+    row_grid = np.unique(np.round(rows, 9))
+    column_grid = np.unique(np.round(columns, 9))
+    if len(row_grid) < 2 or len(column_grid) < 2 \
+            or len(rows) != len(row_grid) * len(column_grid):
+        raise BenchError(f"{source}: {len(rows)} points are not a full grid of "
+                         f"{len(row_grid)} by {len(column_grid)} levels")
+    table = np.full((len(row_grid), len(column_grid)), np.nan)
+    table[np.searchsorted(row_grid, np.round(rows, 9)),
+          np.searchsorted(column_grid, np.round(columns, 9))] = current
     if np.isnan(table).any():
-        raise BenchError(f"{raw.source}: the sweep leaves holes in the gate-drain grid")
-    return gate_grid, drain_grid, table
+        raise BenchError(f"{source}: the sweep leaves holes in its grid")
+    return row_grid, column_grid, table
+
+
+def read_cascode_table(path):
+    raw = read_raw(path)
+    return grid_table(raw.source, finite(raw, "mid"), finite(raw, "drain"),
+                      -finite(raw, "i(vdrain)"))
 
 
 def read_on_resistance(path):
@@ -333,12 +392,19 @@ def read_on_resistance(path):
     return mid / SWITCH_CURRENT, (drain - mid) / SWITCH_CURRENT
 
 
-def read_stack_charge(path, step=0.02):
+def read_stack_charge(path, step=0.02, node="drain", source="i(vdrain)", less="i(vshunt)",
+                      follower=None):
+    """Charge against the ramped node's voltage on a grid of `step`.
+
+    With `follower`, also that node's voltage on the same grid.
+    """
     raw = read_raw(path)
     time = finite(raw, "time")
-    drain = finite(raw, "drain")
+    drain = finite(raw, node)
     # source currents are minus the current into the device
-    current = -(finite(raw, "i(vdrain)") - finite(raw, "i(vshunt)"))
+    current = -finite(raw, source)
+    if less:
+        current = current + finite(raw, less)
     charge = np.concatenate(([0.0], np.cumsum((current[1:] + current[:-1])
                                               * np.diff(time) / 2)))
     top = drain.max()
@@ -353,7 +419,20 @@ def read_stack_charge(path, step=0.02):
     values = np.interp(grid, volts, coulombs - coulombs[0])
     if np.any(np.diff(values) <= 0):
         raise BenchError(f"{raw.source}: the stack charge does not rise with the drain")
-    return grid, values
+    if follower is None:
+        return grid, values
+    followed = finite(raw, follower)[start:][ramp[start:]]
+    return grid, values, np.interp(grid, volts, followed)
+
+
+def drain_charge(voltage, charge, mid_voltage, mid):
+    """The drain's own charge: the stack's less the common node's at the level it followed to."""
+    own = charge - (mid.charge(mid_voltage) - mid.charge(mid_voltage[0]))
+    if np.any(np.diff(own) <= 0):
+        step = int(np.argmax(np.diff(own) <= 0))
+        raise BenchError(f"the drain's own charge falls at {voltage[step]:.3g} V, so the "
+                         f"common node's charge does not fit the stack's")
+    return own
 
 
 def capacitance_at(voltage, charge, level, span=0.1):
@@ -440,6 +519,7 @@ def amplifier_figures(path):
                           WINDOW_START + duration)
     if not drain_w > 0:
         raise BenchError(f"mean drain power is {drain_w:.3g} W")
+    stack_w = window_mean(time, finite(raw, "p_stack"), WINDOW_START, WINDOW_START + duration)
 
     # as the main bench's measure: 40th rise through half the mean rail (sample mean)
     gate = finite(raw, "gate")
@@ -450,14 +530,15 @@ def amplifier_figures(path):
     von = float(np.interp(rises[39], time, finite(raw, "drain")))
     return {"pout_transistors_dbm": dbm(amplitude, LOAD),
             "drain_eff_transistors_pct": 100 * pout_w / drain_w,
+            "stack_loss_transistors_mw": 1e3 * stack_w,
             "von_transistors_v": von}
 
 
 OPEN_PORTS = ("s1n", "s1p", "gate")
 
 
-def open_core(netlist, target, ports=OPEN_PORTS):
-    """Copy pa_core from `netlist` into `target` as pa_core_open, with `ports` added."""
+def open_core(netlist, target, ports=OPEN_PORTS, name="pa_core_open"):
+    """Copy pa_core from `netlist` into `target` as `name`, with `ports` added."""
     lines = Path(netlist).read_text().splitlines()
     begin = next((index for index, line in enumerate(lines)
                   if re.match(r"\s*\.subckt\s+pa_core\s", line, re.IGNORECASE)), None)
@@ -481,8 +562,8 @@ def open_core(netlist, target, ports=OPEN_PORTS):
             raise BenchError(f"{netlist}: {port} is already a port of pa_core")
         if not re.search(rf"(?<![\w.]){port}(?![\w.])", text):
             raise BenchError(f"{netlist}: pa_core has no net {port}")
-    header = " ".join([".subckt pa_core_open"] + nodes + list(ports) + parameters)
-    Path(target).write_text("\n".join([header] + body + [".ends pa_core_open", ""]))
+    header = " ".join([f".subckt {name}"] + nodes + list(ports) + parameters)
+    Path(target).write_text("\n".join([header] + body + [f".ends {name}", ""]))
 
 
 def operating_point(path):
@@ -600,9 +681,13 @@ def run(model_only):
     # block simulations
     load = dict(lch=network_parameters["lch"], choke_r=omega * network_parameters["lch"] / 15,
                 rl=network_parameters["rl"])
+    open_core(netlist, folder / "open_mid.spice", ports=("mid",), name="pa_core_mid")
     blocks = {
-        "stack_dc": STACK_DC.format(gate_top=GATE_TOP, drain_top=DRAIN_TOP,
-                                    switch_current=SWITCH_CURRENT),
+        "stack_on": STACK_ON.format(switch_current=SWITCH_CURRENT),
+        "lv_dc": LV_DC.format(gate_top=GATE_TOP, mid_top=MID_TOP),
+        "hv_dc": HV_DC.format(drain_top=DRAIN_TOP, mid_top=MID_TOP),
+        "mid_charge": MID_CHARGE.format(mid_top=MID_TOP, ramp_end=0.5 + MID_TOP,
+                                        stop=1.0 + MID_TOP),
         "stack_charge": STACK_CHARGE.format(drain_top=DRAIN_TOP, ramp_end=0.5 + DRAIN_TOP,
                                             stop=1.0 + DRAIN_TOP, side=SHUNT_SIDE),
         "shunt_ac": SHUNT_AC.format(side=SHUNT_SIDE, carrier=CARRIER),
@@ -636,17 +721,21 @@ def run(model_only):
                                     inner=trip["in_t"], s1n=trip["s1n_t"], s1p=trip["s1p_t"]),
                  header, netlist)
 
-    gate_grid, drain_grid, current = read_switch_table(folder / "stack_dc.raw")
+    lv = classe.SwitchTable(*read_switch_table(folder / "lv_dc.raw", "mid", "i(vmid)"))
+    hv = classe.SwitchTable(*read_cascode_table(folder / "hv_dc.raw"))
+    mid = classe.StackCharge(*read_stack_charge(folder / "mid_charge.raw", node="mid",
+                                                source="i(vmid)", less=None))
     ron_lv, ron_hv = read_on_resistance(folder / "stack_op.raw")
-    voltage, charge = read_stack_charge(folder / "stack_charge.raw")
+    voltage, charge, followed = read_stack_charge(folder / "stack_charge.raw",
+                                                  follower="xcore.mid")
     shunt_c, shunt_esr = read_shunt(folder / "shunt_ac.raw")
     driver = read_raw(folder / "driver.raw")
     drive = gate_drive(finite(driver, "time"), finite(driver, "gate"), WINDOW_START, DRIVER_PERIODS)
 
     # model
     network = classe.Network.from_load_network(shunt_c, shunt_esr, **network_parameters)
-    switch = classe.SwitchTable(gate_grid, drain_grid, current)
-    stack = classe.StackCharge(voltage, charge)
+    switch = classe.CascodeStack(lv, hv, mid)
+    stack = classe.StackCharge(voltage, drain_charge(voltage, charge, followed, mid))
     gate = classe.GateDrive(**drive)
     try:
         state = classe.steady_state(network, switch, stack, gate, vdd, frequency=CARRIER)
@@ -669,6 +758,11 @@ def run(model_only):
     figures["drain_eff_pct"] = 100 * state.drain_eff
     if not model_only:
         figures["drain_eff_transistors_pct"] = transistors["drain_eff_transistors_pct"]
+        figures["de_error_pts"] = figures["drain_eff_pct"] - figures["drain_eff_transistors_pct"]
+    # the stack and the shunt capacitor together, as power into the drain node
+    figures["stack_loss_mw"] = 1e3 * state.losses["drain_node"]
+    if not model_only:
+        figures["stack_loss_transistors_mw"] = transistors["stack_loss_transistors_mw"]
     figures["tan_psi"] = classe.tan_psi(q_c)
     figures["r_dc_ohm"] = classe.r_dc_ratio(q_c) * network_parameters["rl"]
     figures["von_v"] = state.von

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from paveclass import classe
-from paveclass.classe import (GateDrive, IdealSwitch, LinearCharge, ModelError, Network,
-                              StackCharge, SwitchTable)
+from paveclass.classe import (CascodeStack, GateDrive, IdealSwitch, LinearCharge, ModelError,
+                              Network, StackCharge, SwitchTable)
 
 F_C = 2.44e9
 OMEGA = 2 * math.pi * F_C
@@ -273,6 +273,66 @@ def test_real_network_smoke(choke_l):
     # the 4 nH choke is part of the tuning; with 1 uH the stage is detuned and turns on hard
     assert -0.3 < state.von < 1.5
     assert np.min(state.v_drain) > -0.5
+
+
+def linear_cascode(conductance, low=-0.5, high=4.0):
+    """A cascode that conducts as a plain conductance between drain and common node."""
+    mid = np.linspace(low, high, 10)
+    drain = np.linspace(low, high, 10)
+    return SwitchTable(mid, drain, conductance * (drain[None, :] - mid[:, None]))
+
+
+def saturating_cascode(gain=0.08, bias=1.6, threshold=0.55):
+    """Square-law cascode with its gate at `bias`, conducting both ways."""
+    mid = np.linspace(-0.5, 2.5, 61)
+    drain = np.linspace(-0.5, 4.0, 91)
+    source = np.minimum(mid[:, None], drain[None, :])
+    overdrive = np.maximum(bias - threshold - source, 0.0)
+    across = np.minimum(np.abs(drain[None, :] - mid[:, None]), overdrive)
+    current = np.sign(drain[None, :] - mid[:, None]) * gain * (overdrive * across - across ** 2 / 2)
+    return SwitchTable(mid, drain, current)
+
+
+REAL_GATE = GateDrive(period=PERIOD, duty=0.52, rise=50e-12, fall=50e-12, low=0.0, high=1.2)
+
+
+def real_state(switch, stack=LinearCharge(380e-15)):
+    network = Network.from_load_network(600e-15, 0.5)
+    return classe.steady_state(network, switch, stack, REAL_GATE, 0.9, frequency=F_C)
+
+
+def test_stiff_cascode_is_the_switch_alone():
+    switch = square_law_switch()
+    alone = real_state(switch)
+    stacked = real_state(CascodeStack(switch, linear_cascode(100.0), LinearCharge(1e-15)))
+    assert stacked.pout_w == pytest.approx(alone.pout_w, rel=0.01)
+    assert stacked.drain_eff == pytest.approx(alone.drain_eff, abs=0.005)
+
+
+def test_losses_add_up_to_the_supply_power():
+    state = real_state(CascodeStack(square_law_switch(), saturating_cascode(),
+                                    LinearCharge(1.5e-12)))
+    losses = state.losses
+    total = losses["drain_node"] + losses["choke"] + losses["series"] + losses["match_c"] \
+        + losses["load"]
+    assert total == pytest.approx(state.p_dc_w, rel=0.01)
+    assert losses["load"] >= state.pout_w
+
+
+def test_common_node_charge_costs_efficiency():
+    # the common node charges through the cascode while the drain rises, with the cascode's
+    # channel drop across it, and is emptied by the switch at every turn-on
+    small, large = (real_state(CascodeStack(square_law_switch(), saturating_cascode(),
+                                            LinearCharge(c))) for c in (1e-15, 1.5e-12))
+    assert large.drain_eff < small.drain_eff - 0.02
+    assert large.losses["drain_node"] > small.losses["drain_node"]
+
+
+def test_cascode_stack_needs_tables():
+    with pytest.raises(ModelError):
+        CascodeStack(square_law_switch(), IdealSwitch(), LinearCharge(1e-15))
+    with pytest.raises(ModelError):
+        CascodeStack(square_law_switch(), linear_cascode(1.0), 1e-15)
 
 
 # ripple

@@ -63,6 +63,39 @@ def test_stack_charge_of_a_linear_capacitor(tmp_path):
     assert charge[-1] == pytest.approx(400e-15 * 3.4, rel=0.01)
 
 
+def test_cascode_table_from_a_sweep(tmp_path):
+    mids = np.array([0.0, 0.5, 1.0])
+    drains = np.array([0.0, 1.0, 2.0, 3.0])
+    mid, drain = np.meshgrid(mids, drains, indexing="ij")
+    current = 0.05 * (drain - mid)
+    # ngspice steps the first source fastest
+    write_raw(tmp_path / "hv.raw", {"v(v-sweep)": drain.T.ravel(), "drain": drain.T.ravel(),
+                                    "mid": mid.T.ravel(), "i(vdrain)": -current.T.ravel()},
+              plotname="DC transfer characteristic")
+    mid_grid, drain_grid, table = model_bench.read_cascode_table(tmp_path / "hv.raw")
+    assert mid_grid == pytest.approx(mids)
+    assert drain_grid == pytest.approx(drains)
+    assert table == pytest.approx(current)
+
+
+def test_drain_charge_leaves_out_the_common_node(tmp_path):
+    # the common node follows the drain to 0.8 V through 1 pF, the drain has 300 fF of its own
+    time = np.linspace(0, 4e-9, 801)
+    drain = np.interp(time, [0, 0.5e-9, 3.9e-9, 4e-9], [0, 0, 3.4, 3.4])
+    mid = np.minimum(drain, 0.8)
+    stack = 300e-15 * np.gradient(drain, time) + 1e-12 * np.gradient(mid, time)
+    write_raw(tmp_path / "charge.raw", {"time": time, "drain": drain, "xcore.mid": mid,
+                                        "i(vdrain)": -stack, "i(vshunt)": np.zeros_like(time)})
+    voltage, charge, followed = model_bench.read_stack_charge(tmp_path / "charge.raw",
+                                                              follower="xcore.mid")
+    assert followed[voltage >= 1.0] == pytest.approx(0.8, abs=1e-3)
+    own = model_bench.drain_charge(voltage, charge, followed, classe.LinearCharge(1e-12))
+    assert model_bench.capacitance_at(voltage, own, 0.5) == pytest.approx(300e-15, rel=0.02)
+    assert own[-1] == pytest.approx(300e-15 * 3.4, rel=0.02)
+    with pytest.raises(BenchError, match="does not fit"):
+        model_bench.drain_charge(voltage, charge, followed, classe.LinearCharge(2e-12))
+
+
 def test_load_network_parameters_of_the_cell():
     values = model_bench.load_network_parameters()
     assert values == {"rl": 26.0, "ql": 1.0, "xe": 15.0, "lch": pytest.approx(4e-9)}
@@ -99,6 +132,17 @@ def test_open_core_adds_the_inner_nets_as_ports(tmp_path):
                         "s1n s1p gate")
     assert lines[1].startswith("X0 gate s1n")
     assert lines[-1] == ".ends pa_core_open"
+
+
+def test_open_core_under_another_name(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pa_core in drain bias_cascode vdd_driver vdd_quiet vss\n"
+                       "X1 drain bias_cascode mid vss sg13_hv_nmos w=5u l=0.45u m=156\n"
+                       ".ends pa_core\n")
+    model_bench.open_core(netlist, tmp_path / "open.spice", ports=("mid",), name="pa_core_mid")
+    lines = (tmp_path / "open.spice").read_text().splitlines()
+    assert lines[0] == ".subckt pa_core_mid in drain bias_cascode vdd_driver vdd_quiet vss mid"
+    assert lines[-1] == ".ends pa_core_mid"
 
 
 def test_open_core_needs_the_inner_nets(tmp_path):
