@@ -15,12 +15,14 @@ the paper in the references stops before it.
 The chosen design departs from the nominal point (hard switching, a 4 nH
 choke, the stack's charge below the clamp), so the closed forms alone do not
 predict the transistors. The model therefore also solves the periodic steady
-state of the actual network by shooting. The switch is the stack's drain
-current against gate and drain voltage from a DC sweep (its slope at zero
-drain voltage is the on-resistance of both devices), the stack's charge with
-the switch off is taken from a drain ramp, the shunt capacitor carries its
-ESR, and the choke, resonator and L-match are the elements of
-``load_network`` with their Q. The gate is a trapezoid with the duty, edges
+state of the actual network by shooting. The stack is its two devices with
+the common node between them as a state of its own. The switch device is a
+table of current against gate and common-node voltage, and the cascode a
+table of current against common-node and drain voltage, each from a DC sweep.
+The common node's charge comes from a ramp of that node, and the drain's own
+charge from a drain ramp with the switch off, less the common node's share.
+The shunt capacitor carries its ESR, and the choke, resonator and L-match are
+the elements of ``load_network`` with their Q. The gate is a trapezoid with the duty, edges
 and levels that the driver gives. With an ideal switch, a very large choke
 and a linear capacitor it returns the nominal analysis (a unit test).
 
@@ -28,81 +30,85 @@ Bench
 -----
 
 The ``model`` bench of ``signoff/paveclass.toml`` runs at each corner: the
-extracted core alone (DC sweep, off-state ramp, on-resistance), a lone
+extracted core alone (the two DC sweeps, the two ramps, on-resistance), a lone
 cap_cmim of the shunt's size (ESR), the ``pa`` cell with its drain fed
 through the choke into R_L (gate duty and edges), and the whole amplifier as
-the main bench runs it (the transistors' output power). It then runs the
-model and prints ``pout_error_db``, model less transistors. The same bench
-also runs the driver block with a rippled driver rail and the ``.noise``
-decks of the driver chain, described under *Supply ripple* and *Driver
-jitter floor*. The ``model_only`` bench of ``make model-sweeps`` leaves both
-out.
+the main bench runs it (the transistors' output power and drain efficiency).
+It then runs the model and prints ``pout_error_db`` and ``de_error_pts``,
+model less transistors, and the power into the drain node of both
+(``stack_loss_mw`` and ``stack_loss_transistors_mw``), which holds the stack's
+loss and the shunt ESR's. For the sweeps the core is copied with its common
+node ``mid`` as a port. The same bench also runs the driver block with a
+rippled driver rail and the ``.noise`` decks of the driver chain, described
+under *Supply ripple* and *Driver jitter floor*. The ``model_only`` bench of
+``make model-sweeps`` leaves both out.
 
-Figures from ``signoff sim signoff/paveclass.toml model --corner C``, one
-corner at a time, on the extracted core (the LO buffer, predriver and
-decoupling as schematics), at the commit that added the bench.
+Figures from ``signoff sim signoff/paveclass.toml model --corner C`` on the
+extracted core (the LO buffer, predriver and decoupling as schematics) at
+commit 224960b. The ss figures carry the predriver's drive gate, which lowers
+the output there (note "Predriver drive gate at the slow corners").
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Model
-     - Transistors
-     - Error
+     - Output power, model
+     - Output power, transistors
+     - ``pout_error_db``
      - Drain efficiency, model
      - Drain efficiency, transistors
-     - Drain at turn-on, model
-     - Drain at turn-on, transistors
+     - ``de_error_pts``
    * - tt
-     - 9.78 dBm
-     - 9.42 dBm
-     - +0.36 dB
-     - 47.4%
-     - 41.1%
-     - 0.83 V
-     - 0.84 V
+     - 9.39 dBm
+     - 9.27 dBm
+     - +0.12
+     - 42.8%
+     - 41.6%
+     - +1.2
    * - ss_hot
-     - 7.88 dBm
-     - 7.06 dBm
-     - +0.82 dB
-     - 42.6%
-     - 33.3%
-     - 0.75 V
-     - 0.79 V
+     - 6.29 dBm
+     - 5.81 dBm
+     - +0.48
+     - 34.9%
+     - 32.4%
+     - +2.5
    * - ss_cold
-     - 8.95 dBm
-     - 8.35 dBm
-     - +0.61 dB
-     - 49.6%
-     - 41.3%
-     - 0.68 V
-     - 0.68 V
+     - 7.01 dBm
+     - 6.22 dBm
+     - +0.79
+     - 40.4%
+     - 36.7%
+     - +3.7
    * - ff_hot
-     - 10.21 dBm
-     - 9.90 dBm
-     - +0.31 dB
-     - 45.4%
-     - 39.5%
-     - 0.90 V
-     - 0.93 V
+     - 9.89 dBm
+     - 9.82 dBm
+     - +0.07
+     - 40.7%
+     - 39.9%
+     - +0.7
    * - ff_cold
-     - 11.03 dBm
-     - 10.86 dBm
-     - +0.17 dB
-     - 51.3%
-     - 46.6%
-     - 0.86 V
-     - 0.85 V
+     - 10.80 dBm
+     - 10.77 dBm
+     - +0.03
+     - 47.5%
+     - 47.0%
+     - +0.5
 
-The model reads high at every corner, most at ss_hot. Its drain efficiency is
-5 to 9 points above the transistors' and its drain peak 0.3 to 0.5 V lower
-(2.18 V against 2.54 V at tt). The cause of that gap was not run down. The
-model has no gate-to-drain coupling through the stack and no gate resistance
-of the hv device, and the DC table cannot show the hv device's charge while
-the switch turns on.
+The stretch row ``model_efficiency`` asks for ``de_error_pts`` within 3
+points. Until commit 224960b the model took the stack as one device, with a
+DC table against gate and drain voltage and a lossless charge from a slow
+drain ramp. On the same records it read 4.9 to 10.5 points above the
+transistors and 0.17 to 1.35 dB above their output power. In the amplifier
+the common node lags the drain by up to 0.8 V while it charges through the
+cascode, and the switch device empties it at every turn-on, so both are
+losses that a one-device table cannot hold. The note "Model efficiency above
+the transistors'" has the runs. The model's drain node still takes 0.16 to
+0.30 mW less than the transistors'. The gate's coupling into the common node
+through the switch device's gate-drain capacitance is not modelled and is the
+likely rest.
 
-The planted fault ``predriver_narrow_pulldown`` moves the model with the
-transistors: at tt its gate duty goes from 53.1% to 79.7% and the model's
+The planted fault ``predriver_narrow_pulldown`` moved the one-device model
+with the transistors, before the predriver's drive gate: at tt its gate duty goes from 53.1% to 79.7% and the model's
 output power from 9.78 to 7.82 dBm, against 7.81 dBm from the transistors
 (``signoff sim ... model --corner tt`` on a patched copy).
 
