@@ -149,9 +149,22 @@ Supply ripple
 -------------
 
 A 48.8 MHz ripple is f0/50, so two ripple periods (41 ns) put the carrier and
-both sidebands on FFT bins. The post script also splits the output into its
-amplitude and phase modulation, each given as the sideband it would make
-alone.
+both sidebands on FFT bins. Each ripple deck runs its record twice in one
+run folder, with the ripple and then with it set to zero, and the sidebands
+are those of the difference of the two complex spectra. The output's slow
+drift is common to both records and cancels. The quiet record's own sideband
+bins are printed as the floor (``floor_dbc``), and the figure that the ripple
+record alone would give as ``single_record_dbc`` (note "Measurement floor of
+the ripple sidebands"). The post script also splits the output into its
+amplitude and phase modulation against the quiet record, each given as the
+sideband it would make alone.
+
+Figures in this section are from ``signoff sim signoff/paveclass.toml
+ripple_driver ripple_drain --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2``
+at commit 8ec242e, on the extracted core. That commit carries the predriver's
+drive gate, which lowers the output and raises the driver-rail sideband at
+ss (note "Predriver drive gate at the slow corners"). Both benches share the
+quiet record at a corner, so the floor is the same for both.
 
 Drain rail
 ~~~~~~~~~~
@@ -164,28 +177,43 @@ at -45 dBc for each sideband.
 
    * - Corner
      - Larger sideband
+     - Floor
+     - One record
      - AM part
      - PM part
    * - tt
-     - -42.9 dBc
-     - -45.0 dBc
-     - -52.8 dBc
-   * - ss_hot
-     - -44.9 dBc
-     - -46.2 dBc
-     - -52.0 dBc
-   * - ss_cold
+     - -43.8 dBc
+     - -57.2 dBc
      - -44.5 dBc
-     - -45.6 dBc
-     - -52.5 dBc
-   * - ff_hot
-     - -44.2 dBc
-     - -45.1 dBc
-     - -52.2 dBc
-   * - ff_cold
-     - -44.1 dBc
      - -45.0 dBc
-     - -52.3 dBc
+     - -50.1 dBc
+   * - ss_hot
+     - -45.3 dBc
+     - -49.8 dBc
+     - -49.6 dBc
+     - -47.4 dBc
+     - -49.7 dBc
+   * - ss_cold
+     - -46.9 dBc
+     - -40.5 dBc
+     - -44.5 dBc
+     - -49.4 dBc
+     - -50.7 dBc
+   * - ff_hot
+     - -44.0 dBc
+     - -63.8 dBc
+     - -44.3 dBc
+     - -45.1 dBc
+     - -50.6 dBc
+   * - ff_cold
+     - -43.9 dBc
+     - -61.9 dBc
+     - -44.3 dBc
+     - -45.0 dBc
+     - -50.6 dBc
+
+At ss the one-record figure was off by 2.4 to 4.3 dB. At ss_cold the floor
+lies above the figure, and only the difference of the two records can read it.
 
 Driver rail
 ~~~~~~~~~~~
@@ -193,7 +221,7 @@ Driver rail
 A timing deviation dt gives a sideband of pi f0 dt, so -33 dBc allows
 2.9 ps for 20 mV. The edge figures are the in-phase part of each switch-gate
 edge's delay against the rail at the chip, positive when the edge comes later
-with a higher rail.
+with a higher rail. They are taken from the ripple record alone.
 
 .. list-table::
    :header-rows: 1
@@ -202,44 +230,57 @@ with a higher rail.
      - Turn-on edge
      - Turn-off edge
      - Larger sideband
+     - Floor
+     - One record
      - AM part
      - PM part
    * - tt
-     - -0.000 ps/mV
-     - +0.032 ps/mV
-     - -38.6 dBc
-     - -55.3 dBc
-     - -40.0 dBc
+     - -0.002 ps/mV
+     - +0.026 ps/mV
+     - -39.4 dBc
+     - -57.2 dBc
+     - -39.3 dBc
+     - -54.9 dBc
+     - -40.9 dBc
    * - ss_hot
-     - +0.044 ps/mV
-     - -0.004 ps/mV
-     - -37.4 dBc
-     - -53.9 dBc
-     - -37.5 dBc
+     - +0.032 ps/mV
+     - -0.151 ps/mV
+     - -32.5 dBc
+     - -49.8 dBc
+     - -31.9 dBc
+     - -38.6 dBc
+     - -38.5 dBc
    * - ss_cold
-     - +0.042 ps/mV
-     - -0.013 ps/mV
-     - -36.6 dBc
-     - -51.3 dBc
-     - -36.1 dBc
+     - +0.028 ps/mV
+     - -0.198 ps/mV
+     - -25.9 dBc
+     - -40.5 dBc
+     - -25.2 dBc
+     - -28.9 dBc
+     - -35.1 dBc
    * - ff_hot
      - -0.004 ps/mV
-     - +0.020 ps/mV
-     - -44.0 dBc
-     - -60.9 dBc
-     - -45.4 dBc
+     - +0.017 ps/mV
+     - -44.7 dBc
+     - -63.8 dBc
+     - -44.5 dBc
+     - -61.1 dBc
+     - -46.0 dBc
    * - ff_cold
      - -0.004 ps/mV
-     - +0.020 ps/mV
-     - -43.3 dBc
+     - +0.017 ps/mV
+     - -43.9 dBc
+     - -61.9 dBc
+     - -43.8 dBc
      - -60.2 dBc
-     - -44.6 dBc
+     - -45.3 dBc
 
-With stage 1 split between the raw and the quiet rail, the in-phase edge
-motion is a third of the first cut's, and the amplitude modulation has almost
-gone. What remains is phase modulation from the turn-on edge at the slow
-corners, whose stage-1 half runs on the raw rail. The note "Driver-ripple
-sideband at ss_cold" holds the change.
+The row ``driver_ripple`` (-33 dBc) misses at ss_cold and ss_hot in this run.
+The same deck at ss_cold with the predriver of commit a0d0db1 (no drive gate,
+ngspice run directly) gives -35.4 dBc over a floor of -56.0 dBc, a carrier
+of 8.20 dBm against 4.19 dBm, and a turn-off edge of -0.029 ps/mV against
+-0.198 ps/mV, so the amplitude part that grows at ss comes with the drive
+gate.
 
 Schematic against extracted core
 --------------------------------
