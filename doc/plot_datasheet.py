@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from paveclass.rawfile import RawError, read_raw  # noqa: E402
 from paveclass.spectrum import (MeasureError, carrier_spectrum, dbc,  # noqa: E402
-                                sidebands_dbc, whole_periods)
+                                difference_sidebands_dbc, whole_periods)
 
 CARRIER = 2.44e9
 RIPPLE = 48.8e6
@@ -247,13 +247,24 @@ def plot_ripple(base: Path):
 
     figure, panels = plt.subplots(1, 2, figsize=(7.0, 3.0), sharey=True)
     for axes, (bench, row, title) in zip(panels, benches):
-        raw = read_raw(run_folder(base, "ripple", bench, "tt") / f"{bench}.raw")
-        spectrum = carrier_spectrum(record_vector(raw, "time"), record_vector(raw, "out"),
-                                    carrier=CARRIER, start=RIPPLE_START, duration=duration)
+        folder = run_folder(base, "ripple", bench, "tt")
+        spectra = []
+        for name in (bench, f"{bench}_quiet"):
+            raw = read_raw(folder / f"{name}.raw")
+            spectra.append(carrier_spectrum(record_vector(raw, "time"),
+                                            record_vector(raw, "out"), carrier=CARRIER,
+                                            start=RIPPLE_START, duration=duration))
+        spectrum, quiet = spectra
+
+        # the ripple record less the quiet one, and the quiet record's own bins as the floor
         reference = spectrum.amplitude(CARRIER)
-        levels = np.array([dbc(spectrum.amplitude(CARRIER + offset), reference)
-                           for offset in offsets])
-        sides = sidebands_dbc(spectrum, CARRIER, RIPPLE)
+        bins = [spectrum.bin(CARRIER + offset) for offset in offsets]
+        levels = np.array([dbc(2 * abs(spectrum.coefficients[index]
+                                       - quiet.coefficients[index]), reference)
+                           if index != spectrum.bin(CARRIER) else 0.0 for index in bins])
+        floor = np.array([dbc(2 * abs(quiet.coefficients[index]), reference)
+                          if index != spectrum.bin(CARRIER) else np.nan for index in bins])
+        sides = difference_sidebands_dbc(spectrum, quiet, CARRIER, RIPPLE)
         recorded = row_value(base, "ripple", row, "tt")
         if abs(sides.worse - recorded) > SIDEBAND_MATCH_DB:
             raise PlotError(f"{raw.source}: the larger sideband is {sides.worse:.3f} dBc "
@@ -262,7 +273,10 @@ def plot_ripple(base: Path):
 
         shown = np.maximum(levels, SPECTRUM_FLOOR)
         axes.vlines(offsets / 1e6, SPECTRUM_FLOOR, shown, color="tab:gray", linewidth=1.2)
-        axes.plot(offsets / 1e6, shown, "o", color="tab:gray", markersize=3)
+        axes.plot(offsets / 1e6, shown, "o", color="tab:gray", markersize=3,
+                  label="with ripple less without")
+        axes.plot(offsets / 1e6, np.maximum(floor, SPECTRUM_FLOOR), "_", color="tab:blue",
+                  markersize=7, label="without ripple (floor)")
         axes.plot([-RIPPLE / 1e6, RIPPLE / 1e6], [sides.low, sides.high], "o",
                   color="tab:red", markersize=5, label="ripple sidebands")
         for offset, level, side, align in ((-RIPPLE, sides.low, -5, "right"),
