@@ -20,4 +20,4 @@ The header pmos in series with the pull-up `xpp` sets the loss. With the header 
 
 ## Fix
 
-Not made here, because the predriver belongs to the power-control part. A gate that is not in series with `xpp` (for example one that holds the predriver's input instead) avoids the loss. Rows `pout` and `driver_ripple` at ss and `driver_duty` should be read again once the gate is reworked.
+Not made here, because the predriver belongs to the power-control part. A gate outside the pull-up path, for example one that acts on the predriver's input, would avoid the series loss. That was not run. Rows `pout` and `driver_ripple` at ss and `driver_duty` should be read again once the gate is reworked.
