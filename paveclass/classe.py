@@ -365,17 +365,22 @@ class CascodeStack:
     `lv` is the switch device's current into the common node's ground path against gate
     and common-node voltage, `hv` the cascode's current from the drain into the common
     node against common-node and drain voltage (negative where it conducts backwards),
-    and `mid` the charge of the common node alone. The drain's own charge is the
-    `stack` of the model.
+    and `mid` the charge of the common node alone with the gate held. The drain's own
+    charge is the `stack` of the model. `coupling` is the capacitance from the gate to
+    the common node, which is already in `mid` as a capacitance to ground; the gate's
+    own swing then moves the common node's charge by coupling times the gate voltage.
     """
 
-    def __init__(self, lv: SwitchTable, hv: SwitchTable, mid: StackCharge):
+    def __init__(self, lv: SwitchTable, hv: SwitchTable, mid: StackCharge,
+                 coupling: float = 0.0):
         for name, table in (("lv", lv), ("hv", hv)):
             if not isinstance(table, SwitchTable):
                 raise ModelError(f"{name} must be a SwitchTable, got {table!r}")
         if not isinstance(mid, StackCharge):
             raise ModelError(f"mid must be a StackCharge, got {mid!r}")
-        self.lv, self.hv, self.mid = lv, hv, mid
+        if not (math.isfinite(coupling) and coupling >= 0):
+            raise ModelError(f"gate coupling {coupling!r} must be >= 0")
+        self.lv, self.hv, self.mid, self.coupling = lv, hv, mid, float(coupling)
 
 
 class StackCharge:
@@ -516,7 +521,11 @@ class _Circuit:
         self.steps = self._steps(points)
 
     def _steps(self, points: int):
-        """Steps of one period: (start, length, gate level per stage, output index or -1)."""
+        """Steps of one period: (start, length, levels, output index or -1).
+
+        The levels are the gate voltage (or the ideal switch's conductance) at the two
+        stages and at the step's start.
+        """
         period = self.gate.period
         grid = np.linspace(0.0, period, points + 1)
         if isinstance(self.switch, IdealSwitch):
@@ -534,16 +543,16 @@ class _Circuit:
                 if isinstance(self.switch, IdealSwitch):
                     on = self.gate.voltage(first + length / 2) > self.gate.half_swing
                     level = 1 / self.switch.r_on if on else 1 / self.switch.r_off
-                    levels = (level, level)
+                    levels = (level, level, level)
                 else:
-                    levels = tuple(self.gate.voltage(first + RADAU_C * length))
+                    levels = tuple(self.gate.voltage(first + np.append(RADAU_C, 0.0) * length))
                 steps.append((first, length, levels, index + 1 if last == stop else -1))
         return steps
 
-    def charge(self, x):
+    def charge(self, x, level=0.0):
         value = self.mass @ x + self._stack_vector(self.stack.charge(x[self.drain]))
         if self.mid is not None:
-            value[self.mid] += self.switch.mid.charge(x[self.mid])
+            value[self.mid] += self.switch.mid.charge(x[self.mid]) - self.switch.coupling * level
         return value
 
     def charge_jacobian(self, x):
@@ -583,7 +592,7 @@ class _Circuit:
     def step(self, x, length, levels, sensitivity: bool, depth: int = 0):
         """One Radau IIA step; with sensitivity, also d x_next / d x."""
         size = len(x)
-        q_start = self.charge(x)
+        q_start = self.charge(x, levels[2])
         stages = np.concatenate((x, x))
         scale = np.concatenate((self.scale, self.scale))
         if sensitivity:
@@ -594,8 +603,10 @@ class _Circuit:
             f2, j2 = self.flow(second, levels[1])
             c1, c2 = self.charge_jacobian(first), self.charge_jacobian(second)
             residual = np.concatenate((
-                self.charge(first) - q_start - length * (RADAU_A[0, 0] * f1 + RADAU_A[0, 1] * f2),
-                self.charge(second) - q_start - length * (RADAU_A[1, 0] * f1 + RADAU_A[1, 1] * f2)))
+                self.charge(first, levels[0]) - q_start
+                - length * (RADAU_A[0, 0] * f1 + RADAU_A[0, 1] * f2),
+                self.charge(second, levels[1]) - q_start
+                - length * (RADAU_A[1, 0] * f1 + RADAU_A[1, 1] * f2)))
             jacobian = np.block([
                 [c1 - length * RADAU_A[0, 0] * j1, -length * RADAU_A[0, 1] * j2],
                 [-length * RADAU_A[1, 0] * j1, c2 - length * RADAU_A[1, 1] * j2]])
@@ -616,8 +627,9 @@ class _Circuit:
         if depth >= SPLIT_DEPTH:
             raise ModelError(f"the implicit step did not converge after {SPLIT_DEPTH} halvings")
         half = length / 2
-        middle, first_derivative = self.step(x, half, levels, sensitivity, depth + 1)
-        end, second_derivative = self.step(middle, half, levels, sensitivity, depth + 1)
+        first_levels, second_levels = _halves(levels)
+        middle, first_derivative = self.step(x, half, first_levels, sensitivity, depth + 1)
+        end, second_derivative = self.step(middle, half, second_levels, sensitivity, depth + 1)
         return end, (second_derivative @ first_derivative if sensitivity else None)
 
     def period(self, x, sensitivity: bool = False, record: bool = False):
@@ -648,6 +660,18 @@ class _Circuit:
             if name in self.names:
                 x[self.names.index(name)] = self.vdd - network.choke_r * current
         return x
+
+
+def _halves(levels):
+    """Levels of the two half steps, for a level that moves linearly over the step."""
+    _, end, start = levels
+
+    def at(share):
+        return start + (end - start) * share
+
+    middle = at(0.5)
+    return ((at(RADAU_C[0] / 2), middle, start),
+            (at(0.5 + RADAU_C[0] / 2), end, middle))
 
 
 def _solve(network: Network, switch, stack: StackCharge, gate: GateDrive, vdd: float,

@@ -19,6 +19,7 @@ LOAD = 50.0
 SHUNT_SIDE = "20u"
 DRAIN_TOP = 3.4
 MID_TOP = 2.0
+MID_LEVEL = 0.5
 GATE_TOP = 1.45
 SWITCH_CURRENT = 30e-3
 WINDOW_START = 12e-9
@@ -127,6 +128,24 @@ xcore 0 drain bias driver driver 0 mid pa_core_mid
 set num_threads=1
 tran 5p {stop}n
 write mid_charge.raw v(mid) i(vmid)
+.endc
+.end
+"""
+
+# gate to common node with the switch off, at the common node's level between edges
+GATE_COUPLING = """
+.include open_gate.spice
+vdriver driver 0 {{vdd_driver}}
+vbias bias 0 {{vbias_cascode}}
+vgate gate 0 dc 0 ac 1
+vmid mid 0 {mid_level}
+edrain drain 0 mid 0 1
+xcore 0 drain bias driver driver 0 mid gate pa_core_gate
+
+.control
+set num_threads=1
+ac lin 1 {carrier} {carrier}
+write gate_coupling.raw i(vmid)
 .endc
 .end
 """
@@ -442,6 +461,16 @@ def capacitance_at(voltage, charge, level, span=0.1):
     return (np.interp(high, voltage, charge) - np.interp(low, voltage, charge)) / (2 * span)
 
 
+def read_coupling(path):
+    """Capacitance from the gate to the common node, from the current into the held node."""
+    raw = read_raw(path)
+    current = complex(np.asarray(raw["i(vmid)"])[0])
+    capacitance = current.imag / (2 * math.pi * CARRIER)
+    if not (np.isfinite(current) and capacitance > 0):
+        raise BenchError(f"{raw.source}: no capacitive current from the gate ({current})")
+    return capacitance
+
+
 def read_shunt(path):
     raw = read_raw(path)
     current = complex(np.asarray(raw["i(vshunt)"])[0])
@@ -682,12 +711,14 @@ def run(model_only):
     load = dict(lch=network_parameters["lch"], choke_r=omega * network_parameters["lch"] / 15,
                 rl=network_parameters["rl"])
     open_core(netlist, folder / "open_mid.spice", ports=("mid",), name="pa_core_mid")
+    open_core(netlist, folder / "open_gate.spice", ports=("mid", "gate"), name="pa_core_gate")
     blocks = {
         "stack_on": STACK_ON.format(switch_current=SWITCH_CURRENT),
         "lv_dc": LV_DC.format(gate_top=GATE_TOP, mid_top=MID_TOP),
         "hv_dc": HV_DC.format(drain_top=DRAIN_TOP, mid_top=MID_TOP),
         "mid_charge": MID_CHARGE.format(mid_top=MID_TOP, ramp_end=0.5 + MID_TOP,
                                         stop=1.0 + MID_TOP),
+        "gate_coupling": GATE_COUPLING.format(mid_level=MID_LEVEL, carrier=CARRIER),
         "stack_charge": STACK_CHARGE.format(drain_top=DRAIN_TOP, ramp_end=0.5 + DRAIN_TOP,
                                             stop=1.0 + DRAIN_TOP, side=SHUNT_SIDE),
         "shunt_ac": SHUNT_AC.format(side=SHUNT_SIDE, carrier=CARRIER),
@@ -734,7 +765,8 @@ def run(model_only):
 
     # model
     network = classe.Network.from_load_network(shunt_c, shunt_esr, **network_parameters)
-    switch = classe.CascodeStack(lv, hv, mid)
+    coupling = read_coupling(folder / "gate_coupling.raw")
+    switch = classe.CascodeStack(lv, hv, mid, coupling)
     stack = classe.StackCharge(voltage, drain_charge(voltage, charge, followed, mid))
     gate = classe.GateDrive(**drive)
     try:
@@ -773,6 +805,7 @@ def run(model_only):
     figures["ron_hv_ohm"] = ron_hv
     figures["cout_ff"] = 1e15 * capacitance_at(voltage, charge, 2 * vdd)
     figures["esr_mohm"] = 1e3 * shunt_esr
+    figures["gate_coupling_ff"] = 1e15 * coupling
     figures["duty_pct"] = 100 * drive["duty"]
     figures["rise_ps"] = 1e12 * drive["rise"]
     figures["fall_ps"] = 1e12 * drive["fall"]

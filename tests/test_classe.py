@@ -328,11 +328,28 @@ def test_common_node_charge_costs_efficiency():
     assert large.losses["drain_node"] > small.losses["drain_node"]
 
 
+def test_gate_coupling_moves_the_steady_state():
+    lv, hv, mid = square_law_switch(), saturating_cascode(), LinearCharge(1.5e-12)
+    plain = real_state(CascodeStack(lv, hv, mid))
+    coupled = real_state(CascodeStack(lv, hv, mid, coupling=300e-15))
+    assert coupled.converged
+    assert abs(coupled.drain_eff - plain.drain_eff) > 1e-3
+
+
+def test_half_steps_follow_a_linear_level():
+    first, second = classe._halves((0.4, 1.0, 0.1))
+    # a level from 0.1 to 1.0 over the step, with stages at 1/3 and 1 of each half
+    assert first == pytest.approx((0.1 + 0.9 / 6, 0.55, 0.1))
+    assert second == pytest.approx((0.1 + 0.9 * 4 / 6, 1.0, 0.55))
+
+
 def test_cascode_stack_needs_tables():
     with pytest.raises(ModelError):
         CascodeStack(square_law_switch(), IdealSwitch(), LinearCharge(1e-15))
     with pytest.raises(ModelError):
         CascodeStack(square_law_switch(), linear_cascode(1.0), 1e-15)
+    with pytest.raises(ModelError):
+        CascodeStack(square_law_switch(), linear_cascode(1.0), LinearCharge(1e-15), -1e-15)
 
 
 # ripple
