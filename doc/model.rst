@@ -21,7 +21,8 @@ table of current against gate and common-node voltage, and the cascode a
 table of current against common-node and drain voltage, each from a DC sweep.
 The common node's charge comes from a ramp of that node, and the drain's own
 charge from a drain ramp with the switch off, less the common node's share.
-The shunt capacitor carries its ESR, and the choke, resonator and L-match are
+The gate reaches the common node through the switch device's gate-drain
+capacitance, taken from an ac run. The shunt capacitor carries its ESR, and the choke, resonator and L-match are
 the elements of ``load_network`` with their Q. The gate is a trapezoid with the duty, edges
 and levels that the driver gives. With an ideal switch, a very large choke
 and a linear capacitor it returns the nominal analysis (a unit test).
@@ -30,7 +31,8 @@ Bench
 -----
 
 The ``model`` bench of ``signoff/paveclass.toml`` runs at each corner: the
-extracted core alone (the two DC sweeps, the two ramps, on-resistance), a lone
+extracted core alone (the two DC sweeps, the two ramps, the gate coupling,
+on-resistance), a lone
 cap_cmim of the shunt's size (ESR), the ``pa`` cell with its drain fed
 through the choke into R_L (gate duty and edges), and the whole amplifier as
 the main bench runs it (the transistors' output power and drain efficiency).
@@ -43,10 +45,11 @@ rippled driver rail and the ``.noise`` decks of the driver chain, described
 under *Supply ripple* and *Driver jitter floor*. The ``model_only`` bench of
 ``make model-sweeps`` leaves both out.
 
-Figures from ``signoff sim signoff/paveclass.toml model --corner C`` on the
-extracted core (the LO buffer, predriver and decoupling as schematics) at
-commit 224960b. The ss figures carry the predriver's drive gate, which lowers
-the output there (note "Predriver drive gate at the slow corners").
+Figures from ``signoff sim signoff/paveclass.toml model --corner
+tt,ss_hot,ss_cold,ff_hot,ff_cold -j 3`` on the extracted core (the LO buffer,
+predriver and decoupling as schematics) at commit db11541. The ss figures
+carry the predriver's drive gate, which lowers the output there (note
+"Predriver drive gate at the slow corners").
 
 .. list-table::
    :header-rows: 1
@@ -59,40 +62,40 @@ the output there (note "Predriver drive gate at the slow corners").
      - Drain efficiency, transistors
      - ``de_error_pts``
    * - tt
-     - 9.39 dBm
+     - 9.35 dBm
      - 9.27 dBm
-     - +0.12
-     - 42.8%
+     - +0.08
+     - 42.0%
      - 41.6%
-     - +1.2
+     - +0.35
    * - ss_hot
-     - 6.29 dBm
+     - 6.15 dBm
      - 5.81 dBm
-     - +0.48
-     - 34.9%
+     - +0.34
+     - 33.3%
      - 32.4%
-     - +2.5
+     - +0.94
    * - ss_cold
-     - 7.01 dBm
+     - 6.85 dBm
      - 6.22 dBm
-     - +0.79
-     - 40.4%
+     - +0.62
+     - 38.5%
      - 36.7%
-     - +3.7
+     - +1.83
    * - ff_hot
-     - 9.89 dBm
+     - 9.90 dBm
      - 9.82 dBm
-     - +0.07
-     - 40.7%
+     - +0.08
+     - 40.3%
      - 39.9%
-     - +0.7
+     - +0.36
    * - ff_cold
-     - 10.80 dBm
+     - 10.81 dBm
      - 10.77 dBm
-     - +0.03
-     - 47.5%
+     - +0.04
+     - 47.1%
      - 47.0%
-     - +0.5
+     - +0.07
 
 The stretch row ``model_efficiency`` asks for ``de_error_pts`` within 3
 points. Until commit 224960b the model took the stack as one device, with a
@@ -100,12 +103,11 @@ DC table against gate and drain voltage and a lossless charge from a slow
 drain ramp. On the same records it read 4.9 to 10.5 points above the
 transistors and 0.17 to 1.35 dB above their output power. In the amplifier
 the common node lags the drain by up to 0.8 V while it charges through the
-cascode, and the switch device empties it at every turn-on, so both are
-losses that a one-device table cannot hold. The note "Model efficiency above
-the transistors'" has the runs. The model's drain node still takes 0.16 to
-0.30 mW less than the transistors'. The gate's coupling into the common node
-through the switch device's gate-drain capacitance is not modelled and is the
-likely rest.
+cascode, the gate's swing moves it through 293 to 304 fF, and the switch
+device empties it at every turn-on, so all three are losses that a one-device
+table cannot hold. The model's drain node now takes within 0.18 mW of the
+transistors' at every corner. The note "Model efficiency above the
+transistors'" has the runs.
 
 The planted fault ``predriver_narrow_pulldown`` moved the one-device model
 with the transistors, before the predriver's drive gate: at tt its gate duty goes from 53.1% to 79.7% and the model's
