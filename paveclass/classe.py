@@ -11,7 +11,7 @@ from . import spectrum
 __all__ = [
     "ModelError", "Nominal", "nominal", "tan_psi", "v_ci", "v_cq", "r_load_for", "r_dc_ratio",
     "esr_loss", "on_resistance_loss", "Network", "GateDrive", "SwitchTable", "IdealSwitch",
-    "StackCharge", "LinearCharge", "SteadyState", "steady_state", "drain_ripple_sidebands",
+    "CascodeStack", "StackCharge", "LinearCharge", "SteadyState", "steady_state", "drain_ripple_sidebands",
     "driver_ripple_sidebands", "modulation_sidebands",
 ]
 
@@ -317,15 +317,24 @@ class SwitchTable:
         return index, (clipped - grid[index]) / width, width, inside
 
     def _evaluate(self, vg, vd):
-        g_index, g_share, _, _ = self._locate(self.gate, np.asarray(vg, dtype=float))
+        current, _, conductance = self.derivatives(vg, vd)
+        return current, conductance
+
+    def derivatives(self, vg, vd):
+        """Current and its derivatives in gate and in drain voltage."""
+        g_index, g_share, g_width, g_inside = self._locate(self.gate, np.asarray(vg, dtype=float))
         d_index, d_share, d_width, inside = self._locate(self.drain, np.asarray(vd, dtype=float))
-        low = self.table[g_index, d_index] * (1 - g_share) \
-            + self.table[g_index + 1, d_index] * g_share
-        high = self.table[g_index, d_index + 1] * (1 - g_share) \
-            + self.table[g_index + 1, d_index + 1] * g_share
+        corner = self.table
+        low = corner[g_index, d_index] * (1 - g_share) + corner[g_index + 1, d_index] * g_share
+        high = corner[g_index, d_index + 1] * (1 - g_share) \
+            + corner[g_index + 1, d_index + 1] * g_share
         current = low + (high - low) * d_share
         conductance = np.where(inside, (high - low) / d_width, 0.0)
-        return current, conductance
+        near = corner[g_index, d_index] * (1 - d_share) + corner[g_index, d_index + 1] * d_share
+        far = corner[g_index + 1, d_index] * (1 - d_share) \
+            + corner[g_index + 1, d_index + 1] * d_share
+        transconductance = np.where(g_inside, (far - near) / g_width, 0.0)
+        return current, transconductance, conductance
 
     def current(self, vg, vd):
         current, _ = self._evaluate(vg, vd)
@@ -348,6 +357,30 @@ class IdealSwitch:
         if not (0 < self.r_on < self.r_off and math.isfinite(self.r_off)):
             raise ModelError(f"ideal switch needs 0 < r_on < r_off, got {self.r_on!r}, "
                              f"{self.r_off!r}")
+
+
+class CascodeStack:
+    """The switch as its two devices with the common node between them.
+
+    `lv` is the switch device's current into the common node's ground path against gate
+    and common-node voltage, `hv` the cascode's current from the drain into the common
+    node against common-node and drain voltage (negative where it conducts backwards),
+    and `mid` the charge of the common node alone with the gate held. The drain's own
+    charge is the `stack` of the model. `coupling` is the capacitance from the gate to
+    the common node, which is already in `mid` as a capacitance to ground; the gate's
+    own swing then moves the common node's charge by coupling times the gate voltage.
+    """
+
+    def __init__(self, lv: SwitchTable, hv: SwitchTable, mid: StackCharge,
+                 coupling: float = 0.0):
+        for name, table in (("lv", lv), ("hv", hv)):
+            if not isinstance(table, SwitchTable):
+                raise ModelError(f"{name} must be a SwitchTable, got {table!r}")
+        if not isinstance(mid, StackCharge):
+            raise ModelError(f"mid must be a StackCharge, got {mid!r}")
+        if not (math.isfinite(coupling) and coupling >= 0):
+            raise ModelError(f"gate coupling {coupling!r} must be >= 0")
+        self.lv, self.hv, self.mid, self.coupling = lv, hv, mid, float(coupling)
 
 
 class StackCharge:
@@ -411,6 +444,7 @@ class SteadyState:
     converged: bool
     residual: float
     iterations: int
+    losses: dict
 
 
 # two-stage Radau IIA, order 3, stiffly accurate
@@ -437,9 +471,11 @@ class _Circuit:
         names += ["v_shunt"] if shunt_node else []
         names += ["i_series", "v_resonator", "v_out"]
         names += ["v_match"] if match_node else []
+        names += ["v_mid"] if isinstance(switch, CascodeStack) else []
         self.names = names
         at = {name: index for index, name in enumerate(names)}
         self.drain = at["v_drain"]
+        self.mid = at.get("v_mid")
         size = len(names)
         mass = np.zeros((size, size))
         linear = np.zeros((size, size))
@@ -485,7 +521,11 @@ class _Circuit:
         self.steps = self._steps(points)
 
     def _steps(self, points: int):
-        """Steps of one period: (start, length, gate level per stage, output index or -1)."""
+        """Steps of one period: (start, length, levels, output index or -1).
+
+        The levels are the gate voltage (or the ideal switch's conductance) at the two
+        stages and at the step's start.
+        """
         period = self.gate.period
         grid = np.linspace(0.0, period, points + 1)
         if isinstance(self.switch, IdealSwitch):
@@ -503,18 +543,23 @@ class _Circuit:
                 if isinstance(self.switch, IdealSwitch):
                     on = self.gate.voltage(first + length / 2) > self.gate.half_swing
                     level = 1 / self.switch.r_on if on else 1 / self.switch.r_off
-                    levels = (level, level)
+                    levels = (level, level, level)
                 else:
-                    levels = tuple(self.gate.voltage(first + RADAU_C * length))
+                    levels = tuple(self.gate.voltage(first + np.append(RADAU_C, 0.0) * length))
                 steps.append((first, length, levels, index + 1 if last == stop else -1))
         return steps
 
-    def charge(self, x):
-        return self.mass @ x + self._stack_vector(self.stack.charge(x[self.drain]))
+    def charge(self, x, level=0.0):
+        value = self.mass @ x + self._stack_vector(self.stack.charge(x[self.drain]))
+        if self.mid is not None:
+            value[self.mid] += self.switch.mid.charge(x[self.mid]) - self.switch.coupling * level
+        return value
 
     def charge_jacobian(self, x):
         jacobian = self.mass.copy()
         jacobian[self.drain, self.drain] += self.stack.capacitance(x[self.drain])
+        if self.mid is not None:
+            jacobian[self.mid, self.mid] += self.switch.mid.capacitance(x[self.mid])
         return jacobian
 
     def _stack_vector(self, value):
@@ -525,20 +570,29 @@ class _Circuit:
     def flow(self, x, level):
         """f(x) and its Jacobian for one gate level (or ideal switch conductance)."""
         vd = x[self.drain]
+        value = self.linear @ x + self.source
+        jacobian = self.linear.copy()
+        if self.mid is not None:
+            drain, mid = self.drain, self.mid
+            cascode, by_mid, by_drain = self.switch.hv.derivatives(x[mid], vd)
+            switch, _, by_own = self.switch.lv.derivatives(level, x[mid])
+            value[drain] -= cascode
+            value[mid] += cascode - switch
+            jacobian[drain, [drain, mid]] -= [by_drain, by_mid]
+            jacobian[mid, [drain, mid]] += [by_drain, by_mid - by_own]
+            return value, jacobian
         if isinstance(self.switch, IdealSwitch):
             current, conductance = level * vd, level
         else:
             current, conductance = self.switch._evaluate(level, vd)
-        value = self.linear @ x + self.source
         value[self.drain] -= current
-        jacobian = self.linear.copy()
         jacobian[self.drain, self.drain] -= conductance
         return value, jacobian
 
     def step(self, x, length, levels, sensitivity: bool, depth: int = 0):
         """One Radau IIA step; with sensitivity, also d x_next / d x."""
         size = len(x)
-        q_start = self.charge(x)
+        q_start = self.charge(x, levels[2])
         stages = np.concatenate((x, x))
         scale = np.concatenate((self.scale, self.scale))
         if sensitivity:
@@ -549,8 +603,10 @@ class _Circuit:
             f2, j2 = self.flow(second, levels[1])
             c1, c2 = self.charge_jacobian(first), self.charge_jacobian(second)
             residual = np.concatenate((
-                self.charge(first) - q_start - length * (RADAU_A[0, 0] * f1 + RADAU_A[0, 1] * f2),
-                self.charge(second) - q_start - length * (RADAU_A[1, 0] * f1 + RADAU_A[1, 1] * f2)))
+                self.charge(first, levels[0]) - q_start
+                - length * (RADAU_A[0, 0] * f1 + RADAU_A[0, 1] * f2),
+                self.charge(second, levels[1]) - q_start
+                - length * (RADAU_A[1, 0] * f1 + RADAU_A[1, 1] * f2)))
             jacobian = np.block([
                 [c1 - length * RADAU_A[0, 0] * j1, -length * RADAU_A[0, 1] * j2],
                 [-length * RADAU_A[1, 0] * j1, c2 - length * RADAU_A[1, 1] * j2]])
@@ -571,8 +627,9 @@ class _Circuit:
         if depth >= SPLIT_DEPTH:
             raise ModelError(f"the implicit step did not converge after {SPLIT_DEPTH} halvings")
         half = length / 2
-        middle, first_derivative = self.step(x, half, levels, sensitivity, depth + 1)
-        end, second_derivative = self.step(middle, half, levels, sensitivity, depth + 1)
+        first_levels, second_levels = _halves(levels)
+        middle, first_derivative = self.step(x, half, first_levels, sensitivity, depth + 1)
+        end, second_derivative = self.step(middle, half, second_levels, sensitivity, depth + 1)
         return end, (second_derivative @ first_derivative if sensitivity else None)
 
     def period(self, x, sensitivity: bool = False, record: bool = False):
@@ -605,10 +662,23 @@ class _Circuit:
         return x
 
 
+def _halves(levels):
+    """Levels of the two half steps, for a level that moves linearly over the step."""
+    _, end, start = levels
+
+    def at(share):
+        return start + (end - start) * share
+
+    middle = at(0.5)
+    return ((at(RADAU_C[0] / 2), middle, start),
+            (at(0.5 + RADAU_C[0] / 2), end, middle))
+
+
 def _solve(network: Network, switch, stack: StackCharge, gate: GateDrive, vdd: float,
            frequency: float, points: int, start: np.ndarray | None = None):
-    if not isinstance(switch, (IdealSwitch, SwitchTable)):
-        raise ModelError(f"switch must be an IdealSwitch or a SwitchTable, got {switch!r}")
+    if not isinstance(switch, (IdealSwitch, SwitchTable, CascodeStack)):
+        raise ModelError(f"switch must be an IdealSwitch, a SwitchTable or a CascodeStack, "
+                         f"got {switch!r}")
     if not (frequency > 0 and abs(gate.period * frequency - 1) < 1e-9):
         raise ModelError(f"the gate period {gate.period!r} s is not one period of "
                          f"{frequency!r} Hz")
@@ -667,8 +737,32 @@ def _steady_state(network, switch, stack, gate, vdd, frequency, points, start=No
         time=time, v_drain=v_drain, v_out=v_out, v_gate=gate.voltage(time), i_choke=i_choke,
         pout_w=pout, p_dc_w=p_dc, drain_eff=pout / p_dc, von=float(v_drain[0]),
         vdrain_peak=float(np.max(v_drain)), out_phasor=phasor, converged=True,
-        residual=residual, iterations=iterations)
+        residual=residual, iterations=iterations, losses=_losses(network, column))
     return result, samples[0]
+
+
+def _losses(network: Network, column: dict) -> dict:
+    """Mean power (W) in each lossy element over the period, and into the drain node.
+
+    The drain node takes the switch's loss and the shunt ESR's. The load's share counts
+    every harmonic.
+    """
+    def mean(values):
+        return float(np.mean(values[:-1]))
+
+    v_drain, i_choke, i_series = column["v_drain"], column["i_choke"], column["i_series"]
+    v_out = column["v_out"]
+    losses = {
+        "drain_node": mean(v_drain * (i_choke - i_series)),
+        "choke": network.choke_r * mean(i_choke ** 2),
+        "series": (network.resonator_r + network.match_r) * mean(i_series ** 2),
+        "load": mean(v_out ** 2) / network.load_r,
+    }
+    losses["shunt_esr"] = mean((v_drain - column["v_shunt"]) ** 2) / network.shunt_esr \
+        if "v_shunt" in column else 0.0
+    losses["match_c"] = mean((v_out - column["v_match"]) ** 2) / network.match_c_r \
+        if "v_match" in column else 0.0
+    return losses
 
 
 def _level(value: float) -> float:
