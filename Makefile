@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= 3
 
-.PHONY: all venv test pytest layout layout-png rules signoff pending typical bench crossings loss-split map gate-edges nominal soft-switching model model-sweeps datasheet-plots clean
+.PHONY: all venv test pytest layout layout-png rules signoff pending typical bench crossings levels levels-weak-pin power-plot loss-split map gate-edges nominal soft-switching model model-sweeps datasheet-plots clean
 
 all: test
 
@@ -71,6 +71,25 @@ crossings: venv layout
 	signoff sim benches/crossings.toml main ripple_driver ripple_drain startup loop duty stack \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 	@cat build/crossings/spec/table.md
+
+# every level at every corner and at the crossings' ends, outside ci; parts 0 to 4 hold the
+# 32 levels and part 7 the idle state. A failed run does not stop the other runs.
+LEVEL_PARTS := 0,1,2,3,4,7
+levels: venv layout
+	-signoff sim signoff/paveclass.toml levels ramp_dac --corner tt,ss_hot,ss_cold,ff_hot,ff_cold \
+		--at part=$(LEVEL_PARTS) -j $(JOBS) --out build/levels/corners
+	-signoff sim benches/crossings.toml levels --corner $(CROSSINGS) --at part=$(LEVEL_PARTS) \
+		-j $(JOBS) --out build/levels/crossings
+	@cat build/levels/corners/spec/table.md build/levels/crossings/spec/table.md
+
+# the levels at tt with the bias pin through 1 kohm instead of 10 ohm
+levels-weak-pin: venv layout
+	signoff sim benches/levels_weak_pin.toml levels_weak_pin --corner tt --at part=0,1,2,3,4 \
+		-j $(JOBS) --out build/levels/weak_pin
+
+# output power against level at every corner, from the runs of make levels
+power-plot: venv
+	python3 doc/plot_power.py build/levels/corners --out doc/figures/power_levels.png
 
 # the stack's loss by lv device, hv device and shunt ESR, which needs the schematic's names
 loss-split: venv

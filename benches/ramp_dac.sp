@@ -7,8 +7,6 @@ ramp_dac: the dac on the cascode gate of pa_core with its decoupling, every leve
 
 vdriver driver_src 0 {vdd_driver}
 rdriver driver_src vdd_driver 0.2
-vdac_driver dac_src 0 {vdd_driver}
-rdac_driver dac_src dac_driver 0.2
 vbias bias_src 0 {vbias_cascode}
 rbias bias_src bias_cascode 10
 vdrain vdd 0 {vdd}
@@ -86,29 +84,25 @@ rleg31 leg31_src leg31 2k
 
 xdac bias_cascode cascode_gate gate_off
 + leg1 leg2 leg3 leg4 leg5 leg6 leg7 leg8 leg9 leg10 leg11 leg12 leg13 leg14 leg15 leg16 leg17 leg18 leg19 leg20 leg21 leg22 leg23 leg24 leg25 leg26 leg27 leg28 leg29 leg30 leg31
-+ dac_driver 0 ramp_dac
++ 0 ramp_dac
 
 .tran 2n {65*slot}
 
 .control
 set num_threads=1
-save v(cascode_gate) i(vbias) i(vdac_driver)
+save v(cascode_gate) i(vbias)
 run
-write ramp_dac.raw v(cascode_gate) i(vbias) i(vdac_driver)
 
 * settled values at the end of each slot, 10 ns before the next code
 let settled = vector(65)
 let pin = vector(65)
-let dac = vector(65)
 let n = 0
 while n < 65
   let at_end = (n + 1)*slot - 10n
   meas tran value find v(cascode_gate) at=$&at_end
   meas tran pin_now find i(vbias) at=$&at_end
-  meas tran dac_now find i(vdac_driver) at=$&at_end
   let settled[n] = value
   let pin[n] = -pin_now
-  let dac[n] = -dac_now
   let n = n + 1
 end
 
@@ -161,7 +155,6 @@ let gate_off_v = settled[32]
 let pin_off_ma = 1e3*pin[32]
 let pin_full_ua = 1e6*pin[0]
 let pin_ma_max = 1e3*vecmax(pin[1,31])
-let dac_driver_ua_max = 1e6*vecmax(dac)
-print tau_off_ns tau_release_ns tau_max_ns gate_off_v pin_off_ma pin_full_ua pin_ma_max dac_driver_ua_max
+print tau_off_ns tau_release_ns tau_max_ns gate_off_v pin_off_ma pin_full_ua pin_ma_max
 .endc
 .end
