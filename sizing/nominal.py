@@ -11,7 +11,7 @@ from classe_map import CMIM_MIN_SIDE, cmim_side, cmim_value, drawable_shunt, \
     excess_reactance, shunt_cap
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("lo_buffer", "predriver", "decoupling", "pa_core", "pa", "load_network")
+CELLS = ("lo_buffer", "predriver", "ramp_dac", "decoupling", "pa_core", "pa", "load_network")
 SHUNT_LINE = re.compile(r"^xcx drain vss cap_cmim w=\S+ l=\S+.*$", re.MULTILINE)
 LOAD_LINE = re.compile(r"^xload vdd drain out load_network\b(.*)$", re.MULTILINE)
 SUBCKT_LINE = re.compile(r"^\.subckt load_network\b(.*)$", re.MULTILINE)
