@@ -76,11 +76,14 @@ crossings: venv layout
 # 32 levels and part 7 the idle state. A failed run does not stop the other runs.
 LEVEL_PARTS := 0,1,2,3,4,7
 levels: venv layout
-	-signoff sim signoff/paveclass.toml levels ramp_dac --corner tt,ss_hot,ss_cold,ff_hot,ff_cold \
+	-signoff sim signoff/paveclass.toml levels --corner tt,ss_hot,ss_cold,ff_hot,ff_cold \
 		--at part=$(LEVEL_PARTS) -j $(JOBS) --out build/levels/corners
+	-signoff sim signoff/paveclass.toml ramp_dac --corner tt,ss_hot,ss_cold,ff_hot,ff_cold \
+		-j $(JOBS) --out build/levels/ramp_dac
 	-signoff sim benches/crossings.toml levels --corner $(CROSSINGS) --at part=$(LEVEL_PARTS) \
 		-j $(JOBS) --out build/levels/crossings
-	@cat build/levels/corners/spec/table.md build/levels/crossings/spec/table.md
+	@cat build/levels/corners/spec/table.md build/levels/ramp_dac/spec/table.md \
+		build/levels/crossings/spec/table.md
 
 # the levels at tt with the bias pin through 1 kohm instead of 10 ohm
 levels-weak-pin: venv layout
