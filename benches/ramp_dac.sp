@@ -135,6 +135,8 @@ while level < 32
   echo "pin_ma_$&level = $&pin_ma"
   let level = level + 1
 end
+
+* time constant of each step, named by the level it steps into
 let n = 1
 while n < 65
   let tau_ns = 1e9*tau[n]
@@ -148,6 +150,8 @@ while n < 65
   end
   let n = n + 1
 end
+
+* off switch, extremes and the currents
 let tau_off_ns = 1e9*tau[32]
 let tau_release_ns = 1e9*tau[33]
 let tau_max_ns = 1e9*vecmax(tau)

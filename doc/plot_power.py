@@ -68,11 +68,16 @@ def plot(levels: dict[str, dict[int, float]], out: Path) -> None:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="Output power against level at every corner.")
-    parser.add_argument("runs", type=Path, help="the output folder of signoff sim ... levels")
+    parser.add_argument("runs", type=Path, nargs="+",
+                        help="output folders of signoff sim ... levels; later ones add levels")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
     try:
-        plot(corner_levels(args.runs), args.out)
+        levels: dict[str, dict[int, float]] = {}
+        for folder in args.runs:
+            for corner, found in corner_levels(folder).items():
+                levels.setdefault(corner, {}).update(found)
+        plot(levels, args.out)
     except PlotError as err:
         print(f"plot_power: error: {err}", file=sys.stderr)
         return 1
