@@ -135,8 +135,9 @@ if part = 7
   tran 0.5p 11n
   meas tran drain_avg avg i(vdrain) from=6n to=11n
   meas tran pin_avg avg i(vbias) from=6n to=11n
-  let idle_drain_ua = -1e6*drain_avg
-  let idle_pin_ua = -1e6*pin_avg
+* magnitudes, because at ss_cold both are femtoamperes of either sign
+  let idle_drain_ua = 1e6*abs(drain_avg)
+  let idle_pin_ua = 1e6*abs(pin_avg)
   print idle_drain_ua idle_pin_ua
   write levels_idle.raw v(out) v(drain) v(xpa.cascode_gate)
 end

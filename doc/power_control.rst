@@ -1,0 +1,451 @@
+Power control
+=============
+
+Output power is set by the voltage on the cascode's gate. The ``ramp_dac``
+cell feeds the core's hv gate (node ``cascode_gate`` in ``pa``) from the bias
+pin through a 2 kohm poly resistor and pulls it down with a thermometer of 31
+switched legs. With every leg off no current flows in the feed resistor, so the
+gate sits at the pin and the amplifier is the full-power design. Each leg that
+is switched on lowers the gate, which lowers the common node's ceiling and the
+hv device's current, and the output falls by about a decibel. The switch drive,
+the switch, the shunt capacitor and the load network are the same at every
+level, so ``pa_core`` is unchanged and only its ``bias_cascode`` port moves to
+the new node. The decoupling cell's 50 pF sits on ``cascode_gate``.
+
+A separate off switch pulls the gate to ``vss``, and the drive gate in
+``predriver`` (input ``drive_en``) holds the switch off while the LO buffer
+keeps running. The sequencer that orders these inputs during a burst is not
+part of this document. Until it exists, the benches drive the inputs.
+
+Ladder
+------
+
+Each leg is a poly resistor (rppd), a diode-connected sg13_hv replica of the
+cascode's length (0.45 um) and an sg13_hv switch below it with its source at
+``vss``. The replica makes the low end of the ladder follow the hv threshold,
+so the lowest level lands near the same output power at every corner. The
+switch sits below the replica, where its gate sees the whole driver rail. A
+switch whose source rode on a shared floor near the hv threshold would get
+only 0.3 to 0.5 V of gate drive from a 1.08 V rail and would not turn on at
+ss_cold.
+
+Leg k is on at every level up to 31 - k, so leg 1 is the first to turn on
+below full power and leg 31 the last. The feed resistor and the legs are the
+same poly, so the ratios that set the levels hold over the resistor corners.
+The upper legs' resistors set about 1 dB a level at tt. In the bottom eight
+legs the gate sits a few tens of millivolts above the replicas, and the level
+is set by the replicas' total width. Leg 31 has the widest replica (478 um),
+so that at level 0 the replicas run at a low current density and the gate
+sits close to the hv threshold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leg
+     - On at levels up to
+     - Resistor (kohm, nominal)
+     - Resistor w x l (um)
+     - Replica and switch width (um)
+   * - 1
+     - 30
+     - 8.16
+     - 1 x 31.31
+     - 30.5
+   * - 2
+     - 29
+     - 5.06
+     - 1 x 19.31
+     - 37
+   * - 3
+     - 28
+     - 8.92
+     - 1 x 34.24
+     - 18.5
+   * - 4
+     - 27
+     - 10.97
+     - 1 x 42.19
+     - 13.5
+   * - 5
+     - 26
+     - 9.06
+     - 1 x 34.79
+     - 14.5
+   * - 6
+     - 25
+     - 7.33
+     - 1 x 28.09
+     - 16
+   * - 7
+     - 24
+     - 8.34
+     - 1 x 31.99
+     - 12.5
+   * - 8
+     - 23
+     - 10.22
+     - 1 x 39.27
+     - 9.5
+   * - 9
+     - 22
+     - 8.89
+     - 1 x 34.12
+     - 10
+   * - 10
+     - 21
+     - 7.65
+     - 1 x 29.31
+     - 10.5
+   * - 11
+     - 20
+     - 6.49
+     - 1 x 24.85
+     - 11.5
+   * - 12
+     - 19
+     - 5.43
+     - 1 x 20.74
+     - 12
+   * - 13
+     - 18
+     - 4.46
+     - 1 x 16.97
+     - 13
+   * - 14
+     - 17
+     - 3.57
+     - 1 x 13.53
+     - 14
+   * - 15
+     - 16
+     - 2.98
+     - 1 x 11.25
+     - 14
+   * - 16
+     - 15
+     - 3.94
+     - 1 x 14.97
+     - 9.5
+   * - 17
+     - 14
+     - 3.28
+     - 1 x 12.41
+     - 10
+   * - 18
+     - 13
+     - 2.66
+     - 1 x 10.04
+     - 10.5
+   * - 19
+     - 12
+     - 2.10
+     - 1 x 7.87
+     - 11.5
+   * - 20
+     - 11
+     - 1.59
+     - 1 x 5.89
+     - 12
+   * - 21
+     - 10
+     - 1.13
+     - 1 x 4.11
+     - 13
+   * - 22
+     - 9
+     - 0.72
+     - 1 x 2.52
+     - 14
+   * - 23
+     - 8
+     - 0.36
+     - 1 x 1.13
+     - 15
+   * - 24
+     - 7
+     - 0.10
+     - 2 x 0.5
+     - 17
+   * - 25
+     - 6
+     - 0.10
+     - 2 x 0.5
+     - 21.5
+   * - 26
+     - 5
+     - 0.10
+     - 2 x 0.5
+     - 27.5
+   * - 27
+     - 4
+     - 0.10
+     - 2 x 0.5
+     - 36
+   * - 28
+     - 3
+     - 0.10
+     - 2 x 0.5
+     - 47.5
+   * - 29
+     - 2
+     - 0.10
+     - 2 x 0.5
+     - 63.5
+   * - 30
+     - 1
+     - 0.10
+     - 2 x 0.5
+     - 190.5
+   * - 31
+     - 0
+     - 0.10
+     - 2 x 0.5
+     - 478
+
+The off switch is an sg13_hv device of 40 um, which holds the gate at 0.06 to
+0.24 V against the pin. The feed resistor is 1 x 7.45 um of rppd (2 kohm).
+Every device that touches the gate node is sg13_hv, and no input is driven
+above the driver rail.
+
+Ports
+-----
+
+``pa`` gains 33 inputs. All are driver-rail CMOS levels, as a standard cell on
+``vdd_driver`` drives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Notes
+   * - ``drive_en``
+     - input
+     - driver-rail CMOS
+     - high lets the switch drive run; low holds the switch off with the LO
+       running
+   * - ``gate_off``
+     - input
+     - driver-rail CMOS
+     - high pulls ``cascode_gate`` to ``vss`` (output off)
+   * - ``leg1`` to ``leg31``
+     - input
+     - driver-rail CMOS
+     - thermometer code; level L has ``leg1`` to ``leg(31-L)`` high, level 31
+       (full power) has every leg low
+   * - ``bias_cascode``
+     - bias
+     - 1.6 to 1.8 V, source impedance at most 10 ohm
+     - feeds the gate node through 2 kohm; no current at full power or in idle
+
+The leg and off inputs drive the hv switch gates directly, so the logic that
+drives them carries the gate charge of each switch (about 1.2 pF on ``leg31``,
+under 0.1 pF on most legs). They draw nothing from ``vdd_driver`` themselves.
+``drive_en`` enters through the predriver's own inverter.
+
+Bias pin
+--------
+
+At full power and in idle the pin carries no current (at most 0.01 uA, at
+ff_hot), as before power control, and works from a source of 1 kohm. At
+intermediate levels the ladder draws up to 0.68 mA from it, so the pin must be
+driven from a source of at most 10 ohm. A weaker source moves every level,
+because the pin itself then drops with the ladder's current.
+
+WEAK_PIN
+
+Levels
+------
+
+OUTPUT_POWER
+
+.. image:: figures/power_levels.png
+
+Gate time constants
+-------------------
+
+The gate node is fed through kilohms and carries 50 pF, so each code change
+settles with a time constant of tens of nanoseconds. The time constant is a
+designed part of the ramp's shape rather than a settling error, and it is
+longest at the top, where only the feed resistor drives the node. The
+``ramp_dac`` bench steps the code from level 31 down to level 0, closes and
+opens the off switch, and steps back up to level 31. Each step's time
+constant is the time to 63.2% of the way from one settled gate voltage to the
+next. The sequencer counts its waits from the longest of these
+(``tau_max_ns``) at the slowest corner.
+
+Figures from ``signoff sim signoff/paveclass.toml ramp_dac --corner
+tt,ss_hot,ss_cold,ff_hot,ff_cold`` at commit 2444239 (schematic cell on the
+extracted core's gate). The predriver change of c935992 does not reach this
+bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Steps down (ns)
+     - Steps up (ns)
+     - Into the off state (ns)
+     - Off state to level 0 (ns)
+     - Longest, ``tau_max_ns``
+   * - tt
+     - 7.0 to 85.9
+     - 9.5 to 104.8
+     - 16.4
+     - 25.6
+     - 104.8
+   * - ss_hot
+     - 9.9 to 104.8
+     - 13.1 to 126.7
+     - 53.0
+     - 28.6
+     - 126.7
+   * - ss_cold
+     - 8.6 to 102.3
+     - 10.8 to 124.6
+     - 59.0
+     - 36.1
+     - 124.6
+   * - ff_hot
+     - 5.8 to 71.6
+     - 8.2 to 87.2
+     - 8.5
+     - 16.3
+     - 87.2
+   * - ff_cold
+     - 4.9 to 69.9
+     - 6.7 to 85.5
+     - 6.7
+     - 19.8
+     - 85.5
+
+The shortest steps are at the bottom of the ladder, where every leg is on, and
+the longest is the last step up, from level 30 to full power. The longest at
+the slowest corner is 127 ns (ss_hot), so five of it is 634 ns. The off switch
+is slowest at ss, where its 40 um get 1.08 V of drive and hold the gate at
+0.18 to 0.24 V.
+
+Static current
+--------------
+
+STATIC_TABLE
+
+Full power
+----------
+
+With every leg off, the off switch open and the drive enabled, the amplifier
+matches the same LO buffer, predriver, core and decoupling with the core's
+gate on the pin. The ``full_power`` bench runs both in one transient as the
+``main`` bench runs the amplifier (pin through 1 kohm, LO start, a 3 ns park
+and a restart) and prints the differences. Its rows hold output power within
+0.1 dB, drain efficiency and power-added efficiency within 0.5 points, total
+supply power within 0.3 mW (1% at tt) and both voltage peaks within 30 mV.
+
+Figures from ``signoff sim signoff/paveclass.toml full_power --corner
+tt,ss_hot,ss_cold,ff_hot,ff_cold`` at commit c935992, on the extracted core
+(the other cells as schematics). Each difference is the amplifier with power
+control less the amplifier without it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output power (dBm)
+     - Difference (dB)
+     - Drain efficiency (%)
+     - Difference (points)
+     - PAE difference (points)
+     - Supply difference (mW)
+     - Drain peak (V)
+     - Difference (mV)
+     - Common-node peak (V)
+     - Difference (mV)
+   * - tt
+     - 9.42
+     - -0.0023
+     - 41.1
+     - -0.004
+     - +0.003
+     - -0.019
+     - 2.56
+     - -1.6
+     - 1.05
+     - 0.0
+   * - ss_hot
+     - 7.02
+     - -0.0047
+     - 33.4
+     - -0.018
+     - -0.010
+     - -0.015
+     - 2.69
+     - +0.2
+     - 1.00
+     - 0.0
+   * - ss_cold
+     - 8.26
+     - -0.0027
+     - 41.3
+     - -0.012
+     - -0.003
+     - -0.012
+     - 3.13
+     - -4.7
+     - 1.03
+     - 0.0
+   * - ff_hot
+     - 9.90
+     - -0.0018
+     - 39.4
+     - +0.003
+     - +0.006
+     - -0.025
+     - 2.43
+     - -0.6
+     - 1.15
+     - -2.9
+   * - ff_cold
+     - 10.86
+     - -0.0002
+     - 46.6
+     - +0.011
+     - +0.016
+     - -0.021
+     - 2.72
+     - -0.5
+     - 1.16
+     - -2.8
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+   * - ``ramp_dac``
+     - the cell on its next stage, the extracted core's hv gate with the switch
+       held off and the decoupling cell on the gate node, pin through 10 ohm;
+       every level down and up, 800 ns a step
+   * - ``levels``
+     - the whole amplifier held at one level after another from the operating
+       point, pin through 10 ohm, LO from 1 ns, output power over 12 carrier
+       periods from 6 ns; the run's ``part`` picks its levels
+   * - ``full_power``
+     - the amplifier at full power beside the amplifier without power control
+   * - ``levels_weak_pin``
+     - ``levels`` with the pin through 1 kohm, by ``make levels-weak-pin``
+
+Parts 0 to 4 of ``levels`` hold levels 0 to 6, 6 to 12, 12 to 18, 18 to 25 and
+25 to 31, so that every step between neighbouring levels falls inside one
+run. CI runs them at ss_cold and ff_hot, where the hv threshold sits highest
+and lowest, and the step rows are judged there over all 32 levels. Parts 5 and
+6 hold every fourth level with both ends (0, 4, 8, 12, 16 and 20, 24, 28, 31)
+and run at tt, ss_hot and ff_cold, where they judge the lowest level, full
+power, the peaks, the ripple and the pin current but no step. Part 7 is the
+idle state (drive gated from the start, every leg off, LO running from 1 ns)
+at every corner, with the drain and pin currents averaged from 6 to 11 ns.
+``make levels`` runs parts 0 to 4 and 7 at every corner and at the crossings'
+ends.
