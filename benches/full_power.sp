@@ -39,7 +39,8 @@ vburst2_ref lo_src_ref lo_a_ref pulse(0 1.2 25n 31.25p 31.25p 173.67p 409.836p)
 set num_threads=1
 save v(vdd) v(out) v(drain) v(lo) v(lo_src) v(driver_src) v(bias_src) v(xpa.xcore.mid)
 + v(vdd_ref) v(out_ref) v(drain_ref) v(lo_ref) v(lo_src_ref) v(driver_src_ref) v(bias_src_ref)
-+ v(xref.xcore.mid) i(vdrain) i(vdriver) i(vbias) i(vdrain_ref) i(vdriver_ref) i(vbias_ref)
++ v(xref.xcore.mid) v(xpa.cascode_gate) v(bias_cascode_ref)
++ i(vdrain) i(vdriver) i(vbias) i(vdrain_ref) i(vdriver_ref) i(vbias_ref)
 run
 
 * peaks over the whole run, restart included
@@ -55,12 +56,15 @@ let p_drain = -v(vdd)*i(vdrain)
 let p_driver = -v(driver_src)*i(vdriver)
 let p_bias = -v(bias_src)*i(vbias)
 let p_lo = v(lo)*(v(lo_src) - v(lo))/50
-write full.raw v(out) p_drain p_driver p_bias p_lo
+let gate = v(xpa.cascode_gate)
+write full.raw v(out) p_drain p_driver p_bias p_lo gate
 
 let reference_p_drain = -v(vdd_ref)*i(vdrain_ref)
 let reference_p_driver = -v(driver_src_ref)*i(vdriver_ref)
 let reference_p_bias = -v(bias_src_ref)*i(vbias_ref)
 let reference_p_lo = v(lo_ref)*(v(lo_src_ref) - v(lo_ref))/50
+let reference_gate = v(bias_cascode_ref)
 write reference.raw v(out_ref) reference_p_drain reference_p_driver reference_p_bias reference_p_lo
++ reference_gate
 .endc
 .end

@@ -49,6 +49,27 @@ def output_figures(time, out, powers: dict[str, np.ndarray], *, start: float, pe
     }
 
 
+def carrier_ripple(time, values, *, start: float, periods: int,
+                   carrier: float = CARRIER, points: int = 200) -> float:
+    """Largest peak-to-peak swing within one carrier period, over whole periods from start.
+
+    Taking each period on its own leaves out the node's slow settling, which a
+    peak-to-peak over the whole window would count as ripple.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    period = 1 / carrier
+    stop = start + periods * period
+    if periods < 1 or time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise PostError(f"the record from {time[0]:.6g} to {time[-1]:.6g} s does not hold "
+                        f"{periods} periods from {start:.6g} s")
+    swings = []
+    for k in range(periods):
+        grid = np.linspace(start + k * period, start + (k + 1) * period, points)
+        swings.append(float(np.ptp(np.interp(grid, time, values))))
+    return max(swings)
+
+
 def step_figures(pout_dbm: dict[int, float]) -> dict[str, float]:
     """Smallest step between neighbouring levels, and the largest step over its limit.
 
@@ -115,8 +136,10 @@ def run_levels(args: argparse.Namespace) -> dict[str, float]:
         peaks["vdrain_peak"].append(float(np.max(vector(raw, "drain"))))
         peaks["vmid_peak"].append(float(np.max(vector(raw, "xpa.xcore.mid"))))
         gate = vector(raw, "xpa.cascode_gate")
-        inside = (time >= args.start) & (time <= stop)
-        peaks["gate_ripple_mv"].append(1e3 * float(np.ptp(gate[inside])))
+        ripple_mv = 1e3 * carrier_ripple(time, gate, start=args.start, periods=args.periods,
+                                         carrier=args.carrier)
+        peaks["gate_ripple_mv"].append(ripple_mv)
+        figures[f"gate_ripple_mv_{level}"] = ripple_mv
         # the source current is minus the current into the pin
         pin_ma[level] = -1e3 * window_mean(time, vector(raw, "i(vbias)"), args.start, stop)
         figures[f"gate_v_{level}"] = window_mean(time, gate, args.start, stop)
@@ -152,6 +175,15 @@ def run_full_power(args: argparse.Namespace) -> dict[str, float]:
     figures["drain_eff_delta_pts"] = ours["drain_eff_pct"] - theirs["drain_eff_pct"]
     figures["pae_delta_pts"] = ours["pae_pct"] - theirs["pae_pct"]
     figures["supply_delta_mw"] = ours["supply_mw"] - theirs["supply_mw"]
+    ripple = dict(start=args.start, periods=args.periods, carrier=args.carrier)
+    figures["gate_ripple_mv"] = 1e3 * carrier_ripple(vector(full, "time"), vector(full, "gate"),
+                                                     **ripple)
+    figures["reference_gate_ripple_mv"] = 1e3 * carrier_ripple(
+        vector(reference, "time"), vector(reference, "reference_gate"), **ripple)
+    if not figures["reference_gate_ripple_mv"] > 0:
+        raise PostError("the reference's gate node shows no carrier ripple")
+    figures["gate_ripple_ratio"] = (figures["gate_ripple_mv"]
+                                    / figures["reference_gate_ripple_mv"])
     return figures
 
 

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from paveclass.post import PostError
-from paveclass.power import output_figures, step_figures
+from paveclass.power import carrier_ripple, output_figures, step_figures
 from paveclass.rawfile import write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -105,3 +105,29 @@ def test_levels_post_fails_on_a_garbled_record(tmp_path):
     (tmp_path / "levels_0.raw").write_text("Title: nothing\nNo. Variables: x\n")
     result = run_power(tmp_path, "levels")
     assert result.returncode != 0
+
+
+# carrier ripple
+def test_ripple_is_the_swing_within_a_period_without_the_drift():
+    # 10 mV peak at the carrier on a 2 mV/ns ramp, which adds 20 mV over the window but
+    # less than 1 mV within a period
+    time = np.arange(40 * 256 + 1) / (256 * F_C)
+    values = 0.01 * np.sin(2 * np.pi * F_C * time) + 2e6 * time
+    swing = carrier_ripple(time, values, start=4 / F_C, periods=24)
+    assert swing == pytest.approx(0.02, abs=1e-3)
+
+
+def test_ripple_takes_the_largest_period_in_either_order():
+    time = np.arange(40 * 256 + 1) / (256 * F_C)
+    grow = 0.001 * (1 + time * F_C) * np.sin(2 * np.pi * F_C * time)
+    fall = grow[::-1].copy()
+    assert carrier_ripple(time, grow, start=4 / F_C, periods=24) == pytest.approx(
+        0.002 * 28, rel=0.05)
+    assert carrier_ripple(time, fall, start=4 / F_C, periods=24) == pytest.approx(
+        0.002 * 37, rel=0.05)
+
+
+def test_ripple_refuses_a_short_record():
+    time, values = tone(0.01, periods=10)
+    with pytest.raises(PostError):
+        carrier_ripple(time, values, start=4 / F_C, periods=24)
