@@ -329,7 +329,63 @@ is slowest at ss, where its 40 um get 1.08 V of drive and hold the gate at
 Static current
 --------------
 
-STATIC_TABLE
+The DAC has no connection to ``vdd_driver``, so its own draw from the
+driver rail is zero in every mode. The bias pin's current per mode, from the
+``ramp_dac`` runs above (pin through 10 ohm, settled values at the end of each
+step) and from part 7 of ``levels`` (``signoff sim signoff/paveclass.toml
+levels --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --at part=7`` at commit
+c935992, extracted core), is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Full power, every leg off (uA)
+     - 0.00004
+     - 0.0004
+     - 0.0000002
+     - 0.0096
+     - 0.000001
+   * - Levels 0 to 30, largest (mA, at level 0)
+     - 0.53
+     - 0.42
+     - 0.39
+     - 0.68
+     - 0.65
+   * - Off switch closed, every leg on (mA)
+     - 0.80
+     - 0.62
+     - 0.65
+     - 0.93
+     - 0.97
+   * - Idle, bias pin (uA)
+     - 0.00004
+     - 0.0004
+     - 0.0000002
+     - 0.0096
+     - 0.000001
+   * - Idle, drain rail (uA)
+     - 0.022
+     - 0.027
+     - 0.000005
+     - 1.34
+     - 0.004
+   * - Idle, output (dBm)
+     - -115
+     - -122
+     - -130
+     - -110
+     - -114
+
+Idle is the drive gated, every leg off and the LO running, averaged from 6 to
+11 ns of a transient that starts with the drive already gated. The drain
+current in idle is the switch stack's own leakage with the gate at the pin,
+which is largest at ff_hot.
 
 Full power
 ----------
@@ -343,7 +399,7 @@ and a restart) and prints the differences. Its rows hold output power within
 supply power within 0.3 mW (1% at tt) and both voltage peaks within 30 mV.
 
 Figures from ``signoff sim signoff/paveclass.toml full_power --corner
-tt,ss_hot,ss_cold,ff_hot,ff_cold`` at commit c935992, on the extracted core
+tt,ss_hot,ss_cold,ff_hot,ff_cold`` at commit 3323521, on the extracted core
 (the other cells as schematics). Each difference is the amplifier with power
 control less the amplifier without it.
 
@@ -416,6 +472,39 @@ control less the amplifier without it.
      - -0.5
      - 1.16
      - -2.8
+
+The same runs give the gate node's carrier ripple, taken as the largest peak
+to peak within one carrier period over the window, so that the node's slow
+settling after the LO start is left out. The row holds the ratio to the
+amplifier without power control at 1.03 or less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gate ripple (mV)
+     - Without power control (mV)
+     - Ratio
+   * - tt
+     - 29.5
+     - 29.8
+     - 0.990
+   * - ss_hot
+     - 19.3
+     - 19.5
+     - 0.991
+   * - ss_cold
+     - 20.6
+     - 20.7
+     - 0.991
+   * - ff_hot
+     - 39.6
+     - 40.1
+     - 0.989
+   * - ff_cold
+     - 41.5
+     - 42.0
+     - 0.989
 
 Benches
 -------
