@@ -46,7 +46,7 @@ xleg27 cascode_gate leg27 vss ramp_leg rw=2u rl=0.5u dw=36u ng=4
 xleg28 cascode_gate leg28 vss ramp_leg rw=2u rl=0.5u dw=47.5u ng=5
 xleg29 cascode_gate leg29 vss ramp_leg rw=2u rl=0.5u dw=63.5u ng=7
 xleg30 cascode_gate leg30 vss ramp_leg rw=2u rl=0.5u dw=190.5u ng=20
-xleg31 cascode_gate leg31 vss ramp_leg rw=2u rl=0.5u dw=478u ng=48 $ level 0: the widest replica, so the lowest level sits near the hv threshold at a low current density
+xleg31 cascode_gate leg31 vss ramp_leg rw=2u rl=0.5u dw=1440u ng=144 $ level 0: at 478 um the lowest level read -19.5 dBm at ff_cold and -24.1 dBm at ss_hot, so it is widened to move level 0 down by about 1 dB
 
 .ends ramp_dac
 
