@@ -34,7 +34,7 @@ below full power and leg 31 the last. The feed resistor and the legs are the
 same poly, so the ratios that set the levels hold over the resistor corners.
 The upper legs' resistors set about 1 dB a level at tt. In the bottom eight
 legs the gate sits a few tens of millivolts above the replicas, and the level
-is set by the replicas' total width. Leg 31 has the widest replica (478 um),
+is set by the replicas' total width. Leg 31 has the widest replica (1440 um),
 so that at level 0 the replicas run at a low current density and the gate
 sits close to the hv threshold.
 
@@ -200,7 +200,7 @@ sits close to the hv threshold.
      - 0
      - 0.10
      - 2 x 0.5
-     - 478
+     - 1440
 
 The off switch is an sg13_hv device of 40 um, which holds the gate at 0.06 to
 0.24 V against the pin. The feed resistor is 1 x 7.45 um of rppd (2 kohm).
@@ -240,8 +240,8 @@ Ports
      - feeds the gate node through 2 kohm; no current at full power or in idle
 
 The leg and off inputs drive the hv switch gates directly, so the logic that
-drives them carries the gate charge of each switch (about 1.2 pF on ``leg31``,
-under 0.1 pF on most legs). They draw nothing from ``vdd_driver`` themselves.
+drives them carries the gate charge of each switch, which is largest on
+``leg31`` (1440 um of hv gate) and under 40 um on most legs. They draw nothing from ``vdd_driver`` themselves.
 ``drive_en`` enters through the predriver's own inverter.
 
 Bias pin
