@@ -247,9 +247,12 @@ drives them carries the gate charge of each switch, which is largest on
 Bias pin
 --------
 
-At full power and in idle the pin carries no current (at most 0.01 uA, at
-ff_hot), as before power control, and works from a source of 1 kohm. At
-intermediate levels the ladder draws up to 0.68 mA from it, so the pin must be
+At full power and in idle the ladder draws nothing from the pin (at most
+0.02 uA, at ff_hot), and the pin works from a source of 1 kohm as before power
+control. With the drive running at full power the pin also carries the
+cascode gate's rectified carrier current, 3 to 5 uA in the ``levels`` runs
+through 10 ohm, as the amplifier without power control does. At intermediate
+levels the ladder draws up to 0.70 mA, so with power control the pin must be
 driven from a source of at most 10 ohm. A weaker source moves every level,
 because the pin itself then drops with the ladder's current.
 
@@ -258,7 +261,79 @@ WEAK_PIN
 Levels
 ------
 
-OUTPUT_POWER
+Output power against level, from ``signoff sim signoff/paveclass.toml levels``
+on the extracted core with the pin through 10 ohm (runs with
+``--at part=0,1,2,3,4`` at ss_cold and ff_hot and ``--at part=5,6`` at tt,
+ss_hot and ff_cold, commit c935992). Leg 31 was widened afterwards (commit
+506f8e4), which moves only level 0, so parts 0 and 5 were run again there
+and their figures replace the earlier ones. A blank is a level that CI does
+not run at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Lowest on-level, level 0 (dBm)
+     - -22.49
+     - -24.55
+     - -21.89
+     - -22.95
+     - -20.11
+   * - Smallest step (dB, levels)
+     -
+     -
+     - 0.55 (2 to 3)
+     - 0.38 (30 to 31)
+     -
+   * - Largest step (dB, levels)
+     -
+     -
+     - 1.68 (29 to 30)
+     - 2.13 (0 to 1)
+     -
+   * - Drain peak, any level (V)
+     - 2.53
+     - 2.69
+     - 2.85
+     - 2.42
+     - 2.71
+   * - Common-node peak, any level (V)
+     - 1.05
+     - 1.00
+     - 1.03
+     - 1.15
+     - 1.16
+   * - Pin current, levels 0 to 30 (mA)
+     - 0.54
+     - 0.43
+     - 0.40
+     - 0.70
+     - 0.66
+   * - Gate ripple, any level (mV)
+     - 29.5
+     - 19.5
+     - 20.8
+     - 39.6
+     - 41.5
+
+Steps are judged only where all 32 levels run. The 2.13 dB step at ff_hot
+lies below -10 dBm, where the bound is 3 dB, and every step above -10 dBm is
+at most 1.68 dB. The thinnest margins are level 0 at ff_cold (0.11 dB inside
+-20 dBm) and the last step at ff_hot (0.08 dB over 0.3 dB), where the output
+saturates as the gate nears the pin. The gate ripple falls with the level
+and is largest at full power, where the ``full_power`` rows hold it.
+
+The figure is drawn from the same runs by ``doc/plot_power.py`` (``make
+power-plot`` draws it from ``make levels``). The grey band is the bound on
+level 0.
 
 .. image:: figures/power_levels.png
 
@@ -276,9 +351,8 @@ next. The sequencer counts its waits from the longest of these
 (``tau_max_ns``) at the slowest corner.
 
 Figures from ``signoff sim signoff/paveclass.toml ramp_dac --corner
-tt,ss_hot,ss_cold,ff_hot,ff_cold`` at commit 2444239 (schematic cell on the
-extracted core's gate). The predriver change of c935992 does not reach this
-bench.
+tt,ss_hot,ss_cold,ff_hot,ff_cold`` at commit 506f8e4 (schematic cell on the
+extracted core's gate).
 
 .. list-table::
    :header-rows: 1
@@ -290,39 +364,39 @@ bench.
      - Off state to level 0 (ns)
      - Longest, ``tau_max_ns``
    * - tt
-     - 7.0 to 85.9
-     - 9.5 to 104.8
-     - 16.4
-     - 25.6
-     - 104.8
+     - 7.3 to 86.8
+     - 9.6 to 106.0
+     - 16.2
+     - 25.0
+     - 106.0
    * - ss_hot
-     - 9.9 to 104.8
-     - 13.1 to 126.7
-     - 53.0
-     - 28.6
-     - 126.7
+     - 10.6 to 105.8
+     - 13.7 to 128.0
+     - 51.9
+     - 27.3
+     - 128.0
    * - ss_cold
-     - 8.6 to 102.3
-     - 10.8 to 124.6
+     - 8.9 to 103.2
+     - 11.2 to 125.9
      - 59.0
-     - 36.1
-     - 124.6
+     - 35.4
+     - 125.9
    * - ff_hot
-     - 5.8 to 71.6
-     - 8.2 to 87.2
-     - 8.5
-     - 16.3
-     - 87.2
+     - 6.2 to 72.4
+     - 8.3 to 88.3
+     - 8.4
+     - 15.7
+     - 88.3
    * - ff_cold
-     - 4.9 to 69.9
-     - 6.7 to 85.5
-     - 6.7
-     - 19.8
-     - 85.5
+     - 5.0 to 70.6
+     - 6.7 to 86.5
+     - 6.6
+     - 19.5
+     - 86.5
 
 The shortest steps are at the bottom of the ladder, where every leg is on, and
 the longest is the last step up, from level 30 to full power. The longest at
-the slowest corner is 127 ns (ss_hot), so five of it is 634 ns. The off switch
+the slowest corner is 128 ns (ss_hot), so five of it is 640 ns. The off switch
 is slowest at ss, where its 40 um get 1.08 V of drive and hold the gate at
 0.18 to 0.24 V.
 
@@ -330,11 +404,11 @@ Static current
 --------------
 
 The DAC has no connection to ``vdd_driver``, so its own draw from the
-driver rail is zero in every mode. The bias pin's current per mode, from the
-``ramp_dac`` runs above (pin through 10 ohm, settled values at the end of each
-step) and from part 7 of ``levels`` (``signoff sim signoff/paveclass.toml
-levels --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --at part=7`` at commit
-c935992, extracted core), is:
+driver rail is zero in every mode. The bias pin's current per mode comes from
+the ``ramp_dac`` runs above (pin through 10 ohm, settled values at the end of
+each step) and from part 7 of ``levels`` (``signoff sim
+signoff/paveclass.toml levels --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --at
+part=7`` at commit 506f8e4, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -345,30 +419,30 @@ c935992, extracted core), is:
      - ss_cold
      - ff_hot
      - ff_cold
-   * - Full power, every leg off (uA)
-     - 0.00004
-     - 0.0004
-     - 0.0000002
-     - 0.0096
-     - 0.000001
-   * - Levels 0 to 30, largest (mA, at level 0)
-     - 0.53
-     - 0.42
-     - 0.39
-     - 0.68
-     - 0.65
-   * - Off switch closed, every leg on (mA)
+   * - Full power, every leg off, pin (uA)
+     - 0.00007
+     - 0.0007
+     - 0.0000003
+     - 0.017
+     - 0.000002
+   * - Levels 0 to 30, largest, pin (mA, at level 0)
+     - 0.54
+     - 0.43
+     - 0.40
+     - 0.70
+     - 0.66
+   * - Off switch closed, every leg on, pin (mA)
      - 0.80
      - 0.62
      - 0.65
      - 0.93
      - 0.97
-   * - Idle, bias pin (uA)
-     - 0.00004
-     - 0.0004
-     - 0.0000002
-     - 0.0096
-     - 0.000001
+   * - Idle, pin (uA)
+     - 0.00007
+     - 0.0007
+     - 0.0000001
+     - 0.017
+     - 0.000002
    * - Idle, drain rail (uA)
      - 0.022
      - 0.027
