@@ -23,11 +23,11 @@ Ladder
 Each leg is a poly resistor (rppd), a diode-connected sg13_hv replica of the
 cascode's length (0.45 um) and an sg13_hv switch below it with its source at
 ``vss``. The replica makes the low end of the ladder follow the hv threshold,
-so the lowest level lands near the same output power at every corner. The
+so that the lowest level stays inside its bound at every corner. The
 switch sits below the replica, where its gate sees the whole driver rail. A
 switch whose source rode on a shared floor near the hv threshold would get
-only 0.3 to 0.5 V of gate drive from a 1.08 V rail and would not turn on at
-ss_cold.
+only 0.3 to 0.5 V of gate drive from a 1.08 V rail, too little at ss_cold
+(a hand estimate, which no run checked).
 
 Leg k is on at every level up to 31 - k, so leg 1 is the first to turn on
 below full power and leg 31 the last. The feed resistor and the legs are the
@@ -237,12 +237,16 @@ Ports
    * - ``bias_cascode``
      - bias
      - 1.6 to 1.8 V, source impedance at most 10 ohm
-     - feeds the gate node through 2 kohm; no current at full power or in idle
+     - feeds the gate node through 2 kohm, with no ladder current at full
+       power or in idle
 
 The leg and off inputs drive the hv switch gates directly, so the logic that
 drives them carries the gate charge of each switch, which is largest on
-``leg31`` (1440 um of hv gate) and under 40 um on most legs. They draw nothing from ``vdd_driver`` themselves.
-``drive_en`` enters through the predriver's own inverter.
+``leg31`` (1440 um of hv gate) and under 40 um on most legs. The inputs draw
+nothing from ``vdd_driver`` themselves. ``drive_en`` enters through the
+predriver's own inverter. An inverter pair on each input was tried first and
+made every amplifier bench about six times slower (note "Ramp DAC input
+stages and simulation time").
 
 Bias pin
 --------
