@@ -260,7 +260,76 @@ levels the ladder draws up to 0.70 mA, so with power control the pin must be
 driven from a source of at most 10 ohm. A weaker source moves every level,
 because the pin itself then drops with the ladder's current.
 
-WEAK_PIN
+With the pin through 1 kohm (``make levels-weak-pin``: ``signoff sim
+benches/levels_weak_pin.toml levels_weak_pin --corner tt --at part=0,1,2,3,4``
+at commit 506f8e4, extracted core) the ladder's current drops the pin by up to
+0.37 V, and the intermediate levels fall by up to 4.7 dB at tt. Full power is
+unchanged, because the ladder then draws nothing. The levels stay in order,
+but their spacing is no longer the designed one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - 10 ohm (dBm)
+     - 1 kohm (dBm)
+     - Shift (dB)
+     - Gate at 10 ohm (V)
+     - Gate at 1 kohm (V)
+   * - 0
+     - -22.49
+     - -23.00
+     - -0.51
+     - 0.631
+     - 0.608
+   * - 4
+     - -18.29
+     - -20.45
+     - -2.16
+     - 0.729
+     - 0.695
+   * - 8
+     - -13.87
+     - -17.67
+     - -3.80
+     - 0.783
+     - 0.737
+   * - 12
+     - -9.57
+     - -14.18
+     - -4.61
+     - 0.838
+     - 0.779
+   * - 16
+     - -5.95
+     - -10.70
+     - -4.75
+     - 0.893
+     - 0.823
+   * - 20
+     - -1.17
+     - -5.55
+     - -4.38
+     - 0.987
+     - 0.900
+   * - 24
+     - 2.37
+     - -1.30
+     - -3.67
+     - 1.081
+     - 0.984
+   * - 28
+     - 6.52
+     - 4.32
+     - -2.19
+     - 1.255
+     - 1.152
+   * - 31
+     - 9.43
+     - 9.43
+     - 0.00
+     - 1.689
+     - 1.689
 
 Levels
 ------
