@@ -548,7 +548,9 @@ supply power within 0.3 mW (1% at tt) and both voltage peaks within 30 mV.
 Figures from ``signoff sim signoff/paveclass.toml full_power --corner
 tt,ss_hot,ss_cold,ff_hot,ff_cold`` at commit 3323521, on the extracted core
 (the other cells as schematics). Each difference is the amplifier with power
-control less the amplifier without it.
+control less the amplifier without it. Runs at tt and ff_cold after leg 31 was
+widened (commit 506f8e4) gave the same differences to within 0.0002 dB and
+0.001 points.
 
 .. list-table::
    :header-rows: 1
