@@ -4,14 +4,14 @@
 
 * feed from the pin
 * The same poly as the legs, so the ratio that sets each level holds over the resistor corners.
-xtop bias_cascode cascode_gate vss rppd w=1u l=7.45u $ 2 kohm: 0.5 to 0.7 mA from the pin with every leg on, and a time constant near 100 ns on 50 pF
+xtop bias_cascode cascode_gate vss rppd w=1u l=7.45u $ 2 kohm: 0.4 to 0.7 mA from the pin with every leg on, and 86 to 128 ns on the last step up
 
 * off switch
 xoff cascode_gate gate_off vss vss sg13_hv_nmos w=40u l=0.45u ng=4 $ holds the gate under 0.25 V against the pin at 1.08 V of drive
 
 * legs, thermometer from leg1
-* Leg k is on at every level up to 31 - k. Lengths set about 1 dB a level at tt, and each
-* replica is sized for about 3 uA/um at the level where its leg turns on.
+* Leg k is on at every level up to 31 - k. Lengths were set for about 1 dB a level at tt, and
+* each replica for about 3 uA/um at the level where its leg turns on.
 xleg1 cascode_gate leg1 vss ramp_leg rw=1u rl=31.31u dw=30.5u ng=4 $ 8.2 kohm, level 30
 xleg2 cascode_gate leg2 vss ramp_leg rw=1u rl=19.31u dw=37u ng=4 $ 5.1 kohm
 xleg3 cascode_gate leg3 vss ramp_leg rw=1u rl=34.24u dw=18.5u ng=2 $ 8.9 kohm
@@ -56,6 +56,6 @@ xleg31 cascode_gate leg31 vss ramp_leg rw=2u rl=0.5u dw=1440u ng=144 $ level 0: 
 .subckt ramp_leg top switch vss rw=1u rl=1u dw=10u ng=1
 xr top replica vss rppd w={rw} l={rl}
 xreplica replica replica foot vss sg13_hv_nmos w={dw} l=0.45u ng={ng} $ the cascode's length, so it tracks the cascode's threshold
-xswitch foot switch vss vss sg13_hv_nmos w={dw} l=0.45u ng={ng} $ as wide as the replica: under 10 mV of drop at 1.08 V of drive
+xswitch foot switch vss vss sg13_hv_nmos w={dw} l=0.45u ng={ng} $ as wide as the replica, so that its drop stays small beside the replica's at 1.08 V of drive
 .ends ramp_leg
 
