@@ -3,14 +3,8 @@ full_power: main at full power beside the same amplifier with the cascode gate o
 * the amplifier at full power, as main runs it
 .include $ROOT/benches/amplifier.inc
 
-* The reference is the same lo buffer, predriver, core and decoupling with no dac, so the
-* core's gate and its 50 pF sit on the pin through the bench's 1 kohm.
-.subckt pa_reference lo drain bias_cascode drive_en vdd_driver vss
-xbuffer lo buffered vdd_input vss lo_buffer
-xpredriver buffered in drive_en vdd_input vss predriver
-xcore in drain bias_cascode vdd_driver vdd_quiet vss pa_core
-xdecoupling vdd_driver vdd_quiet vdd_input bias_cascode vss decoupling
-.ends pa_reference
+* the reference: the same lo buffer, predriver, core and decoupling with no dac
+.include $ROOT/benches/drive_chain.inc
 
 vdrain vdd 0 {vdd}
 vdriver driver_src 0 {vdd_driver}
