@@ -4,9 +4,13 @@ paveclass is a 2.44 GHz cascode Class-E power amplifier for the radio of a wirel
 
 ```
  lo ──┤Cc├──┬─[inv]──[predriver]──┬─[stage 1, raw]───[stage 2 pmos]─┬─ gate ─┐     drain ── resonator ── L-match ── 50 ohm
-            └─Rfb─┘               └─[stage 1, quiet]─[stage 2 nmos]─┘        │ hv ┤ bias_cascode    │
-        lo_buffer       vdd_input                                           └─ lv ┴ mid            choke ── vdd
+            └─Rfb─┘   │ drive_en  └─[stage 1, quiet]─[stage 2 nmos]─┘        │ hv ┤ cascode_gate    │
+        lo_buffer     gate        vdd_input                                 └─ lv ┴ mid            choke ── vdd
                                                                                   pa_core           load_network
+ bias_cascode ── 2k ──┬── cascode_gate (50 pF)
+                      ├─ leg 1 ── R ──┤replica├──┤switch├── vss      legs 1 to 31, thermometer code
+                      ├─ ...                                         ramp_dac
+                      └─ off switch ── vss (gate_off)
         decoupling: vdd_driver ─R─ vdd_quiet ─R─ vdd_input, each with its MOS capacitor, both R bypassed at power-up
 ```
 
@@ -16,8 +20,11 @@ paveclass is a 2.44 GHz cascode Class-E power amplifier for the radio of a wirel
 |---|---|---|---|
 | `lo` | input | 0 to 1.2 V, 2.44 GHz, 50 ohm source | AC-coupled inside; must park low between bursts |
 | `drain` | output | up to 3.6 V peak | Class-E node, to the choke and the resonator |
-| `bias_cascode` | bias | 1.6 to 1.8 V, static | decoupled on chip |
+| `bias_cascode` | bias | 1.6 to 1.8 V, static; source at most 10 ohm with power control | feeds the cascode gate through 2 kohm; no current at full power or idle, up to 1 mA at other levels |
 | `vdd_driver` | supply | 1.08 to 1.32 V | driver rail |
+| `drive_en` | input | driver-rail CMOS | high runs the switch drive; low holds the switch off with the LO running |
+| `gate_off` | input | driver-rail CMOS | high pulls the cascode gate to `vss` (output off) |
+| `leg1` to `leg31` | input | driver-rail CMOS | thermometer code: level L has `leg1` to `leg(31-L)` high; all low is full power |
 | `vss` | ground | | one substrate ground |
 
 The drain rail (0.85 to 0.95 V) reaches the chip only through the choke. The chain from `lo` to the switch gate has four inversions, so a low `lo` holds the switch off. A burst must end with `lo` low: a high park holds the switch on until the input bias recovers and overdrives the drain on release.
