@@ -291,8 +291,10 @@ crossings at a time (``signoff sim benches/crossings.toml ripple_driver
 --corner A,B,C --samples 0 -j 3 --out build/crossings-ripple/ripple_driver_NN``,
 and the same for ``ripple_drain``). The four crossings that equal a lock
 corner (ss_hot, ss_cold, ff_hot and ff_cold) are taken from the corner run
-above. The carrier is the driver-rail bench's. Drain-rail figures marked
-"not run" were not reached in the time of that session.
+above. The carrier is the driver-rail bench's. The drain-rail bench ran at
+the 32 ss and tt crossings with the drain rail at 0.85 V (two of them lock
+corners) and at ff_hot and ff_cold. The other 62 were not reached in the time of that session and are
+marked "not run".
 
 The driver-rail row misses at 16 crossings, all at ss with the driver rail at
 1.08 V: -24.6 to -32.5 dBc with worst-case passives and -11.4 to -15.5 dBc
@@ -301,73 +303,76 @@ crossings with the driver rail at 1.32 V meet the row (-39.2 to -41.4 dBc).
 The predriver's drive gate is the cause (note "Predriver drive gate at the
 slow corners"). Every other crossing meets the row, the closest
 tt_cold_bcs_d095_r108_b180 at -35.1 dBc. The driver-rail floor lies 14 to 23 dB
-under its figure at every crossing. The
-drain-rail row is met at every crossing that was run.
+under its figure at every crossing.
+
+The drain-rail row is met at every crossing that was run but one,
+ss_cold_bcs_d085_r108_b180 at -38.8 dBc, where the carrier is -5.2 dBm with
+the same drive gate. The others lie at -41.9 to -47.2 dBc.
 
 .. csv-table:: Ripple sidebands at the crossings, extracted core
    :header: Crossing, Driver rail (dBc), Floor (dBc), Carrier (dBm), Drain rail (dBc), Floor (dBc)
    :widths: 34, 13, 13, 13, 13, 13
 
    ss_cold_wcs_d085_r108_b160, -25.9, -40.5, 4.2, -46.9, -40.5
-   ss_cold_wcs_d085_r108_b180, -25.2, -39.6, 4.4, not run, not run
-   ss_cold_wcs_d085_r132_b160, -40.4, -55.4, 9.0, not run, not run
-   ss_cold_wcs_d085_r132_b180, -40.6, -55.2, 9.2, not run, not run
+   ss_cold_wcs_d085_r108_b180, -25.2, -39.6, 4.4, -43.7, -39.6
+   ss_cold_wcs_d085_r132_b160, -40.4, -55.4, 9.0, -43.9, -55.4
+   ss_cold_wcs_d085_r132_b180, -40.6, -55.2, 9.2, -43.1, -55.2
    ss_cold_wcs_d095_r108_b160, -25.3, -39.8, 4.7, not run, not run
    ss_cold_wcs_d095_r108_b180, -24.6, -38.8, 5.0, not run, not run
    ss_cold_wcs_d095_r132_b160, -40.2, -55.4, 9.9, not run, not run
    ss_cold_wcs_d095_r132_b180, -40.4, -55.2, 10.2, not run, not run
-   ss_cold_bcs_d085_r108_b160, -11.4, -32.5, -5.7, not run, not run
-   ss_cold_bcs_d085_r108_b180, -11.8, -32.8, -5.2, not run, not run
-   ss_cold_bcs_d085_r132_b160, -39.3, -59.1, 9.0, not run, not run
-   ss_cold_bcs_d085_r132_b180, -39.5, -58.9, 9.3, not run, not run
+   ss_cold_bcs_d085_r108_b160, -11.4, -32.5, -5.7, -46.7, -32.5
+   ss_cold_bcs_d085_r108_b180, -11.8, -32.8, -5.2, -38.8, -32.8
+   ss_cold_bcs_d085_r132_b160, -39.3, -59.1, 9.0, -43.8, -59.1
+   ss_cold_bcs_d085_r132_b180, -39.5, -58.9, 9.3, -43.0, -58.9
    ss_cold_bcs_d095_r108_b160, -11.5, -32.8, -5.5, not run, not run
    ss_cold_bcs_d095_r108_b180, -11.6, -32.6, -5.1, not run, not run
    ss_cold_bcs_d095_r132_b160, -39.2, -59.2, 9.9, not run, not run
    ss_cold_bcs_d095_r132_b180, -39.4, -58.9, 10.3, not run, not run
    ss_hot_wcs_d085_r108_b160, -32.5, -49.8, 5.0, -45.3, -49.8
-   ss_hot_wcs_d085_r108_b180, -32.4, -49.4, 5.5, not run, not run
-   ss_hot_wcs_d085_r132_b160, -41.2, -57.1, 7.6, not run, not run
-   ss_hot_wcs_d085_r132_b180, -41.4, -57.0, 8.1, not run, not run
+   ss_hot_wcs_d085_r108_b180, -32.4, -49.4, 5.5, -43.1, -49.4
+   ss_hot_wcs_d085_r132_b160, -41.2, -57.1, 7.6, -44.4, -57.1
+   ss_hot_wcs_d085_r132_b180, -41.4, -57.0, 8.1, -43.2, -57.0
    ss_hot_wcs_d095_r108_b160, -32.2, -49.2, 5.7, not run, not run
    ss_hot_wcs_d095_r108_b180, -32.0, -48.8, 6.3, not run, not run
    ss_hot_wcs_d095_r132_b160, -41.1, -57.1, 8.4, not run, not run
    ss_hot_wcs_d095_r132_b180, -41.2, -57.0, 9.1, not run, not run
-   ss_hot_bcs_d085_r108_b160, -15.2, -37.5, -2.3, not run, not run
-   ss_hot_bcs_d085_r108_b180, -15.5, -37.7, -1.9, not run, not run
-   ss_hot_bcs_d085_r132_b160, -40.1, -60.7, 7.6, not run, not run
-   ss_hot_bcs_d085_r132_b180, -40.3, -60.7, 8.2, not run, not run
+   ss_hot_bcs_d085_r108_b160, -15.2, -37.5, -2.3, -47.2, -37.5
+   ss_hot_bcs_d085_r108_b180, -15.5, -37.7, -1.9, -41.9, -37.7
+   ss_hot_bcs_d085_r132_b160, -40.1, -60.7, 7.6, -44.4, -60.7
+   ss_hot_bcs_d085_r132_b180, -40.3, -60.7, 8.2, -43.1, -60.7
    ss_hot_bcs_d095_r108_b160, -15.1, -37.5, -2.1, not run, not run
    ss_hot_bcs_d095_r108_b180, -15.3, -37.5, -1.7, not run, not run
    ss_hot_bcs_d095_r132_b160, -40.0, -60.8, 8.4, not run, not run
    ss_hot_bcs_d095_r132_b180, -40.1, -60.6, 9.1, not run, not run
-   tt_cold_wcs_d085_r108_b160, -36.1, -53.3, 8.7, failed, failed
-   tt_cold_wcs_d085_r108_b180, -36.2, -53.0, 8.8, failed, failed
-   tt_cold_wcs_d085_r132_b160, -42.5, -56.7, 9.3, failed, failed
-   tt_cold_wcs_d085_r132_b180, -42.7, -56.7, 9.5, not run, not run
+   tt_cold_wcs_d085_r108_b160, -36.1, -53.3, 8.7, -43.4, -53.3
+   tt_cold_wcs_d085_r108_b180, -36.2, -53.0, 8.8, -42.6, -53.0
+   tt_cold_wcs_d085_r132_b160, -42.5, -56.7, 9.3, -43.5, -56.7
+   tt_cold_wcs_d085_r132_b180, -42.7, -56.7, 9.5, -42.9, -56.7
    tt_cold_wcs_d095_r108_b160, -35.9, -53.5, 9.6, not run, not run
    tt_cold_wcs_d095_r108_b180, -36.0, -53.1, 9.8, not run, not run
    tt_cold_wcs_d095_r132_b160, -42.3, -56.8, 10.3, not run, not run
    tt_cold_wcs_d095_r132_b180, -42.5, -56.6, 10.5, not run, not run
-   tt_cold_bcs_d085_r108_b160, -35.2, -57.2, 8.6, not run, not run
-   tt_cold_bcs_d085_r108_b180, -35.2, -57.0, 8.8, not run, not run
-   tt_cold_bcs_d085_r132_b160, -41.4, -60.1, 9.4, not run, not run
-   tt_cold_bcs_d085_r132_b180, -41.6, -60.2, 9.6, not run, not run
+   tt_cold_bcs_d085_r108_b160, -35.2, -57.2, 8.6, -43.4, -57.2
+   tt_cold_bcs_d085_r108_b180, -35.2, -57.0, 8.8, -42.5, -57.0
+   tt_cold_bcs_d085_r132_b160, -41.4, -60.1, 9.4, -43.4, -60.1
+   tt_cold_bcs_d085_r132_b180, -41.6, -60.2, 9.6, -42.8, -60.2
    tt_cold_bcs_d095_r108_b160, -35.1, -57.3, 9.5, not run, not run
    tt_cold_bcs_d095_r108_b180, -35.1, -57.0, 9.8, not run, not run
    tt_cold_bcs_d095_r132_b160, -41.3, -60.2, 10.4, not run, not run
    tt_cold_bcs_d095_r132_b180, -41.5, -60.0, 10.6, not run, not run
-   tt_hot_wcs_d085_r108_b160, -37.7, -55.6, 7.6, not run, not run
-   tt_hot_wcs_d085_r108_b180, -37.8, -55.4, 8.0, not run, not run
-   tt_hot_wcs_d085_r132_b160, -43.3, -58.5, 8.2, not run, not run
-   tt_hot_wcs_d085_r132_b180, -43.6, -58.6, 8.5, not run, not run
+   tt_hot_wcs_d085_r108_b160, -37.7, -55.6, 7.6, -43.7, -55.6
+   tt_hot_wcs_d085_r108_b180, -37.8, -55.4, 8.0, -42.8, -55.4
+   tt_hot_wcs_d085_r132_b160, -43.3, -58.5, 8.2, -43.8, -58.5
+   tt_hot_wcs_d085_r132_b180, -43.6, -58.6, 8.5, -43.0, -58.6
    tt_hot_wcs_d095_r108_b160, -37.5, -55.7, 8.5, not run, not run
    tt_hot_wcs_d095_r108_b180, -37.6, -55.5, 9.0, not run, not run
    tt_hot_wcs_d095_r132_b160, -43.2, -58.6, 9.1, not run, not run
    tt_hot_wcs_d095_r132_b180, -43.4, -58.5, 9.5, not run, not run
-   tt_hot_bcs_d085_r108_b160, -36.8, -59.4, 7.6, not run, not run
-   tt_hot_bcs_d085_r108_b180, -36.9, -59.3, 7.9, not run, not run
-   tt_hot_bcs_d085_r132_b160, -42.2, -61.8, 8.2, not run, not run
-   tt_hot_bcs_d085_r132_b180, -42.4, -62.0, 8.6, not run, not run
+   tt_hot_bcs_d085_r108_b160, -36.8, -59.4, 7.6, -43.6, -59.4
+   tt_hot_bcs_d085_r108_b180, -36.9, -59.3, 7.9, -42.7, -59.3
+   tt_hot_bcs_d085_r132_b160, -42.2, -61.8, 8.2, -43.8, -61.8
+   tt_hot_bcs_d085_r132_b180, -42.4, -62.0, 8.6, -42.9, -62.0
    tt_hot_bcs_d095_r108_b160, -36.7, -59.5, 8.4, not run, not run
    tt_hot_bcs_d095_r108_b180, -36.8, -59.3, 8.9, not run, not run
    tt_hot_bcs_d095_r132_b160, -42.1, -61.8, 9.1, not run, not run
