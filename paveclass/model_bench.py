@@ -79,9 +79,9 @@ write stack_charge.raw v(drain) i(vdrain) i(vshunt) v(xcore.mid)
 .end
 """
 
-# The stack as two devices: the lv table with the drain tied to the common node, so the
-# cascode carries nothing; the hv table with the switch off; and the common node's charge
-# with the drain tied to it, so the drain's own charge comes from the other source.
+# the stack as its two devices
+# The lv sweep ties the drain to the common node, so the cascode carries nothing. The
+# common node's ramp does the same, so the drain's own charge goes to the other source.
 LV_DC = """
 .include open_mid.spice
 vin in_hi 0 {gate_top}
