@@ -34,4 +34,4 @@ The same change mends the duty above 55% at tt with the 1.08 V rail. Before the 
 
 ## Still open
 
-The kept sizes were checked at the two crossings above before the whole run. The crossing run at 273d9ea (`make crossings CROSSING_BENCHES="main startup loop duty stack"`, extracted core) then gave 3.65 V at ss_cold_wcs_d095_r108_b180, where a37529e had read 3.36 V. There the first LO-low half-period pulls the switch gate down only to 0.75 V, so the switch still stays on for about 0.65 ns, and with the shorter time constant the choke's release now falls on the drain's ringing peak. The next ss crossings with the 1.08 V rail read 3.31 V (ss_cold_wcs_d085_r108_b180) and 3.26 V (ss_cold_wcs_d095_r108_b160). The row `drain_peak_ss_cold_wcs_d095_r108_b180` holds that crossing and stays open with 3.65 V as its best figure. A resistive self-bias cannot make the first LO-low half-period after a park as deep as a running one, and at ss with a 1.08 V rail at -40 C the chain needs nearly all of it.
+The kept sizes were checked at the two crossings above before the whole run. The crossing run at 273d9ea (`make crossings CROSSING_BENCHES="main startup loop duty stack"`, extracted core) then gave 3.65 V at ss_cold_wcs_d095_r108_b180, where a37529e had read 3.36 V. There the first LO-low half-period pulls the switch gate down only to 0.75 V, so the switch stays on from 25.2 to about 25.9 ns and its release gives the peak. At a37529e the gate stayed high longer but came down in two partial steps, at 26.0 and 26.4 ns, and the drain peaked lower. The next ss crossings with the 1.08 V rail read 3.31 V (ss_cold_wcs_d085_r108_b180) and 3.26 V (ss_cold_wcs_d095_r108_b160). The row `drain_peak_ss_cold_wcs_d095_r108_b180` holds that crossing and stays open with 3.65 V as its best figure. A resistive self-bias cannot make the first LO-low half-period after a park as deep as a running one, and at ss with a 1.08 V rail at -40 C the chain needs nearly all of it.
