@@ -353,158 +353,963 @@ tt moves by 1.9 dB but stays 5.6 dB inside its limit.
 Crossings of the ranges
 -----------------------
 
-``make crossings`` runs every bench once at the crossings that the
-specification's ranges allow, outside CI, on the extracted core and without
-mismatch samples. The corners are defined in ``benches/crossings.toml``.
+The drain rail, the driver rail and the bias pin are independent inputs, so
+``make crossings`` runs the benches at every end of each, crossed with ss, tt
+and ff, both temperature ends and both passive corners: 96 crossings, written
+into ``benches/crossings.toml`` by ``benches/crossings.py``. A name gives the
+process, the temperature, the passives, then the drain rail, the driver rail
+and the bias pin in 10 mV (``ss_cold_bcs_d085_r108_b160`` is ss devices at
+-40 C with best-case passives, 0.85 V, 1.08 V and 1.60 V). The crossings of
+earlier tables are ``ss_cold_bcs_d085_r108_b160`` (ss_cold_bcs),
+``ss_hot_bcs_d085_r108_b160`` (ss_hot_bcs), ``ss_cold_wcs_d095_r132_b180``
+(ss_cold_high), ``ff_hot_wcs_d095_r132_b180`` (ff_hot_wcs),
+``ff_cold_wcs_d095_r132_b180`` (ff_cold_wcs) and ``ff_hot_bcs_d085_r108_b160``
+(ff_hot_low). Every run is on the extracted core without mismatch samples.
 
-.. list-table::
+The passive corner moves the kit's own devices and nothing else: the MIM
+capacitors (coupling, shunt and decoupling) and the rhigh, rppd and rsil
+resistors (buffer bias and rail filters). The choke, the resonator and the
+L-match are lumped elements with fixed values in ``cells/load_network.sp``,
+and they do not move with it. The ``stack`` bench shows the shunt capacitor
+moving, 663.1 fF with worst-case and 543.1 fF with best-case passives at
+ss_cold_wcs_d085_r108_b160 and ss_cold_bcs_d085_r108_b160, while the stack's
+own capacitance stays at 380.0 fF (``signoff sim benches/crossings.toml stack``
+at a37529e).
+
+The ripple benches were being changed to differential figures at the same
+time, and their crossing figures are recorded with that change. This run
+covers ``main``, ``startup``, ``loop``, ``duty`` and ``stack``.
+
+Before the repairs
+~~~~~~~~~~~~~~~~~~
+
+The first run took ``main`` and ``startup`` at a37529e (``signoff sim
+benches/crossings.toml main startup --samples 0 -j 2``). Nineteen crossings
+missed a row, every one of them with the 1.08 V driver rail. The drive gate's
+header had cut the duty at ss (note "Drive-gate header and the duty at ss"),
+so output power fell to 1.30 to 2.60 dBm at the eight ss crossings with
+best-case passives, the ss_hot corner itself gave 5.81 dBm, and start-up never
+settled at the sixteen ss crossings. The LO restart drove the drain to 3.68 to
+4.12 V at three tt crossings at -40 C with worst-case passives and to 3.89 V at
+ss_cold_bcs_d095_r108_b180 (note "First switch pulse after an LO park"). A
+figure that misses its row is set in bold, and a start-up run that never
+settles shows the duty of its last cycle.
+
+.. the two tables below are written by benches/crossing_table.py from the run
+
+.. list-table:: Worst figure of each row over the 96 crossings, a37529e
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Where
+     - Misses
+   * - pout (dBm)
+     - 1.30
+     - ss_cold_bcs_d085_r108_b160
+     - 9
+   * - Efficiency (%)
+     - 19.9
+     - ss_cold_bcs_d095_r108_b160
+     - 8
+   * - Drain peak (V)
+     - 4.12
+     - tt_cold_wcs_d095_r108_b180
+     - 4
+   * - Restart peak (V)
+     - 4.12
+     - tt_cold_wcs_d095_r108_b180
+     - 4
+   * - Mid peak (V)
+     - 1.17
+     - ff_cold_wcs_d085_r132_b180
+     - 0
+   * - Settle (ns)
+     - 8.2
+     - tt_hot_bcs_d085_r108_b180 (16 others give no figure)
+     - 16
+   * - Start-up drain peak (V)
+     - 2.45
+     - ff_cold_bcs_d095_r132_b160
+     - 0
+   * - Start-up mid peak (V)
+     - 1.17
+     - ff_cold_wcs_d085_r132_b180
+     - 0
+
+.. list-table:: Every crossing, a37529e
    :header-rows: 1
 
    * - Crossing
-     - Process, temperature
-     - Drain rail, driver rail, bias
-     - Passives
-   * - ss_cold_high
-     - ss, -40 C
-     - 0.95 V, 1.32 V, 1.80 V
-     - worst case
-   * - ff_hot_low
-     - ff, 85 C
-     - 0.85 V, 1.08 V, 1.60 V
-     - best case
-   * - ss_hot_bcs
-     - ss, 85 C
-     - 0.85 V, 1.08 V, 1.60 V
-     - best case
-   * - ss_cold_bcs
-     - ss, -40 C
-     - 0.85 V, 1.08 V, 1.60 V
-     - best case
-   * - ff_hot_wcs
-     - ff, 85 C
-     - 0.95 V, 1.32 V, 1.80 V
-     - worst case
-   * - ff_cold_wcs
-     - ff, -40 C
-     - 0.95 V, 1.32 V, 1.80 V
-     - worst case
-
-.. list-table:: Crossings, extracted core, ``make crossings``
-   :header-rows: 1
-
-   * - Row
-     - ss_cold_high
-     - ff_hot_low
-     - ss_hot_bcs
-     - ss_cold_bcs
-     - ff_hot_wcs
-     - ff_cold_wcs
-   * - ``pout`` (dBm)
-     - 10.40
-     - 8.34
-     - 6.54
-     - 7.85
-     - 9.84
-     - 10.78
-   * - ``drain_efficiency`` (%)
-     - 45.8
-     - 36.7
-     - 32.5
-     - 39.8
-     - 39.2
-     - 46.1
-   * - ``drain_peak`` (V)
-     - 3.32
-     - 2.09
-     - 2.33
-     - 3.37
-     - 2.54
-     - 2.91
-   * - ``mid_peak`` (V)
-     - 1.14
-     - 0.96
-     - 1.00
+     - pout (dBm)
+     - Efficiency (%)
+     - Drain peak (V)
+     - Restart peak (V)
+     - Mid peak (V)
+     - Settle (ns)
+     - Start-up drain peak (V)
+     - Start-up mid peak (V)
+   * - ss_cold_wcs_d085_r108_b160
+     - 6.22
+     - 36.6
+     - 2.87
+     - 2.76
      - 1.03
-     - 1.14
-     - 1.17
-   * - ``driver_ripple`` (dBc), 32 ns window
-     - -40.1
-     - -38.5
-     - -34.7
-     - -32.8
-     - -45.4
-     - -44.6
-   * - ``drain_ripple`` (dBc), 32 ns window
-     - -45.1
-     - -43.8
-     - -46.4
-     - -47.2
-     - -44.5
-     - -44.5
-   * - ``supply_power`` (mW)
-     - 33.7
-     - 25.9
-     - 19.9
-     - 21.4
-     - 36.0
-     - 36.7
-   * - ``buffer_startup`` (ns), bypass run
-     - 4.9
-     - 4.1
-     - 12.4
-     - 11.9
-     - 2.4
-     - 2.8
-   * - ``buffer_loop`` (deg)
-     - 89.3
-     - 96.8
-     - 98.3
-     - 96.9
-     - 100.4
-     - 96.1
-   * - ``startup_drain_peak`` (V), bypass run
-     - 2.27
-     - 1.90
-     - 1.70
-     - 1.93
-     - 2.14
-     - 2.32
-   * - ``startup_mid_peak`` (V), bypass run
-     - 1.12
-     - 0.97
-     - 0.97
+     - **none (38.7%)**
+     - 1.79
+     - 0.98
+   * - ss_cold_wcs_d085_r108_b180
+     - 6.54
+     - 38.4
+     - 3.19
+     - 3.19
+     - 1.04
+     - **none (38.0%)**
+     - 1.76
+     - 1.01
+   * - ss_cold_wcs_d085_r132_b160
+     - 8.98
+     - 44.4
+     - 2.68
+     - 2.68
+     - 1.05
+     - 6.1
+     - 1.97
      - 0.99
-     - 1.15
+   * - ss_cold_wcs_d085_r132_b180
+     - 9.24
+     - 45.1
+     - 2.90
+     - 2.90
+     - 1.06
+     - 6.1
+     - 1.97
+     - 1.05
+   * - ss_cold_wcs_d095_r108_b160
+     - 6.91
+     - 35.8
+     - 3.14
+     - 2.88
+     - 1.13
+     - **none (38.9%)**
+     - 2.02
+     - 1.06
+   * - ss_cold_wcs_d095_r108_b180
+     - 7.34
+     - 38.0
+     - 3.36
+     - 3.36
+     - 1.13
+     - **none (38.2%)**
+     - 2.01
+     - 1.09
+   * - ss_cold_wcs_d095_r132_b160
+     - 9.88
+     - 44.6
+     - 2.90
+     - 2.90
+     - 1.14
+     - 6.1
+     - 2.22
+     - 1.06
+   * - ss_cold_wcs_d095_r132_b180
+     - 10.24
+     - 46.2
+     - 3.17
+     - 3.17
+     - 1.14
+     - 6.1
+     - 2.24
+     - 1.12
+   * - ss_cold_bcs_d085_r108_b160
+     - **1.30**
+     - **21.7**
+     - 3.26
+     - 3.26
+     - 1.03
+     - **none (26.9%)**
+     - 1.72
+     - 0.98
+   * - ss_cold_bcs_d085_r108_b180
+     - **1.55**
+     - **22.8**
+     - 3.51
+     - 3.51
+     - 1.03
+     - **none (26.2%)**
+     - 1.67
+     - 1.00
+   * - ss_cold_bcs_d085_r132_b160
+     - 9.00
+     - 43.9
+     - 2.28
+     - 2.28
+     - 1.05
+     - 5.7
+     - 2.06
+     - 0.97
+   * - ss_cold_bcs_d085_r132_b180
+     - 9.29
+     - 45.3
+     - 2.38
+     - 2.38
+     - 1.06
+     - 5.7
+     - 2.06
+     - 1.00
+   * - ss_cold_bcs_d095_r108_b160
+     - **1.54**
+     - **19.9**
+     - 3.50
+     - 3.50
+     - 1.13
+     - **none (27.1%)**
+     - 1.94
+     - 1.06
+   * - ss_cold_bcs_d095_r108_b180
+     - **1.89**
+     - **21.1**
+     - **3.89**
+     - **3.89**
+     - 1.13
+     - **none (26.6%)**
+     - 1.90
+     - 1.09
+   * - ss_cold_bcs_d095_r132_b160
+     - 9.89
+     - 43.8
+     - 2.52
+     - 2.52
+     - 1.14
+     - 5.7
+     - 2.32
+     - 1.04
+   * - ss_cold_bcs_d095_r132_b180
+     - 10.27
+     - 46.0
+     - 2.65
+     - 2.65
+     - 1.14
+     - 5.7
+     - 2.35
+     - 1.11
+   * - ss_hot_wcs_d085_r108_b160
+     - **5.81**
+     - 32.4
+     - 2.71
+     - 2.68
+     - 1.00
+     - **none (41.0%)**
+     - 1.64
+     - 0.96
+   * - ss_hot_wcs_d085_r108_b180
+     - 6.30
+     - 34.5
+     - 3.03
+     - 2.96
+     - 1.03
+     - **none (40.5%)**
+     - 1.64
+     - 0.99
+   * - ss_hot_wcs_d085_r132_b160
+     - 7.60
+     - 35.6
+     - 2.08
+     - 2.08
+     - 1.01
+     - 6.6
+     - 1.75
+     - 0.99
+   * - ss_hot_wcs_d085_r132_b180
+     - 8.16
+     - 37.4
+     - 2.29
+     - 2.29
+     - 1.05
+     - 6.6
+     - 1.79
+     - 1.05
+   * - ss_hot_wcs_d095_r108_b160
+     - 6.53
+     - 31.9
+     - 2.91
+     - 2.88
+     - 1.10
+     - **none (41.1%)**
+     - 1.85
+     - 1.04
+   * - ss_hot_wcs_d095_r108_b180
+     - 7.16
+     - 34.6
+     - 3.32
+     - 3.25
+     - 1.08
+     - **none (40.7%)**
+     - 1.87
+     - 1.05
+   * - ss_hot_wcs_d095_r132_b160
+     - 8.42
+     - 35.5
+     - 2.27
+     - 2.27
+     - 1.11
+     - 6.6
+     - 1.96
+     - 1.04
+   * - ss_hot_wcs_d095_r132_b180
+     - 9.12
+     - 38.3
+     - 2.51
+     - 2.51
+     - 1.10
+     - 6.6
+     - 2.03
+     - 1.08
+   * - ss_hot_bcs_d085_r108_b160
+     - **1.74**
+     - **21.8**
+     - 2.07
+     - 2.07
+     - 1.00
+     - **none (25.7%)**
+     - 1.26
+     - 0.96
+   * - ss_hot_bcs_d085_r108_b180
+     - **2.20**
+     - **23.6**
+     - 2.30
+     - 2.30
+     - 1.02
+     - **none (24.9%)**
      - 1.17
-   * - ``stack_cout`` (fF)
-     - 377.8
-     - 375.2
-     - 379.6
-     - 380.0
-     - 373.1
-     - 374.7
-   * - ``duty``, no mismatch (%)
-     - 51.5
-     - 53.8
-     - 49.4
-     - 50.1
-     - 51.1
-     - 50.6
-
-The first run missed the start-up row at ss with best-case passives, 53.1 ns
-(ss_hot_bcs) and 53.5 ns (ss_cold_bcs) against 50 ns, because the filtered
-input rail held the drive off (note "Start-up with best-case passives at
-ss"). The decoupling cell now bypasses both filter sections while the driver
-rail comes up, and the rows marked as the bypass run are from ``signoff sim
-benches/crossings.toml startup`` with it, on the extracted core. The other
-benches start from the operating point, where the bypass is off, and were not
-run again. The ripple rows marked with the 32 ns window are from
-``signoff sim benches/crossings.toml ripple_driver ripple_drain`` after the
-ripple benches' window moved (note "Output drift inside the ripple window").
-With the earlier window the driver-rail sideband at ss_cold_bcs read
--33.8 dBc. It now reads -32.8 dBc against -33 dBc, so the row misses at that
-crossing by 0.2 dB (note "Driver-rail sideband with best-case passives at
-ss"), and it stands in the open list as ``crossing_driver_ripple``. The
-supply power exceeds 35 mW at ff_hot_wcs and ff_cold_wcs (36.0 and 36.7 mW),
-where the specification bounds it at typical only. The drain efficiency stays at
-or above 32.5% and the output power at or above 6.54 dBm at every crossing.
+     - 0.96
+   * - ss_hot_bcs_d085_r132_b160
+     - 7.58
+     - 35.0
+     - 1.94
+     - 1.94
+     - 1.01
+     - 6.2
+     - 1.82
+     - 0.98
+   * - ss_hot_bcs_d085_r132_b180
+     - 8.17
+     - 37.4
+     - 2.06
+     - 2.06
+     - 1.05
+     - 6.2
+     - 1.85
+     - 1.04
+   * - ss_hot_bcs_d095_r108_b160
+     - **2.08**
+     - **20.3**
+     - 2.21
+     - 2.21
+     - 1.10
+     - **none (26.0%)**
+     - 1.42
+     - 1.04
+   * - ss_hot_bcs_d095_r108_b180
+     - **2.60**
+     - **22.0**
+     - 2.51
+     - 2.51
+     - 1.08
+     - **none (25.3%)**
+     - 1.35
+     - 1.05
+   * - ss_hot_bcs_d095_r132_b160
+     - 8.38
+     - 34.7
+     - 2.16
+     - 2.16
+     - 1.11
+     - 6.2
+     - 2.03
+     - 1.02
+   * - ss_hot_bcs_d095_r132_b180
+     - 9.12
+     - 38.1
+     - 2.30
+     - 2.30
+     - 1.10
+     - 6.2
+     - 2.11
+     - 1.07
+   * - tt_cold_wcs_d085_r108_b160
+     - 8.74
+     - 43.6
+     - 3.52
+     - 3.52
+     - 1.02
+     - 8.2
+     - 1.92
+     - 0.98
+   * - tt_cold_wcs_d085_r108_b180
+     - 8.86
+     - 43.6
+     - **3.68**
+     - **3.68**
+     - 1.10
+     - 8.2
+     - 1.89
+     - 1.08
+   * - tt_cold_wcs_d085_r132_b160
+     - 9.35
+     - 45.6
+     - 2.54
+     - 2.54
+     - 1.03
+     - 4.9
+     - 2.02
+     - 1.01
+   * - tt_cold_wcs_d085_r132_b180
+     - 9.49
+     - 45.1
+     - 2.67
+     - 2.67
+     - 1.11
+     - 4.9
+     - 1.99
+     - 1.11
+   * - tt_cold_wcs_d095_r108_b160
+     - 9.68
+     - 44.0
+     - **3.88**
+     - **3.88**
+     - 1.12
+     - 8.2
+     - 2.18
+     - 1.06
+   * - tt_cold_wcs_d095_r108_b180
+     - 9.88
+     - 44.8
+     - **4.12**
+     - **4.12**
+     - 1.10
+     - 8.2
+     - 2.16
+     - 1.08
+   * - tt_cold_wcs_d095_r132_b160
+     - 10.31
+     - 46.4
+     - 2.79
+     - 2.79
+     - 1.13
+     - 4.9
+     - 2.29
+     - 1.08
+   * - tt_cold_wcs_d095_r132_b180
+     - 10.52
+     - 46.7
+     - 2.94
+     - 2.94
+     - 1.12
+     - 4.9
+     - 2.28
+     - 1.11
+   * - tt_cold_bcs_d085_r108_b160
+     - 8.70
+     - 43.1
+     - 2.44
+     - 2.44
+     - 1.02
+     - 8.2
+     - 2.01
+     - 0.99
+   * - tt_cold_bcs_d085_r108_b180
+     - 8.85
+     - 43.8
+     - 2.55
+     - 2.55
+     - 1.09
+     - 8.2
+     - 1.96
+     - 1.01
+   * - tt_cold_bcs_d085_r132_b160
+     - 9.41
+     - 45.5
+     - 2.33
+     - 2.33
+     - 1.03
+     - 4.1
+     - 2.12
+     - 0.99
+   * - tt_cold_bcs_d085_r132_b180
+     - 9.56
+     - 45.6
+     - 2.39
+     - 2.39
+     - 1.11
+     - 4.1
+     - 2.08
+     - 1.06
+   * - tt_cold_bcs_d095_r108_b160
+     - 9.61
+     - 43.2
+     - 2.68
+     - 2.68
+     - 1.12
+     - 8.2
+     - 2.27
+     - 1.07
+   * - tt_cold_bcs_d095_r108_b180
+     - 9.85
+     - 44.7
+     - 2.82
+     - 2.82
+     - 1.10
+     - 8.2
+     - 2.25
+     - 1.09
+   * - tt_cold_bcs_d095_r132_b160
+     - 10.36
+     - 45.9
+     - 2.59
+     - 2.59
+     - 1.13
+     - 4.1
+     - 2.40
+     - 1.06
+   * - tt_cold_bcs_d095_r132_b180
+     - 10.58
+     - 46.8
+     - 2.66
+     - 2.66
+     - 1.12
+     - 4.1
+     - 2.39
+     - 1.10
+   * - tt_hot_wcs_d085_r108_b160
+     - 7.65
+     - 36.0
+     - 2.46
+     - 2.46
+     - 0.97
+     - 7.8
+     - 1.75
+     - 0.94
+   * - tt_hot_wcs_d085_r108_b180
+     - 7.99
+     - 36.7
+     - 2.70
+     - 2.70
+     - 1.09
+     - 8.2
+     - 1.75
+     - 1.09
+   * - tt_hot_wcs_d085_r132_b160
+     - 8.15
+     - 37.3
+     - 2.12
+     - 2.12
+     - 0.99
+     - 4.5
+     - 1.82
+     - 0.97
+   * - tt_hot_wcs_d085_r132_b180
+     - 8.50
+     - 37.8
+     - 2.25
+     - 2.25
+     - 1.10
+     - 4.5
+     - 1.83
+     - 1.10
+   * - tt_hot_wcs_d095_r108_b160
+     - 8.53
+     - 36.3
+     - 2.65
+     - 2.65
+     - 1.08
+     - 7.8
+     - 1.97
+     - 1.05
+   * - tt_hot_wcs_d095_r108_b180
+     - 8.99
+     - 37.9
+     - 2.95
+     - 2.95
+     - 1.09
+     - 7.8
+     - 2.00
+     - 1.09
+   * - tt_hot_wcs_d095_r132_b160
+     - 9.05
+     - 37.8
+     - 2.32
+     - 2.32
+     - 1.10
+     - 4.5
+     - 2.05
+     - 1.06
+   * - tt_hot_wcs_d095_r132_b180
+     - 9.51
+     - 39.3
+     - 2.49
+     - 2.49
+     - 1.10
+     - 4.5
+     - 2.09
+     - 1.10
+   * - tt_hot_bcs_d085_r108_b160
+     - 7.59
+     - 35.6
+     - 2.01
+     - 2.01
+     - 0.97
+     - 8.2
+     - 1.80
+     - 0.95
+   * - tt_hot_bcs_d085_r108_b180
+     - 7.96
+     - 36.9
+     - 2.11
+     - 2.11
+     - 1.08
+     - 8.2
+     - 1.80
+     - 1.07
+   * - tt_hot_bcs_d085_r132_b160
+     - 8.17
+     - 37.1
+     - 2.02
+     - 2.02
+     - 0.99
+     - 4.1
+     - 1.90
+     - 0.96
+   * - tt_hot_bcs_d085_r132_b180
+     - 8.56
+     - 38.1
+     - 2.10
+     - 2.10
+     - 1.10
+     - 4.1
+     - 1.90
+     - 1.10
+   * - tt_hot_bcs_d095_r108_b160
+     - 8.45
+     - 35.6
+     - 2.21
+     - 2.21
+     - 1.08
+     - 7.8
+     - 2.04
+     - 1.05
+   * - tt_hot_bcs_d095_r108_b180
+     - 8.94
+     - 37.8
+     - 2.35
+     - 2.35
+     - 1.08
+     - 8.2
+     - 2.06
+     - 1.07
+   * - tt_hot_bcs_d095_r132_b160
+     - 9.06
+     - 37.3
+     - 2.24
+     - 2.24
+     - 1.10
+     - 4.1
+     - 2.14
+     - 1.03
+   * - tt_hot_bcs_d095_r132_b180
+     - 9.56
+     - 39.3
+     - 2.35
+     - 2.35
+     - 1.10
+     - 4.1
+     - 2.17
+     - 1.10
+   * - ff_cold_wcs_d085_r108_b160
+     - 9.23
+     - 44.8
+     - 2.81
+     - 2.81
+     - 1.00
+     - 5.3
+     - 1.98
+     - 0.98
+   * - ff_cold_wcs_d085_r108_b180
+     - 9.27
+     - 43.7
+     - 2.95
+     - 2.95
+     - 1.15
+     - 5.3
+     - 1.93
+     - 1.15
+   * - ff_cold_wcs_d085_r132_b160
+     - 9.59
+     - 46.0
+     - 2.48
+     - 2.48
+     - 1.01
+     - 3.6
+     - 2.05
+     - 1.00
+   * - ff_cold_wcs_d085_r132_b180
+     - 9.64
+     - 44.6
+     - 2.57
+     - 2.57
+     - 1.17
+     - 3.6
+     - 2.00
+     - 1.17
+   * - ff_cold_wcs_d095_r108_b160
+     - 10.22
+     - 45.8
+     - 3.08
+     - 3.08
+     - 1.11
+     - 5.3
+     - 2.25
+     - 1.07
+   * - ff_cold_wcs_d095_r108_b180
+     - 10.32
+     - 45.5
+     - 3.24
+     - 3.24
+     - 1.15
+     - 5.3
+     - 2.22
+     - 1.15
+   * - ff_cold_wcs_d095_r132_b160
+     - 10.59
+     - 47.2
+     - 2.74
+     - 2.74
+     - 1.12
+     - 3.6
+     - 2.33
+     - 1.07
+   * - ff_cold_wcs_d095_r132_b180
+     - 10.69
+     - 46.6
+     - 2.84
+     - 2.84
+     - 1.17
+     - 3.6
+     - 2.30
+     - 1.17
+   * - ff_cold_bcs_d085_r108_b160
+     - 9.28
+     - 44.9
+     - 2.37
+     - 2.37
+     - 1.00
+     - 4.9
+     - 2.07
+     - 0.97
+   * - ff_cold_bcs_d085_r108_b180
+     - 9.33
+     - 44.3
+     - 2.43
+     - 2.43
+     - 1.15
+     - 4.9
+     - 2.01
+     - 1.11
+   * - ff_cold_bcs_d085_r132_b160
+     - 9.66
+     - 46.2
+     - 2.35
+     - 2.35
+     - 1.01
+     - 2.8
+     - 2.15
+     - 0.99
+   * - ff_cold_bcs_d085_r132_b180
+     - 9.72
+     - 45.3
+     - 2.38
+     - 2.38
+     - 1.17
+     - 2.8
+     - 2.09
+     - 1.13
+   * - ff_cold_bcs_d095_r108_b160
+     - 10.26
+     - 45.5
+     - 2.64
+     - 2.64
+     - 1.11
+     - 4.9
+     - 2.36
+     - 1.06
+   * - ff_cold_bcs_d095_r108_b180
+     - 10.37
+     - 45.8
+     - 2.70
+     - 2.70
+     - 1.15
+     - 4.9
+     - 2.32
+     - 1.10
+   * - ff_cold_bcs_d095_r132_b160
+     - 10.65
+     - 47.1
+     - 2.63
+     - 2.63
+     - 1.12
+     - 2.8
+     - 2.45
+     - 1.07
+   * - ff_cold_bcs_d095_r132_b180
+     - 10.77
+     - 47.0
+     - 2.67
+     - 2.67
+     - 1.17
+     - 2.8
+     - 2.41
+     - 1.11
+   * - ff_hot_wcs_d085_r108_b160
+     - 8.19
+     - 37.4
+     - 2.21
+     - 2.21
+     - 0.96
+     - 4.9
+     - 1.81
+     - 0.97
+   * - ff_hot_wcs_d085_r108_b180
+     - 8.40
+     - 37.0
+     - 2.33
+     - 2.33
+     - 1.13
+     - 4.9
+     - 1.79
+     - 1.14
+   * - ff_hot_wcs_d085_r132_b160
+     - 8.50
+     - 38.3
+     - 2.15
+     - 2.15
+     - 0.98
+     - 3.3
+     - 1.86
+     - 0.98
+   * - ff_hot_wcs_d085_r132_b180
+     - 8.72
+     - 37.8
+     - 2.24
+     - 2.24
+     - 1.15
+     - 3.3
+     - 1.85
+     - 1.15
+   * - ff_hot_wcs_d095_r108_b160
+     - 9.14
+     - 38.2
+     - 2.43
+     - 2.43
+     - 1.07
+     - 4.9
+     - 2.05
+     - 1.03
+   * - ff_hot_wcs_d095_r108_b180
+     - 9.44
+     - 38.8
+     - 2.57
+     - 2.57
+     - 1.13
+     - 4.9
+     - 2.05
+     - 1.14
+   * - ff_hot_wcs_d095_r132_b160
+     - 9.46
+     - 39.3
+     - 2.37
+     - 2.37
+     - 1.08
+     - 3.3
+     - 2.11
+     - 1.06
+   * - ff_hot_wcs_d095_r132_b180
+     - 9.77
+     - 39.7
+     - 2.48
+     - 2.48
+     - 1.15
+     - 3.3
+     - 2.12
+     - 1.16
+   * - ff_hot_bcs_d085_r108_b160
+     - 8.21
+     - 37.3
+     - 2.05
+     - 2.05
+     - 0.97
+     - 4.9
+     - 1.88
+     - 0.97
+   * - ff_hot_bcs_d085_r108_b180
+     - 8.44
+     - 37.5
+     - 2.11
+     - 2.11
+     - 1.14
+     - 4.9
+     - 1.85
+     - 1.14
+   * - ff_hot_bcs_d085_r132_b160
+     - 8.55
+     - 38.3
+     - 2.08
+     - 2.08
+     - 0.99
+     - 2.8
+     - 1.94
+     - 0.99
+   * - ff_hot_bcs_d085_r132_b180
+     - 8.78
+     - 38.3
+     - 2.13
+     - 2.13
+     - 1.16
+     - 2.8
+     - 1.92
+     - 1.16
+   * - ff_hot_bcs_d095_r108_b160
+     - 9.15
+     - 37.8
+     - 2.29
+     - 2.29
+     - 1.07
+     - 4.9
+     - 2.14
+     - 1.04
+   * - ff_hot_bcs_d095_r108_b180
+     - 9.47
+     - 38.9
+     - 2.36
+     - 2.36
+     - 1.14
+     - 4.9
+     - 2.13
+     - 1.14
+   * - ff_hot_bcs_d095_r132_b160
+     - 9.50
+     - 39.1
+     - 2.32
+     - 2.32
+     - 1.08
+     - 2.8
+     - 2.21
+     - 1.05
+   * - ff_hot_bcs_d095_r132_b180
+     - 9.82
+     - 39.9
+     - 2.39
+     - 2.39
+     - 1.16
+     - 2.8
+     - 2.21
+     - 1.16
