@@ -2,6 +2,8 @@
 * part comes from the row's at, and bias_source from the deck that includes this
 .param level = 31
 .param drive = 1
+* time at which drive_en falls; the level parts never reach it
+.param gate_at = 1
 .csparam part = {part}
 
 .include $ROOT/cells/pa.sp
@@ -19,7 +21,7 @@ rlo lo_src lo 50
 vlo lo_src 0 pulse(0 1.2 1n 31.25p 31.25p 173.67p 409.836p)
 
 * control inputs as standard-cell outputs through 2 kohm, held for the whole run
-vdrive_en drive_en_src 0 {vdd_driver*drive}
+vdrive_en drive_en_src 0 pwl(0 {vdd_driver*drive} {gate_at} {vdd_driver*drive} {gate_at+100p} 0)
 rdrive_en drive_en_src drive_en 2k
 rgate_off gate_off 0 2k
 vleg1 leg1_src 0 {vdd_driver*(level < 31)}
@@ -128,17 +130,19 @@ if part < 7
   end
 end
 
-* idle: drive gated from the start, every leg off, gate at the pin, LO running from 1 ns
+* idle: full power with the LO running from 1 ns, drive_en falls at 5 ns with a standard
+* cell's edge, and the currents and the output are read from 21 ns, after the choke's current
+* has rung down through the load
 if part = 7
-  alterparam drive = 0
+  alterparam gate_at = 5n
   reset
-  tran 0.5p 11n
-  meas tran drain_avg avg i(vdrain) from=6n to=11n
-  meas tran pin_avg avg i(vbias) from=6n to=11n
+  tran 0.5p 26n
+  meas tran drain_avg avg i(vdrain) from=21n to=26n
+  meas tran pin_avg avg i(vbias) from=21n to=26n
 * magnitudes, because at ss_cold both are femtoamperes of either sign
   let idle_drain_ua = 1e6*abs(drain_avg)
   let idle_pin_ua = 1e6*abs(pin_avg)
   print idle_drain_ua idle_pin_ua
-  write levels_idle.raw v(out) v(drain) v(xpa.cascode_gate)
+  write levels_idle.raw v(out) v(drain) v(xpa.cascode_gate) i(vdrain)
 end
 .endc

@@ -90,19 +90,22 @@ xdac bias_cascode cascode_gate gate_off
 
 .control
 set num_threads=1
-save v(cascode_gate) i(vbias)
+save v(cascode_gate) i(vbias) i(vdriver)
 run
 
 * settled values at the end of each slot, 10 ns before the next code
 let settled = vector(65)
 let pin = vector(65)
+let driver = vector(65)
 let n = 0
 while n < 65
   let at_end = (n + 1)*slot - 10n
   meas tran value find v(cascode_gate) at=$&at_end
   meas tran pin_now find i(vbias) at=$&at_end
+  meas tran driver_now find i(vdriver) at=$&at_end
   let settled[n] = value
   let pin[n] = -pin_now
+  let driver[n] = -driver_now
   let n = n + 1
 end
 
@@ -159,6 +162,11 @@ let gate_off_v = settled[32]
 let pin_off_ma = 1e3*pin[32]
 let pin_full_ua = 1e6*pin[0]
 let pin_ma_max = 1e3*vecmax(pin[1,31])
+* driver-rail current that a level adds over full power; the dac has no driver-rail connection,
+* and the rail's own current here is the leakage of the decoupling's filter and the held-off core
+let driver_full_ma = 1e3*driver[0]
+let driver_ma_max = 1e3*vecmax(abs(driver[1,31] - driver[0]))
 print tau_off_ns tau_release_ns tau_max_ns gate_off_v pin_off_ma pin_full_ua pin_ma_max
+print driver_full_ma driver_ma_max
 .endc
 .end

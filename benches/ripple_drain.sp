@@ -1,5 +1,5 @@
 ripple_drain: 10 mV peak, 48.8 MHz on the drain rail, then the same record without it
-.include $ROOT/benches/amplifier.inc
+.include $ROOT/benches/amplifier_reference.inc
 
 .param ripple=10m
 vdrain vdd 0 dc {vdd} sin({vdd} {ripple} 48.8meg)

@@ -1,5 +1,5 @@
 ripple_driver: 20 mV peak, 48.8 MHz on the driver rail, then the same record without it
-.include $ROOT/benches/amplifier.inc
+.include $ROOT/benches/amplifier_reference.inc
 
 .param ripple=20m
 vdrain vdd 0 {vdd}

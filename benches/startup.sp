@@ -1,5 +1,5 @@
 startup: driver rail from 0 V in 10 ns, LO running, drain rail up
-.include $ROOT/benches/amplifier.inc
+.include $ROOT/benches/amplifier_reference.inc
 
 vdrain vdd 0 {vdd}
 vdriver driver_src 0 pwl(0 0 1n 0 11n {vdd_driver})

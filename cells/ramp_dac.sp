@@ -12,8 +12,8 @@ xoff cascode_gate gate_off vss vss sg13_hv_nmos w=40u l=0.45u ng=4 $ holds the g
 * legs, thermometer from leg1
 * Leg k is on at every level up to 31 - k. Lengths were set for about 1 dB a level at tt, and
 * each replica for about 3 uA/um at the level where its leg turns on.
-xleg1 cascode_gate leg1 vss ramp_leg rw=1u rl=31.31u dw=30.5u ng=4 $ 8.2 kohm, level 30
-xleg2 cascode_gate leg2 vss ramp_leg rw=1u rl=19.31u dw=37u ng=4 $ 5.1 kohm
+xleg1 cascode_gate leg1 vss ramp_leg_tc rw=1u rl=9.5u sl=221u dw=30.5u ng=4 $ 2.5 kohm rppd and 1.5 kohm rsil, level 30: rsil's +3100 ppm/K lowers this level at -40 C, where the output saturates near the pin (0.13 dB from level 30 to 31 at ff_cold with 8.2 kohm of rppd), and raises it at 85 C, where the last steps are largest (2.10 dB at ss_hot)
+xleg2 cascode_gate leg2 vss ramp_leg rw=1u rl=38.6u dw=37u ng=4 $ 10 kohm, weaker than the 5.1 kohm it replaced so that legs 1 and 2 together hold level 29 where it was
 xleg3 cascode_gate leg3 vss ramp_leg rw=1u rl=34.24u dw=18.5u ng=2 $ 8.9 kohm
 xleg4 cascode_gate leg4 vss ramp_leg rw=1u rl=42.19u dw=13.5u ng=2 $ 11 kohm
 xleg5 cascode_gate leg5 vss ramp_leg rw=1u rl=34.79u dw=14.5u ng=2 $ 9.1 kohm
@@ -49,6 +49,15 @@ xleg30 cascode_gate leg30 vss ramp_leg rw=2u rl=0.5u dw=190.5u ng=20
 xleg31 cascode_gate leg31 vss ramp_leg rw=2u rl=0.5u dw=1440u ng=144 $ level 0: at 478 um the lowest level read -19.5 dBm at ff_cold and -24.1 dBm at ss_hot, so it is widened to move level 0 down by about 1 dB
 
 .ends ramp_dac
+
+* The top leg: as ramp_leg, with part of its resistance in rsil, whose temperature coefficient
+* (+3100 ppm/K against rppd's +170 ppm/K) moves level 30 with temperature.
+.subckt ramp_leg_tc top switch vss rw=1u rl=1u sl=1u dw=10u ng=1
+xr top mid vss rppd w={rw} l={rl}
+xs mid replica vss rsil w=1u l={sl} $ 1 um wide, 7 ohm per square
+xreplica replica replica foot vss sg13_hv_nmos w={dw} l=0.45u ng={ng} $ as in ramp_leg
+xswitch foot switch vss vss sg13_hv_nmos w={dw} l=0.45u ng={ng} $ as in ramp_leg
+.ends ramp_leg_tc
 
 * One leg: poly resistor, diode-connected hv replica, hv switch with its source at vss.
 * The switch sits below the replica so that its gate drive is the full driver rail at every

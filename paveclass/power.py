@@ -119,7 +119,8 @@ def run_levels(args: argparse.Namespace) -> dict[str, float]:
     if idle.exists():
         raw = read_raw(idle)
         spectrum = carrier_spectrum(vector(raw, "time"), vector(raw, "out"),
-                                    carrier=args.carrier, start=args.start, duration=duration)
+                                    carrier=args.carrier, start=args.idle_start,
+                                    duration=duration)
         return {"idle_out_dbm": dbm(spectrum.amplitude(args.carrier), args.load)}
     records = level_records(folder)
     figures: dict[str, float] = {}
@@ -202,6 +203,10 @@ def build_parser() -> argparse.ArgumentParser:
         sub.add_argument("--periods", type=int, default=24,
                          help="window length in carrier periods (default: %(default)s)")
         sub.add_argument("--carrier", type=float, default=CARRIER, metavar="HZ")
+        if name == "levels":
+            sub.add_argument("--idle-start", type=float, default=21e-9, metavar="S",
+                             help="window start of the idle record, after the drive is gated "
+                                  "(default: %(default)g)")
         sub.add_argument("--load", type=float, default=LOAD, metavar="OHM")
     return parser
 

@@ -95,6 +95,32 @@ def test_levels_post_reads_each_level(tmp_path):
     assert float(printed["pin_ma_max"]) == pytest.approx(0.2, rel=1e-6)
 
 
+def idle_record(folder, gated_at):
+    # 0.1 V of carrier (-10 dBm) until gated_at, then 0.1 mV (-70 dBm)
+    time, out = tone(0.1, periods=100)
+    write_raw(folder / "levels_idle.raw", {
+        "time": time, "v(out)": np.where(time < gated_at, out, 1e-3 * out),
+        "v(drain)": 0 * time, "v(xpa.cascode_gate)": 1.7 + 0 * time, "i(vdrain)": 0 * time})
+
+
+def test_idle_output_is_read_after_the_gate(tmp_path):
+    idle_record(tmp_path, gated_at=30 / F_C)
+    after = run_power(tmp_path, "levels", "--periods", "12", "--idle-start", str(40 / F_C))
+    assert after.returncode == 0, after.stderr
+    assert float(after.stdout.split(" = ")[1]) == pytest.approx(-70, abs=0.1)
+    # a window that starts before the gate holds 10 of its 12 periods of full carrier
+    before = run_power(tmp_path, "levels", "--periods", "12", "--idle-start", str(20 / F_C))
+    assert before.returncode == 0, before.stderr
+    assert float(before.stdout.split(" = ")[1]) == pytest.approx(
+        -10 + 20 * np.log10(10 / 12), abs=0.1)
+
+
+def test_idle_output_fails_on_a_short_record(tmp_path):
+    idle_record(tmp_path, gated_at=30 / F_C)
+    result = run_power(tmp_path, "levels", "--periods", "12", "--idle-start", str(95 / F_C))
+    assert result.returncode != 0
+
+
 def test_levels_post_fails_without_records(tmp_path):
     result = run_power(tmp_path, "levels")
     assert result.returncode != 0
