@@ -130,15 +130,15 @@ if part < 7
   end
 end
 
-* idle: full power with the LO running from 1 ns, drive_en falls at 5 ns with a standard
-* cell's edge, and the currents and the output are read from 21 ns, after the choke's current
-* has rung down through the load
+* idle: full power with the LO running from 1 ns, drive_en falls at 4 ns with a standard
+* cell's edge, and the currents and the output are read from 12 ns; the choke's current has
+* rung down through the load within about 6 ns of the gate at tt and ff_hot
 if part = 7
-  alterparam gate_at = 5n
+  alterparam gate_at = 4n
   reset
-  tran 0.5p 26n
-  meas tran drain_avg avg i(vdrain) from=21n to=26n
-  meas tran pin_avg avg i(vbias) from=21n to=26n
+  tran 0.5p 17n
+  meas tran drain_avg avg i(vdrain) from=12n to=17n
+  meas tran pin_avg avg i(vbias) from=12n to=17n
 * magnitudes, because at ss_cold both are femtoamperes of either sign
   let idle_drain_ua = 1e6*abs(drain_avg)
   let idle_pin_ua = 1e6*abs(pin_avg)

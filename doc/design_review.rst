@@ -8,7 +8,10 @@ list, documents, notes and the ``main`` waveforms at ss_hot), which gave
 cases L1 to L6. The driver-ripple change of L4 was read by a reviewer with no
 part in the design before it was built, which gave D1 to D3, and the power-up
 bypass of the driver-rail filter was read the same way, which gave P1 to P5.
-Each
+The third landing was read as a whole before the power-control path, which
+gave repairs X1 to X4. The plan's power-control section was reviewed before
+design (PC1 to PC6), building it turned up G1 to G3, and the built path was
+read by a reviewer with no part in it, which gave B1 to B8. Each
 row gives the failing case, its severity, the change made or the reason for
 none, and the bench or run that covers it. Rows still open are also on the
 sign-off pending list.
@@ -231,3 +234,186 @@ sign-off pending list.
      - low
      - The datasheet's decoupling estimate counts both.
      - The area estimate in the datasheet.
+
+   * - X1
+     - Every crossing moved the drain rail and the driver rail together. With
+       the two rails at opposite ends the LO restart drove the drain to 3.68
+       to 4.12 V, and at ss with the 1.08 V driver rail the duty stayed under
+       45%, so start-up never settled (first run at a37529e: 19 crossings
+       missed a row, every one with the 1.08 V rail).
+     - high
+     - ``benches/crossings.py`` writes all 96 crossings of process,
+       temperature, passives, both rails and the bias pin. The drive chain
+       was mended at the causes (X2 and G1), and every crossing that missed
+       a row is a project row at its corner with ``at``. The one crossing
+       still over a row is open: 3.65 V at ss_cold_wcs_d095_r108_b180
+       against 3.6 V (see X2).
+     - ``make crossings`` (tables in *Error budget*), and the 35 crossing
+       rows in CI.
+   * - X2
+     - After the 3 ns LO park the first switch-gate pulse lasts about
+       0.65 ns: the coupling capacitor's 1.1 ns bias time constant leaves the
+       buffer gate near 0.30 V in the first LO-low half-period, and with a
+       1.08 V rail at -40 C the predriver crosses its threshold late.
+     - high
+     - Coupling capacitor from 0.49 to 0.26 pF (0.65 ns), buffer 1.5 times
+       wider to give back the duty, predriver pull-down 15 um. The drain
+       peak at tt_cold_wcs_d095_r108_b180 falls from 4.12 to 2.80 V. At
+       ss_cold_wcs_d095_r108_b180 it reads 3.65 V after eight recorded
+       attempts (note "First switch pulse after an LO park"); that row is
+       open. With power control the LO stops and starts only while the
+       drive is gated.
+     - ``main`` at every corner and the crossing rows on its drain peak.
+   * - X3
+     - The ripple sidebands read -56 to -62 dBc with no ripple at all: the
+       output's drift leaks through the two-period window, so a figure was
+       uncertain by 0.9 to 2 dB and a 0.2 dB miss could not be told from it.
+     - medium
+     - Each ripple deck runs its record with and without the ripple in one
+       run folder, and the sidebands are those of the difference of the two
+       complex spectra. The quiet record's own bins are printed as
+       ``floor_dbc`` beside each figure (note "Measurement floor of the
+       ripple sidebands").
+     - Unit tests on a known two-tone with and without drift;
+       ``ripple_driver`` and ``ripple_drain`` at every corner.
+   * - X4
+     - The model's drain efficiency was 5 to 10 points above the
+       transistors' while its output power agreed within 0.2 to 1.4 dB.
+     - medium
+     - The model held the stack as one device, so the common node's charge
+       and the gate's coupling into it counted as lossless. It now holds the
+       common node as a state, with the switch's gate-drain capacitance
+       moving its charge: ``de_error_pts`` 0.07 to 1.83 points over the five
+       corners at db11541 (note "Model efficiency above the transistors'").
+     - ``model`` prints ``de_error_pts`` at every corner; stretch row
+       ``model_efficiency`` at 3 points.
+   * - PC1
+     - A code of 1.69 kohm moves from about -3 dBm to -28 dBm when the pin
+       is fed through the benches' 1 kohm instead of a stiff source.
+     - high
+     - With power control the bias pin must come from at most 10 ohm
+       (datasheet, ports). Full power and idle draw nothing from it.
+     - ``levels`` through 10 ohm at every corner; ``make levels-weak-pin``
+       through 1 kohm at tt, recorded in *Power control*.
+   * - PC2
+     - A quarter-step settling budget needs about 34 ohm on a 50 pF node.
+     - high
+     - No settling row. The time constant is part of the ramp's shape and
+       is printed per transition and corner: 86 to 128 ns for the slowest
+       step, the last step up to full power.
+     - ``ramp_dac`` at every corner. The waits that use it come with the
+       sequencer and its burst bench, not built yet.
+   * - PC3
+     - A fixed-ratio ladder leaves dead codes at ss_cold, because the knee
+       moves with the hv threshold.
+     - medium
+     - Each leg returns through a diode-connected hv replica of the
+       cascode's length, so the low levels sit a replica's drop above
+       ground and follow the threshold.
+     - ``levels`` with all 32 levels at ss_cold and ff_hot in CI, at every
+       corner in ``make levels``.
+   * - PC4
+     - A real-time burst at 1 us ramps would take about 50 minutes a corner.
+     - medium
+     - Only the step interval is compressed in the burst bench; real-time
+       bursts go to the model.
+     - The burst bench of the sequencer, not built yet.
+   * - PC5
+     - Every fourth level cannot judge a step between neighbours.
+     - medium
+     - CI runs all 32 levels at ss_cold and ff_hot, and every fourth level
+       with both ends at tt, ss_hot and ff_cold.
+     - The step rows at ss_cold and ff_hot; ``make levels`` at every corner.
+   * - PC6
+     - With the drive gated and the gate at a 1.8 V pin the stack leaks
+       1.34 uA at ff_hot, over a 1 uA budget.
+     - medium
+     - Idle keeps the gate at the pin; the budget is the stack's own
+       leakage, at most 2 uA on the drain and 1 uA from the pin.
+     - The idle rows of ``levels`` at every corner, read from 12 ns after
+       ``drive_en`` falls at 4 ns.
+   * - G1
+     - The drive gate's 96 um header in series with the predriver's pull-up
+       cut the duty at ss to 41 to 44% and output power at ss_cold from 8.35
+       to 6.22 dBm.
+     - high
+     - 30 um pull-up behind a 120 um header, the conductance of the ungated
+       device (note "Drive-gate header and the duty at ss").
+     - ``duty`` and ``main`` at every corner, ``make crossings``.
+   * - G2
+     - An inverter pair on each dac input made every amplifier bench about
+       six times slower (main at tt 213 s against 33 s).
+     - medium
+     - The legs' hv switches are driven straight from the inputs, which the
+       logic drives at driver-rail levels; ``leg31`` carries the largest
+       gate (1440 um of hv gate). The rail and start-up benches hold the
+       amplifier without the dac (``benches/amplifier_reference.inc``),
+       which ``full_power`` holds equal to it within its rows.
+     - Note "Ramp DAC input stages and simulation time"; ``full_power`` at
+       every corner.
+   * - G3
+     - Level 0 read -19.5 dBm at ff_cold, above the -20 dBm bound.
+     - medium
+     - Leg 31's replica and switch widened from 478 to 1440 um (note
+       "Lowest level at ff_cold").
+     - ``levels_lowest`` at ss_cold and ff_hot, ``levels_lowest_coarse`` at
+       the other corners.
+   * - B1
+     - At the top of the ladder the output saturates at -40 C with the pin
+       at 1.8 V, and the step from level 30 to 31 read 0.13 dB at ff_cold,
+       while at ss_hot the step from 29 to 30 read 2.10 dB. CI judges the
+       steps at ss_cold and ff_hot only, so neither was seen.
+     - high
+     - Leg 1 takes part of its resistance in rsil, whose temperature
+       coefficient lowers level 30 at cold and raises it when hot, and leg 2
+       is weakened to hold level 29. Three recorded attempts (note "Top of
+       the ladder against temperature"). The steps from level 25 to 31 are
+       0.35 to 1.89 dB at every corner.
+     - ``levels`` part 4 at every corner; ``make levels`` at every corner.
+   * - B2
+     - With the resized drive chain level 0 sat 0.03 dB inside -20 dBm at
+       ff_cold by hand estimate.
+     - medium
+     - ``levels`` was run again on the merged design at every corner.
+     - ``levels_lowest`` and ``levels_lowest_coarse``.
+   * - B3
+     - The longest gate time constant, 128 ns at ss_hot, makes a burst's
+       record 1.3 to 2.2 us long.
+     - medium
+     - For the sequencer's burst bench.
+     - The burst bench, not built yet.
+   * - B4
+     - The full-power reference carries the same drive gate, so the gate's
+       own cost is not in the full-power rows.
+     - medium
+     - The gate's cost against the ungated predriver is in note "Drive-gate
+       header and the duty at ss"; the rows compare the product with and
+       without the dac, as the specification's full-power row asks.
+     - Note only; not a bench.
+   * - B5
+     - ``leg31`` presents 1.4 to 3.4 pF of hv gate, more than a small
+       standard cell drives in a clock period with clean edges.
+     - low
+     - The ports table gives the input capacitance; the sequencer's
+       synthesis must size that driver.
+     - The sequencer's flow, not built yet.
+   * - B6
+     - The off-state pin current (0.97 mA at ff_cold) was printed but held
+       by no row.
+     - low
+     - Row ``dac_off_pin_current`` at 1 mA, and row ``dac_driver_current``
+       on the driver-rail current a level adds.
+     - ``ramp_dac`` at every corner.
+   * - B7
+     - The full-power pin-current row's description and the decoupling's
+       ripple comment were stale.
+     - low
+     - Both rewritten from the runs of this landing.
+     - Read of ``signoff/paveclass.toml`` and ``cells/decoupling.sp``.
+   * - B8
+     - The idle state started with the drive already gated, where the
+       specification asks for a transient after gating.
+     - low
+     - Part 7 of ``levels`` runs at full power, drops ``drive_en`` at 4 ns
+       with a 100 ps edge and reads the currents and the output from 12 ns.
+     - The idle rows at every corner; unit tests of the idle window.

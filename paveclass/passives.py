@@ -66,7 +66,20 @@ def environment(name: str) -> str:
     return value
 
 
-def run(passives: str, bench: str, post_args: list[str]) -> dict[str, float]:
+AMPLIFIER = "$ROOT/benches/amplifier.inc"
+WITHOUT_DAC = "$ROOT/benches/amplifier_reference.inc"
+
+
+def without_dac(body: str) -> str:
+    """The deck with the amplifier without the dac in place of the amplifier."""
+    count = body.count(AMPLIFIER)
+    if count != 1:
+        raise PassivesError(f"the deck includes {AMPLIFIER} {count} times, not once")
+    return body.replace(AMPLIFIER, WITHOUT_DAC)
+
+
+def run(passives: str, bench: str, post_args: list[str],
+        dac: bool = True) -> dict[str, float]:
     folder = Path(environment("SIGNOFF_DIR"))
     header = Path(environment("SIGNOFF_HEADER"))
     netlist = environment("SIGNOFF_NETLIST")
@@ -75,8 +88,11 @@ def run(passives: str, bench: str, post_args: list[str]) -> dict[str, float]:
     swapped = folder / f"header_{passives}.spice"
     swapped.write_text(swap_passives(header.read_text(), passives))
     source = folder / f"{bench}.sp"
+    body = deck_body(deck, root=Path("$ROOT"))
+    if not dac:
+        body = without_dac(body)
     source.write_text(f"{bench} at {passives} passives\n.include {swapped}\n"
-                      f".include {netlist}\n" + deck_body(deck))
+                      f".include {netlist}\n" + body.replace("$ROOT", str(ROOT)))
 
     log = folder / f"{bench}.log"
     with log.open("w") as out:
@@ -102,11 +118,14 @@ def main(argv: list[str] | None = None) -> int:
                                                  "passive corner than the run's corner.")
     parser.add_argument("passives", choices=PASSIVES)
     parser.add_argument("bench", help="deck benches/BENCH.sp")
+    parser.add_argument("--without-dac", action="store_true",
+                        help="hold the amplifier without the dac (benches/amplifier_reference.inc)")
     parser.add_argument("--post", default="",
                         help="arguments of python3 -m paveclass.post, in one string")
     args = parser.parse_args(argv)
     try:
-        figures = run(args.passives, args.bench, shlex.split(args.post))
+        figures = run(args.passives, args.bench, shlex.split(args.post),
+                      dac=not args.without_dac)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise PassivesError(f"{name} is {value}, not a finite number")

@@ -204,7 +204,7 @@ def build_parser() -> argparse.ArgumentParser:
                          help="window length in carrier periods (default: %(default)s)")
         sub.add_argument("--carrier", type=float, default=CARRIER, metavar="HZ")
         if name == "levels":
-            sub.add_argument("--idle-start", type=float, default=21e-9, metavar="S",
+            sub.add_argument("--idle-start", type=float, default=12e-9, metavar="S",
                              help="window start of the idle record, after the drive is gated "
                                   "(default: %(default)g)")
         sub.add_argument("--load", type=float, default=LOAD, metavar="OHM")

@@ -58,6 +58,24 @@ def test_deck_body_drops_the_title_and_spells_out_root(tmp_path):
     assert body == ".include /project/benches/amplifier.inc\n.end\n"
 
 
+def test_without_dac_swaps_the_amplifier_once():
+    body = ".include $ROOT/benches/amplifier.inc\nvdrain vdd 0 {vdd}\n.end\n"
+    assert passives.without_dac(body) == (".include $ROOT/benches/amplifier_reference.inc\n"
+                                          "vdrain vdd 0 {vdd}\n.end\n")
+
+
+def test_without_dac_refuses_a_deck_without_the_amplifier_or_with_two():
+    with pytest.raises(passives.PassivesError):
+        passives.without_dac(".include $ROOT/benches/drive_chain.inc\n.end\n")
+    with pytest.raises(passives.PassivesError):
+        passives.without_dac(".include $ROOT/benches/amplifier.inc\n" * 2)
+
+
+def test_the_main_deck_includes_the_amplifier_once():
+    body = passives.deck_body(ROOT / "benches" / "main.sp", root=Path("$ROOT"))
+    assert "amplifier_reference.inc" in passives.without_dac(body)
+
+
 def test_read_figures_takes_meas_and_print_lines():
     log = ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
            "vdrain_peak         =  3.364251e+00 at=  2.640101e-08\n"
