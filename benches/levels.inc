@@ -120,11 +120,14 @@ if part = 6
   set levels = ( 20 24 28 31 )
 end
 
+* A 1 ps step, where main takes 0.5 ps: at ff_cold, levels 25 to 31 moved by at most 0.0004 dB
+* and the peaks by at most 0.8 mV against 0.5 ps, in half the time (ngspice on the deck of
+* levels part 4 at commit adfeaaa).
 if part < 7
   foreach level $levels
     alterparam level = $level
     reset
-    tran 0.5p 11n
+    tran 1p 11n
     set record = levels_$level
     write {$record}.raw v(out) v(drain) v(xpa.xcore.mid) v(xpa.cascode_gate) i(vbias)
   end
@@ -136,7 +139,7 @@ end
 if part = 7
   alterparam gate_at = 4n
   reset
-  tran 0.5p 17n
+  tran 1p 17n
   meas tran drain_avg avg i(vdrain) from=12n to=17n
   meas tran pin_avg avg i(vbias) from=12n to=17n
 * magnitudes, because at ss_cold both are femtoamperes of either sign

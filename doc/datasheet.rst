@@ -23,10 +23,15 @@ Block diagram
 
    lo --|Cc|--+--[inv]--[predriver]--+--[stage 1, raw]---[stage 2 pmos]--+-- gate --+
               +--Rfb--+              +--[stage 1, quiet]-[stage 2 nmos]--+          |
-          lo_buffer      vdd_input                                          hv | bias_cascode
+          lo_buffer      vdd_input                                          hv | cascode_gate
                                                                             lv | mid
    decoupling: vdd_driver -R- vdd_quiet -R- vdd_input, R bypassed at power-up   pa_core: drain
    off chip: vdd -- choke -- drain -- resonator (X 15 ohm) -- L-match -- 50 ohm
+
+   ramp_dac: bias_cascode pin -- 2k --+-- cascode_gate (50 pF), the hv gate of pa_core
+                                      +-- leg k: R -- replica -- switch -- vss   (k = 1 to 31, thermometer)
+                                      +-- off switch -- vss (gate_off)
+   predriver: drive_en low holds the switch off with the LO running
 
 Ports
 -----
@@ -48,8 +53,24 @@ Ports
      - to the choke and the series resonator
    * - ``bias_cascode``
      - bias
-     - 1.6 to 1.8 V, static, through 1 kohm in the benches
-     - decoupled on chip
+     - 1.6 to 1.8 V, static; source at most 10 ohm with power control
+     - feeds the cascode gate through 2 kohm; draws nothing at full power or
+       in idle, up to 0.7 mA at other levels
+   * - ``drive_en``
+     - input
+     - driver-rail CMOS
+     - high runs the switch drive; low holds the switch off with the LO
+       running; an inverter of 6 um of lv gate in the predriver
+   * - ``gate_off``
+     - input
+     - driver-rail CMOS
+     - high pulls the cascode gate to ``vss``; 40 um of hv gate
+   * - ``leg1`` to ``leg31``
+     - input
+     - driver-rail CMOS
+     - thermometer code: level L has ``leg1`` to ``leg(31-L)`` high, all low
+       is full power; each drives one hv switch, 9.5 to 63.5 um of gate on
+       legs 1 to 29, 190.5 um on leg 30 and 1440 um on leg 31
    * - ``vdd_driver``
      - supply
      - 1.08 to 1.32 V
@@ -323,6 +344,39 @@ which the plots do not read. Their figures agree with the tables above.
    apart. The ripple sidebands are marked with their levels, and the dashed
    lines are the limits. Ripple benches on the extracted core
    (``make datasheet-plots`` at 0573c09).
+
+Power control
+-------------
+
+Output power is set in 32 static levels by the cascode gate's voltage
+(*Power control* gives the circuit). Level 31, every leg low, is the full-power
+amplifier; each lower level switches on one more leg of the ``ramp_dac``
+ladder. ``gate_off`` high pulls the gate to ``vss`` and ``drive_en`` low holds
+the switch off while the LO runs; together with every leg low that is the idle
+state. The LO may start, stop or glitch only while the drive is gated. The
+inputs are driver-rail CMOS levels and drive the hv switch gates directly, so
+the logic that drives ``leg31`` carries up to 1440 um of hv gate.
+
+With power control the bias pin must come from a source of at most 10 ohm,
+because the ladder draws up to 0.7 mA from it at intermediate levels. Through
+1 kohm the levels stay in order but fall by up to several dB at tt (*Power
+control*, section Bias pin). At full power and in idle the pin draws nothing
+and works from 1 kohm as before.
+
+Every figure below is from runs on the extracted core with the pin through
+10 ohm, named in the header of the tables: the levels at every corner, the
+``ramp_dac`` block bench (gate time constants and static currents), the idle
+state from part 7 of ``levels``, and ``full_power``. The gate node's time
+constant is a designed part of a ramp's shape: the sequencer counts its waits
+from the longest one at the slowest corner.
+
+.. figure:: figures/power_levels.png
+
+   Output power against level at every corner, all 32 levels, extracted core
+   (``doc/plot_power.py`` from the levels runs named below). The grey band is
+   the bound on level 0, -26 to -20 dBm.
+
+.. include:: power_tables.rst
 
 Area
 ----

@@ -38,6 +38,13 @@ is set by the replicas' total width. Leg 31 has the widest replica (1440 um),
 so that at level 0 the replicas run at a low current density and the gate
 sits close to the hv threshold.
 
+Leg 1 alone takes part of its resistance in rsil. At -40 C with the pin at
+1.8 V the output saturates as the gate nears the pin, and at 85 C with the pin
+at 1.6 V it still climbs steeply there, so no fixed share of the pin suits
+level 30 at both. Rsil's temperature coefficient (+3100 ppm/K against rppd's
++170 ppm/K) lowers level 30 at cold and raises it when hot, and leg 2 was
+weakened to hold level 29 (note "Top of the ladder against temperature").
+
 .. list-table::
    :header-rows: 1
 
@@ -48,13 +55,13 @@ sits close to the hv threshold.
      - Replica and switch width (um)
    * - 1
      - 30
-     - 8.16
-     - 1 x 31.31
+     - 2.5 rppd and 1.5 rsil
+     - 1 x 9.5 rppd, 1 x 221 rsil
      - 30.5
    * - 2
      - 29
-     - 5.06
-     - 1 x 19.31
+     - 10.1
+     - 1 x 38.6
      - 37
    * - 3
      - 28
@@ -260,12 +267,13 @@ levels the ladder draws up to 0.70 mA, so with power control the pin must be
 driven from a source of at most 10 ohm. A weaker source moves every level,
 because the pin itself then drops with the ladder's current.
 
-With the pin through 1 kohm (``make levels-weak-pin``: ``signoff sim
-benches/levels_weak_pin.toml levels_weak_pin --corner tt --at part=0,1,2,3,4``
-at commit 506f8e4, extracted core) the ladder's current drops the pin by up to
-0.37 V, and the intermediate levels fall by up to 4.7 dB at tt. Full power is
-unchanged, because the ladder then draws nothing. The levels stay in order,
-but their spacing is no longer the designed one.
+With the pin through 1 kohm (``signoff sim benches/levels_weak_pin.toml
+levels_weak_pin --corner tt --at part=5,6``, every fourth level with both ends,
+at commit b16f420, extracted core; the 10 ohm figures are the ``levels`` runs
+at adfeaaa, whose cells are the same) the ladder's current drops the pin, and
+the intermediate levels fall by up to 4.7 dB at tt. Full power is unchanged,
+because the ladder then draws nothing. The levels stay in order, but their
+spacing is no longer the designed one.
 
 .. list-table::
    :header-rows: 1
@@ -277,136 +285,72 @@ but their spacing is no longer the designed one.
      - Gate at 10 ohm (V)
      - Gate at 1 kohm (V)
    * - 0
-     - -22.49
-     - -23.00
-     - -0.51
+     - -22.42
+     - -22.97
+     - -0.55
      - 0.631
      - 0.608
    * - 4
-     - -18.29
-     - -20.45
-     - -2.16
+     - -18.01
+     - -20.21
+     - -2.20
      - 0.729
      - 0.695
    * - 8
-     - -13.87
-     - -17.67
-     - -3.80
+     - -13.65
+     - -17.39
+     - -3.74
      - 0.783
      - 0.737
    * - 12
-     - -9.57
-     - -14.18
-     - -4.61
+     - -9.44
+     - -13.96
+     - -4.52
      - 0.838
      - 0.779
    * - 16
-     - -5.95
-     - -10.70
-     - -4.75
-     - 0.893
-     - 0.823
+     - -5.89
+     - -10.56
+     - -4.67
+     - 0.892
+     - 0.822
    * - 20
-     - -1.17
-     - -5.55
-     - -4.38
-     - 0.987
-     - 0.900
+     - -1.18
+     - -5.52
+     - -4.34
+     - 0.985
+     - 0.899
    * - 24
-     - 2.37
-     - -1.30
-     - -3.67
-     - 1.081
-     - 0.984
+     - 2.31
+     - -1.36
+     - -3.66
+     - 1.078
+     - 0.981
    * - 28
-     - 6.52
-     - 4.32
-     - -2.19
-     - 1.255
-     - 1.152
+     - 6.38
+     - 4.18
+     - -2.20
+     - 1.248
+     - 1.145
    * - 31
-     - 9.43
-     - 9.43
-     - 0.00
-     - 1.689
+     - 9.35
+     - 9.35
+     - -0.00
+     - 1.690
      - 1.689
 
 Levels
 ------
 
 Output power against level, from ``signoff sim signoff/paveclass.toml levels``
-on the extracted core with the pin through 10 ohm (runs with
-``--at part=0,1,2,3,4`` at ss_cold and ff_hot and ``--at part=5,6`` at tt,
-ss_hot and ff_cold, commit c935992). Leg 31 was widened afterwards (commit
-506f8e4), which moves only level 0, so parts 0 and 5 were run again there
-and their figures replace the earlier ones. A blank is a level that CI does
-not run at that corner.
+on the extracted core with the pin through 10 ohm, all 32 levels at every
+corner: parts 0 to 3 with ``--at part=0,1,2,3`` and part 4 with ``--at
+part=4``, both at commit adfeaaa. The tables in *Figures* below are written
+from those runs by ``doc/power_tables.py``. CI runs all 32 levels at ss_cold
+and ff_hot, levels 25 to 31 and every fourth level at tt, ss_hot and ff_cold.
 
-.. list-table::
-   :header-rows: 1
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - Lowest on-level, level 0 (dBm)
-     - -22.49
-     - -24.55
-     - -21.89
-     - -22.95
-     - -20.11
-   * - Smallest step (dB, levels)
-     -
-     -
-     - 0.55 (2 to 3)
-     - 0.38 (30 to 31)
-     -
-   * - Largest step (dB, levels)
-     -
-     -
-     - 1.68 (29 to 30)
-     - 2.13 (0 to 1)
-     -
-   * - Drain peak, any level (V)
-     - 2.53
-     - 2.69
-     - 2.85
-     - 2.42
-     - 2.71
-   * - Common-node peak, any level (V)
-     - 1.05
-     - 1.00
-     - 1.03
-     - 1.15
-     - 1.16
-   * - Pin current, levels 0 to 30 (mA)
-     - 0.54
-     - 0.43
-     - 0.40
-     - 0.70
-     - 0.66
-   * - Gate ripple, any level (mV)
-     - 29.5
-     - 19.5
-     - 20.8
-     - 39.6
-     - 41.5
-
-Steps are judged only where all 32 levels run. The 2.13 dB step at ff_hot
-lies below -10 dBm, where the bound is 3 dB, and every step above -10 dBm is
-at most 1.68 dB. The thinnest margins are level 0 at ff_cold (0.11 dB inside
--20 dBm) and the last step at ff_hot (0.08 dB over 0.3 dB), where the output
-saturates as the gate nears the pin. The gate ripple falls with the level
-and is largest at full power, where the ``full_power`` rows hold it.
-
-The figure is drawn from the same runs by ``doc/plot_power.py`` (``make
-power-plot`` draws it from ``make levels``). The grey band is the bound on
-level 0.
+The figure is drawn from the same runs by ``doc/plot_power.py``. The grey band
+is the bound on level 0.
 
 .. image:: figures/power_levels.png
 
@@ -423,53 +367,13 @@ constant is the time to 63.2% of the way from one settled gate voltage to the
 next. The sequencer counts its waits from the longest of these
 (``tau_max_ns``) at the slowest corner.
 
-Figures from ``signoff sim signoff/paveclass.toml ramp_dac --corner
-tt,ss_hot,ss_cold,ff_hot,ff_cold`` at commit 506f8e4 (schematic cell on the
-extracted core's gate).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Steps down (ns)
-     - Steps up (ns)
-     - Into the off state (ns)
-     - Off state to level 0 (ns)
-     - Longest, ``tau_max_ns``
-   * - tt
-     - 7.3 to 86.8
-     - 9.6 to 106.0
-     - 16.2
-     - 25.0
-     - 106.0
-   * - ss_hot
-     - 10.6 to 105.8
-     - 13.7 to 128.0
-     - 51.9
-     - 27.3
-     - 128.0
-   * - ss_cold
-     - 8.9 to 103.2
-     - 11.2 to 125.9
-     - 59.0
-     - 35.4
-     - 125.9
-   * - ff_hot
-     - 6.2 to 72.4
-     - 8.3 to 88.3
-     - 8.4
-     - 15.7
-     - 88.3
-   * - ff_cold
-     - 5.0 to 70.6
-     - 6.7 to 86.5
-     - 6.6
-     - 19.5
-     - 86.5
+The figures are in *Figures* below, from ``signoff sim
+signoff/paveclass.toml ramp_dac full_power ripple_driver ripple_drain --corner
+tt,ss_hot,ss_cold,ff_hot,ff_cold`` at commit b16f420 (the dac as a schematic on
+the extracted core's gate).
 
 The shortest steps are at the bottom of the ladder, where every leg is on, and
-the longest is the last step up, from level 30 to full power. The longest at
-the slowest corner is 128 ns (ss_hot), so five of it is 640 ns. The off switch
+the longest is the last step up, from level 30 to full power. The off switch
 is slowest at ss, where its 40 um get 1.08 V of drive and hold the gate at
 0.18 to 0.24 V.
 
@@ -477,62 +381,18 @@ Static current
 --------------
 
 The DAC has no connection to ``vdd_driver``, so its own draw from the
-driver rail is zero in every mode. The bias pin's current per mode comes from
-the ``ramp_dac`` runs above (pin through 10 ohm, settled values at the end of
-each step) and from part 7 of ``levels`` (``signoff sim
+driver rail is zero in every mode. The ``ramp_dac`` bench prints the rail's
+current that a level adds over full power, which is the leakage change of the
+decoupling cell and the held-off core. The bias pin's current per mode comes
+from the same ``ramp_dac`` runs (pin through 10 ohm, settled values at the end
+of each step) and the idle state from part 7 of ``levels`` (``signoff sim
 signoff/paveclass.toml levels --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --at
-part=7`` at commit 506f8e4, extracted core).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Mode
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - Full power, every leg off, pin (uA)
-     - 0.00007
-     - 0.0007
-     - 0.0000003
-     - 0.017
-     - 0.000002
-   * - Levels 0 to 30, largest, pin (mA, at level 0)
-     - 0.54
-     - 0.43
-     - 0.40
-     - 0.70
-     - 0.66
-   * - Off switch closed, every leg on, pin (mA)
-     - 0.80
-     - 0.62
-     - 0.65
-     - 0.93
-     - 0.97
-   * - Idle, pin (uA)
-     - 0.00007
-     - 0.0007
-     - 0.0000001
-     - 0.017
-     - 0.000002
-   * - Idle, drain rail (uA)
-     - 0.022
-     - 0.027
-     - 0.000005
-     - 1.34
-     - 0.004
-   * - Idle, output (dBm)
-     - -115
-     - -122
-     - -130
-     - -110
-     - -114
-
-Idle is the drive gated, every leg off and the LO running, averaged from 6 to
-11 ns of a transient that starts with the drive already gated. The drain
-current in idle is the switch stack's own leakage with the gate at the pin,
-which is largest at ff_hot.
+part=7`` at commit b16f420, extracted core). Idle is full power with the LO
+running, ``drive_en`` falling at 4 ns with a 100 ps edge, and the currents and
+output read from 12 to 17 ns; the choke's current has rung down within about
+6 ns. The drain current in idle is the switch stack's own leakage with the
+gate at the pin, largest at ff_hot. The pin current in idle is the gate
+node's 50 pF recharging through 2 kohm from the carrier's rectified drop.
 
 Full power
 ----------
@@ -545,115 +405,10 @@ and a restart) and prints the differences. Its rows hold output power within
 0.1 dB, drain efficiency and power-added efficiency within 0.5 points, total
 supply power within 0.3 mW (1% at tt) and both voltage peaks within 30 mV.
 
-Figures from ``signoff sim signoff/paveclass.toml full_power --corner
-tt,ss_hot,ss_cold,ff_hot,ff_cold`` at commit 3323521, on the extracted core
-(the other cells as schematics). Each difference is the amplifier with power
-control less the amplifier without it. Runs at tt and ff_cold after leg 31 was
-widened (commit 506f8e4) gave the same differences to within 0.0002 dB and
-0.001 points.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Output power (dBm)
-     - Difference (dB)
-     - Drain efficiency (%)
-     - Difference (points)
-     - PAE difference (points)
-     - Supply difference (mW)
-     - Drain peak (V)
-     - Difference (mV)
-     - Common-node peak (V)
-     - Difference (mV)
-   * - tt
-     - 9.42
-     - -0.0023
-     - 41.1
-     - -0.004
-     - +0.003
-     - -0.019
-     - 2.56
-     - -1.6
-     - 1.05
-     - 0.0
-   * - ss_hot
-     - 7.02
-     - -0.0047
-     - 33.4
-     - -0.018
-     - -0.010
-     - -0.015
-     - 2.69
-     - +0.2
-     - 1.00
-     - 0.0
-   * - ss_cold
-     - 8.26
-     - -0.0027
-     - 41.3
-     - -0.012
-     - -0.003
-     - -0.012
-     - 3.13
-     - -4.7
-     - 1.03
-     - 0.0
-   * - ff_hot
-     - 9.90
-     - -0.0018
-     - 39.4
-     - +0.003
-     - +0.006
-     - -0.025
-     - 2.43
-     - -0.6
-     - 1.15
-     - -2.9
-   * - ff_cold
-     - 10.86
-     - -0.0002
-     - 46.6
-     - +0.011
-     - +0.016
-     - -0.021
-     - 2.72
-     - -0.5
-     - 1.16
-     - -2.8
-
-The same runs give the gate node's carrier ripple, taken as the largest peak
-to peak within one carrier period over the window, so that the node's slow
-settling after the LO start is left out. The row holds the ratio to the
-amplifier without power control at 1.03 or less.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Gate ripple (mV)
-     - Without power control (mV)
-     - Ratio
-   * - tt
-     - 29.5
-     - 29.8
-     - 0.990
-   * - ss_hot
-     - 19.3
-     - 19.5
-     - 0.991
-   * - ss_cold
-     - 20.6
-     - 20.7
-     - 0.991
-   * - ff_hot
-     - 39.6
-     - 40.1
-     - 0.989
-   * - ff_cold
-     - 41.5
-     - 42.0
-     - 0.989
+The figures are in *Figures* below, with the gate node's carrier ripple,
+taken as the largest peak to peak within one carrier period over the window,
+so that the node's slow settling after the LO start is left out. The row holds
+its ratio to the amplifier without power control at 1.03 or less.
 
 Benches
 -------
@@ -682,8 +437,12 @@ run. CI runs them at ss_cold and ff_hot, where the hv threshold sits highest
 and lowest, and the step rows are judged there over all 32 levels. Parts 5 and
 6 hold every fourth level with both ends (0, 4, 8, 12, 16 and 20, 24, 28, 31)
 and run at tt, ss_hot and ff_cold, where they judge the lowest level, full
-power, the peaks, the ripple and the pin current but no step. Part 7 is the
-idle state (drive gated from the start, every leg off, LO running from 1 ns)
-at every corner, with the drain and pin currents averaged from 6 to 11 ns.
-``make levels`` runs parts 0 to 4 and 7 at every corner and at the crossings'
-ends.
+power, the peaks, the ripple and the pin current but no step. Part 4 also runs at
+tt, ss_hot and ff_cold, where rows judge the steps from level 25 to 31. Part
+7 is the idle state at every corner. ``make levels`` runs parts 0 to 4 and 7
+at every corner and at the crossings' ends.
+
+Figures
+-------
+
+.. include:: power_tables.rst

@@ -67,19 +67,19 @@ make typical     # the main bench at typical, then its table
 make test        # unit tests, the layout rule checks, signoff run on every configuration, the open list
 ```
 
-Both set up a virtual environment in `build/venv` from `requirements.txt` first. `make bench BENCH=ripple_driver CORNER=ss_hot` runs one bench at one corner. `make map` runs the Class-E map at the five corners (1450 runs, 5 to 9 minutes a corner at two runs at a time), `make nominal` runs the whole amplifier at the specification's nominal Class-E point beside the chosen one, `make gate-edges` reads the switch-gate edges of the extracted core at every corner, `make crossings` runs every bench at the crossings of the ranges (figures in the error budget), and `make soft-switching` runs the soft-switching search. `make model CORNER=ss_hot` runs the Class-E model against the transistors at one corner, and `make model-sweeps` sweeps the drain rail, the bias pin and temperature with the model. `make datasheet-plots` runs the benches behind the datasheet's plots afresh on the extracted core into `build/datasheet/` (17 minutes at two runs at a time) and draws the plots into `doc/figures/`. None of them is part of CI. `make rules` measures LU.b and the wide-line spacing rules on the drawn core with the project's own scripts, and is part of `make test`. `make layout` draws `pa_core` with Magic into `build/layout/` and writes its extraction with merged fingers into `build/extracted/`, and `make layout-png` draws the committed figure of it.
+Both set up a virtual environment in `build/venv` from `requirements.txt` first. `make bench BENCH=ripple_driver CORNER=ss_hot` runs one bench at one corner. `make map` runs the Class-E map at the five corners (1450 runs, 5 to 9 minutes a corner at two runs at a time), `make nominal` runs the whole amplifier at the specification's nominal Class-E point beside the chosen one, `make gate-edges` reads the switch-gate edges of the extracted core at every corner, `make crossings` runs every bench at the crossings of the ranges (figures in the error budget), and `make soft-switching` runs the soft-switching search. `make levels` runs all 32 power levels and the idle state at every corner and at the crossings' ends, `make levels-weak-pin` runs the levels at tt with the bias pin through 1 kohm, and `make power-plot` draws the output power against level from `make levels`; `doc/power_tables.py` writes the tables of *Power control* from the same runs. `make model CORNER=ss_hot` runs the Class-E model against the transistors at one corner, and `make model-sweeps` sweeps the drain rail, the bias pin and temperature with the model. `make datasheet-plots` runs the benches behind the datasheet's plots afresh on the extracted core into `build/datasheet/` (17 minutes at two runs at a time) and draws the plots into `doc/figures/`. None of them is part of CI. `make rules` measures LU.b and the wide-line spacing rules on the drawn core with the project's own scripts, and is part of `make test`. `make layout` draws `pa_core` with Magic into `build/layout/` and writes its extraction with merged fingers into `build/extracted/`, and `make layout-png` draws the committed figure of it.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `cells/` | one subcircuit a file: `lo_buffer`, `predriver`, `pa_core`, `decoupling` (leaf cells), `pa` (the amplifier), `load_network` (lumped bench model) |
-| `benches/` | ngspice decks, one a bench, and the shared amplifier fixture |
+| `cells/` | one subcircuit a file: `lo_buffer`, `predriver`, `ramp_dac`, `pa_core`, `decoupling` (leaf cells), `pa` (the amplifier), `load_network` (lumped bench model) |
+| `benches/` | ngspice decks, one a bench; the amplifier fixture (`amplifier.inc`, with the dac) and the fixture without the dac (`amplifier_reference.inc`, `drive_chain.inc`), which the rail, start-up and duty benches hold; the crossings of the ranges and their tables' generator |
 | `paveclass/` | measurement code: raw-file reader, FFT over whole periods, sidebands, AM/PM split, cycle duty and edge timing, bench post scripts; the Class-E model (`classe.py`) and its bench (`model_bench.py`) |
 | `sizing/` | the Class-E sizing map, the nominal point, the gate-edge reader and the soft-switching search |
 | `layout/` | the Magic script that draws `pa_core` with its size table, the configuration that extracts it and the finger-merging step, the project's own LU.b and wide-line spacing checks, and the figure's generator |
 | `signoff/` | the sign-off configurations (the amplifier, and `pa_core` alone), the locked limits and the open list |
 | `tests/` | unit tests; `tests/cases/` holds the inputs the project writes itself, `tests/faults/` the planted faults (deliberate test bugs applied to a copy by signoff) |
-| `doc/` | datasheet and the script that draws its plots, error budget, Class-E model, sizing, layout, design review, and a note for each design failure in `doc/notes/` |
+| `doc/` | datasheet and the script that draws its plots, power control with its tables' generator and plot script, error budget, Class-E model, sizing, layout, design review, and a note for each design failure in `doc/notes/` |
 
 The raw-file reader is the project's own. It reads the binary and ASCII forms that ngspice writes and rejects truncated and garbled files, which the tests need to show.

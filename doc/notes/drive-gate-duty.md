@@ -13,3 +13,7 @@ A scratch deck ran three copies of the amplifier without the DAC in one transien
 | 192 um header, 27 um pull-up (fix) | 9.42 dBm, 52.9% | 7.02 dBm, 53.4% | |
 
 The header is now 192 um and the pull-up 27 um, which in series are as strong as the lone 24 um pull-up. The time above half swing is a coarser measure than the duty bench's, so the duty row itself comes from the `duty` bench.
+
+## Later
+
+The predriver that stands is a 30 um pull-up behind a 120 um header, with a 15 um pull-down, sized together with the LO buffer for the restart after an LO park (notes "Drive-gate header and the duty at ss" and "First switch pulse after an LO park"). The 192 um and 27 um sizes above were not kept. The `full_power` rows hold the amplifier at every corner on the predriver that stands.

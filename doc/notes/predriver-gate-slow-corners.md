@@ -21,3 +21,7 @@ The header pmos in series with the pull-up `xpp` sets the loss. With the header 
 ## Fix
 
 Not made here, because the predriver belongs to the power-control part. A gate outside the pull-up path, for example one that acts on the predriver's input, would avoid the series loss. That was not run. Rows `pout` and `driver_ripple` at ss and `driver_duty` should be read again once the gate is reworked.
+
+## Later
+
+The gate was reworked with the predriver for the LO restart: a 30 um pull-up behind a 120 um header and a 15 um pull-down (notes "Drive-gate header and the duty at ss" and "First switch pulse after an LO park"). The ripple rows were read again on that predriver; the figures are in *Error budget*, section Supply ripple.
