@@ -160,11 +160,12 @@ amplitude and phase modulation against the quiet record, each given as the
 sideband it would make alone.
 
 Figures in this section are from ``signoff sim signoff/paveclass.toml
-ripple_driver ripple_drain --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2``
-at commit 8ec242e, on the extracted core. That commit carries the predriver's
-drive gate, which lowers the output and raises the driver-rail sideband at
-ss (note "Predriver drive gate at the slow corners"). Both benches share the
-quiet record at a corner, so the floor is the same for both.
+ripple_driver ripple_drain full_power ramp_dac --corner
+tt,ss_hot,ss_cold,ff_hot,ff_cold -j 4`` at commit b16f420, on the extracted
+core. Both ripple benches hold the amplifier without the dac
+(``benches/amplifier_reference.inc``), which ``full_power`` holds equal to the
+amplifier with it. Both benches share the quiet record at a corner, so the
+floor is the same for both.
 
 Drain rail
 ~~~~~~~~~~
@@ -182,38 +183,38 @@ at -45 dBc for each sideband.
      - AM part
      - PM part
    * - tt
-     - -43.8 dBc
-     - -57.2 dBc
-     - -44.5 dBc
+     - -43.9 dBc
+     - -57.5 dBc
+     - -44.4 dBc
      - -45.0 dBc
-     - -50.1 dBc
+     - -50.3 dBc
    * - ss_hot
-     - -45.3 dBc
-     - -49.8 dBc
-     - -49.6 dBc
-     - -47.4 dBc
+     - -44.4 dBc
+     - -57.3 dBc
+     - -45.7 dBc
+     - -46.0 dBc
      - -49.7 dBc
    * - ss_cold
+     - -44.3 dBc
+     - -55.3 dBc
      - -46.9 dBc
-     - -40.5 dBc
-     - -44.5 dBc
-     - -49.4 dBc
-     - -50.7 dBc
+     - -45.8 dBc
+     - -49.8 dBc
    * - ff_hot
      - -44.0 dBc
-     - -63.8 dBc
+     - -65.0 dBc
      - -44.3 dBc
      - -45.1 dBc
-     - -50.6 dBc
+     - -50.8 dBc
    * - ff_cold
      - -43.9 dBc
-     - -61.9 dBc
+     - -62.8 dBc
      - -44.3 dBc
      - -45.0 dBc
-     - -50.6 dBc
+     - -50.7 dBc
 
-At ss the one-record figure was off by 2.4 to 4.3 dB. At ss_cold the floor
-lies above the figure, and only the difference of the two records can read it.
+The floor lies 11 to 21 dB under the figure at every corner. The one-record
+figure is off by up to 2.7 dB (ss_cold).
 
 Driver rail
 ~~~~~~~~~~~
@@ -235,52 +236,52 @@ with a higher rail. They are taken from the ripple record alone.
      - AM part
      - PM part
    * - tt
-     - -0.002 ps/mV
+     - -0.007 ps/mV
      - +0.026 ps/mV
-     - -39.4 dBc
-     - -57.2 dBc
-     - -39.3 dBc
-     - -54.9 dBc
-     - -40.9 dBc
+     - -39.7 dBc
+     - -57.5 dBc
+     - -39.5 dBc
+     - -55.2 dBc
+     - -41.2 dBc
    * - ss_hot
-     - +0.032 ps/mV
-     - -0.151 ps/mV
-     - -32.5 dBc
-     - -49.8 dBc
-     - -31.9 dBc
-     - -38.6 dBc
-     - -38.5 dBc
+     - +0.022 ps/mV
+     - -0.006 ps/mV
+     - -37.0 dBc
+     - -57.3 dBc
+     - -37.3 dBc
+     - -51.0 dBc
+     - -38.8 dBc
    * - ss_cold
-     - +0.028 ps/mV
-     - -0.198 ps/mV
-     - -25.9 dBc
-     - -40.5 dBc
-     - -25.2 dBc
-     - -28.9 dBc
-     - -35.1 dBc
+     - +0.017 ps/mV
+     - -0.034 ps/mV
+     - -36.5 dBc
+     - -55.3 dBc
+     - -37.4 dBc
+     - -49.6 dBc
+     - -38.2 dBc
    * - ff_hot
-     - -0.004 ps/mV
+     - -0.007 ps/mV
      - +0.017 ps/mV
-     - -44.7 dBc
-     - -63.8 dBc
-     - -44.5 dBc
-     - -61.1 dBc
-     - -46.0 dBc
+     - -45.0 dBc
+     - -65.0 dBc
+     - -44.8 dBc
+     - -60.9 dBc
+     - -46.5 dBc
    * - ff_cold
-     - -0.004 ps/mV
-     - +0.017 ps/mV
-     - -43.9 dBc
-     - -61.9 dBc
-     - -43.8 dBc
-     - -60.2 dBc
-     - -45.3 dBc
+     - -0.007 ps/mV
+     - +0.016 ps/mV
+     - -44.3 dBc
+     - -62.8 dBc
+     - -44.2 dBc
+     - -60.1 dBc
+     - -45.7 dBc
 
-The row ``driver_ripple`` (-33 dBc) misses at ss_cold and ss_hot in this run.
-The same deck at ss_cold with the predriver of commit a0d0db1 (no drive gate,
-ngspice run directly) gives -35.4 dBc over a floor of -56.0 dBc, a carrier
-of 8.20 dBm against 4.19 dBm, and a turn-off edge of -0.029 ps/mV against
--0.198 ps/mV, so the amplitude part that grows at ss comes with the drive
-gate.
+The row ``driver_ripple`` (-33 dBc) is met at every corner, by 3.5 dB at
+ss_cold. At commit 8ec242e, with the drive gate's 96 um header in series with
+the predriver's pull-up, the same bench read -25.9 dBc at ss_cold and
+-32.5 dBc at ss_hot (note "Predriver drive gate at the slow corners"); the
+predriver that stands (30 um behind 120 um) gives back the duty and the
+sideband.
 
 Crossings
 ~~~~~~~~~

@@ -391,7 +391,10 @@ part=7`` at commit b16f420, extracted core). Idle is full power with the LO
 running, ``drive_en`` falling at 4 ns with a 100 ps edge, and the currents and
 output read from 12 to 17 ns; the choke's current has rung down within about
 6 ns. The drain current in idle is the switch stack's own leakage with the
-gate at the pin, largest at ff_hot. The pin current in idle is the gate
+gate at the pin, largest at ff_hot (1.35 uA, flat from 10 ns). At ss_cold
+the figure is a tail that is still falling in the window, 2.2 uA at 12 ns and
+1.2 uA at 16 ns, and it read 0.64 uA from 21 to 26 ns in a longer run of the
+same part; there it bounds the leakage from above. The pin current in idle is the gate
 node's 50 pF recharging through 2 kohm from the carrier's rectified drop.
 
 Full power

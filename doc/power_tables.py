@@ -118,14 +118,15 @@ def write(args: argparse.Namespace) -> str:
         smallest, low_at = found["step_min_db"], int(found["step_min_from_level"])
         ratio_at = int(found["step_ratio_from_level"])
         largest = pout[ratio_at + 1] - pout[ratio_at]
+        bound = largest / found["step_ratio"]
         rows["least"].append(f"{smallest:.2f} ({low_at} to {low_at + 1})")
-        rows["largest"].append(f"{largest:.2f} ({ratio_at} to {ratio_at + 1})")
+        rows["largest"].append(f"{largest:.2f} of {bound:.0f} ({ratio_at} to {ratio_at + 1})")
         rows["lowest"].append(f"{pout[0]:.2f}")
         rows["gate0"].append(f"{levels[corner][0].get('gate_v', math.nan):.3f}")
         rows["gate30"].append(f"{levels[corner][30].get('gate_v', math.nan):.3f}")
     out.append(list_table(["Figure"] + list(CORNERS), [
         ["Smallest step (dB, levels)"] + rows["least"],
-        ["Largest step against its bound (dB, levels)"] + rows["largest"],
+        ["Largest step against its bound (dB of dB, levels)"] + rows["largest"],
         ["Level 0 (dBm)"] + rows["lowest"],
         ["Gate at level 0 (V)"] + rows["gate0"],
         ["Gate at level 30 (V)"] + rows["gate30"]]))
