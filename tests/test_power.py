@@ -157,3 +157,21 @@ def test_ripple_refuses_a_short_record():
     time, values = tone(0.01, periods=10)
     with pytest.raises(PostError):
         carrier_ripple(time, values, start=4 / F_C, periods=24)
+
+
+# the power-control tables' generator
+def test_power_tables_refuse_a_missing_level(tmp_path):
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"):
+        run = tmp_path / "levels" / "spec" / "levels" / f"{corner}_part_4.0"
+        run.mkdir(parents=True)
+        # level 0 to 30 only, so every corner lacks level 31
+        run.joinpath("post.log").write_text(
+            "".join(f"pout_dbm_{level} = {level - 20}\n" for level in range(31)))
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "doc" / "power_tables.py"), "--levels",
+         str(tmp_path / "levels"), "--idle", str(tmp_path), "--corners", str(tmp_path),
+         "--run", "test", "--out", str(tmp_path / "out.rst")],
+        capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "levels [31]" in result.stderr
+    assert not (tmp_path / "out.rst").exists()
