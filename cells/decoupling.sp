@@ -40,7 +40,7 @@ xbi vdd_input bypass vdd_driver vdd_driver sg13_lv_pmos w=180u l=0.13u ng=36 $ s
 
 * cascode bias
 * mim rather than hv mos gate, because the kit's hv model puts 35 ohm of gate resistance in every instance
-xcb1 bias_cascode vss cap_cmim w=75u l=75u $ 6 x 8.4 pF: 12 to 26 mV peak to peak from the cascode gate charge
+xcb1 bias_cascode vss cap_cmim w=75u l=75u $ 6 x 8.4 pF on the cascode gate node: 19 to 41 mV of carrier ripple peak to peak at full power over the corners (full_power at b16f420), as without power control
 xcb2 bias_cascode vss cap_cmim w=75u l=75u $ as xcb1
 xcb3 bias_cascode vss cap_cmim w=75u l=75u $ as xcb1
 xcb4 bias_cascode vss cap_cmim w=75u l=75u $ as xcb1
