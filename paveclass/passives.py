@@ -1,7 +1,6 @@
 from __future__ import annotations
 
 import argparse
-import math
 import os
 import re
 import shlex
@@ -10,8 +9,6 @@ import sys
 from pathlib import Path
 
 from . import post
-from .rawfile import RawError
-from .spectrum import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 # signoff's `at` moves parameters and temperature but not the res, cap and hbt libraries,
@@ -123,18 +120,9 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--post", default="",
                         help="arguments of python3 -m paveclass.post, in one string")
     args = parser.parse_args(argv)
-    try:
-        figures = run(args.passives, args.bench, shlex.split(args.post),
-                      dac=not args.without_dac)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise PassivesError(f"{name} is {value}, not a finite number")
-    except (PassivesError, post.PostError, RawError, MeasureError) as err:
-        print(f"paveclass.passives: error: {err}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report("paveclass.passives",
+                       lambda: run(args.passives, args.bench, shlex.split(args.post),
+                                   dac=not args.without_dac), (PassivesError,))
 
 
 if __name__ == "__main__":

@@ -265,19 +265,27 @@ def build_parser() -> argparse.ArgumentParser:
     return parser
 
 
-def main(argv: list[str] | None = None) -> int:
-    args = build_parser().parse_args(argv)
+def report(prog: str, compute, errors: tuple[type[Exception], ...] = ()) -> int:
+    """Print compute()'s figures as 'name = value', or an error and exit status 1.
+
+    A figure that is not a finite number is an error, so no run reads it as a value.
+    """
     try:
-        figures = args.run(args)
+        figures = compute()
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise PostError(f"{name} is {value}: not a finite number")
-    except (PostError, RawError, MeasureError) as err:
-        print(f"paveclass.post {args.bench}: error: {err}", file=sys.stderr)
+    except (PostError, RawError, MeasureError, *errors) as err:
+        print(f"{prog}: error: {err}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = build_parser().parse_args(argv)
+    return report(f"paveclass.post {args.bench}", lambda: args.run(args))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 from __future__ import annotations
 
 import argparse
-import math
 import os
 import re
 import sys
@@ -9,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .post import PostError, open_record, vector
-from .rawfile import RawError, read_raw
-from .spectrum import MeasureError, carrier_spectrum, dbm, whole_periods, window_mean
+from .post import PostError, open_record, report, vector
+from .rawfile import read_raw
+from .spectrum import carrier_spectrum, dbm, whole_periods, window_mean
 
 CARRIER = 2.44e9
 LOAD = 50.0
@@ -213,17 +212,7 @@ def build_parser() -> argparse.ArgumentParser:
 
 def main(argv: list[str] | None = None) -> int:
     args = build_parser().parse_args(argv)
-    try:
-        figures = args.run(args)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise PostError(f"{name} is {value}: not a finite number")
-    except (PostError, RawError, MeasureError, OSError) as err:
-        print(f"paveclass.power {args.bench}: error: {err}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(f"paveclass.power {args.bench}", lambda: args.run(args), (OSError,))
 
 
 if __name__ == "__main__":
