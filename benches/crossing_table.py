@@ -43,12 +43,18 @@ COLUMNS = (
     Column("Duty (%)", "duty", "duty_pct", "driver_duty", 1),
     Column("Loop margin (deg)", "loop", "phase_margin_deg", "buffer_loop", 1),
     Column("Stack cout (fF)", "stack", "cout_ff", "stack_cout", 1),
+    Column("Driver-rail sideband (dBc)", "ripple_driver", "sideband_dbc", "driver_ripple", 1),
+    Column("Its floor (dBc)", "ripple_driver", "floor_dbc", "", 1),
+    Column("Carrier (dBm)", "ripple_driver", "carrier_dbm", "", 2),
+    Column("Drain-rail sideband (dBc)", "ripple_drain", "sideband_dbc", "drain_ripple", 1),
+    Column("Its floor (dBc)", "ripple_drain", "floor_dbc", "", 1),
 )
+# a column with no row ("") is printed and judged against nothing
 
 
 def row_limits(paths=CONFIGS) -> dict[str, tuple[float | None, float | None]]:
     """(min, max) of every [[spec]] row by name."""
-    limits = {}
+    limits = {"": (None, None)}
     for path in paths:
         for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
             limits[spec["name"]] = (spec.get("min"), spec.get("max"))
@@ -117,6 +123,8 @@ def badness(value: float, limits: tuple[float | None, float | None]) -> float:
 def worst(table, columns, limits) -> list[list[str]]:
     rows = []
     for index, column in enumerate(columns):
+        if not column.row:
+            continue
         found = [(entries[index][1], name) for name, entries in table.items()
                  if entries[index][1] is not None]
         missing = sum(entries[index][1] is None and entries[index][0] != "not run"
@@ -144,7 +152,8 @@ def main(argv: list[str] | None = None) -> int:
     names = [name for name, *_ in crossings.corners()]
     table = collect(args.run, names, columns, limits)
     label = f", {args.label}" if args.label else ""
-    print(list_table(f"Worst figure of each row over the 96 crossings{label}",
+    ran = sum(any(text != "not run" for text, _, _ in entries) for entries in table.values())
+    print(list_table(f"Worst figure of each row over the {ran} crossings run{label}",
                      ["Figure", "Worst", "Where", "Misses"], worst(table, columns, limits)))
     print(list_table(f"Every crossing{label}", ["Crossing"] + [c.heading for c in columns],
                      [[name] + [text for text, _, _ in entries]
