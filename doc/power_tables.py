@@ -21,7 +21,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from paveclass.power import step_figures  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
-FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$",
+# a printed figure, or a measure's line, which goes on with "at=" or "from=" after the number
+FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(?:\s|$)",
                     re.IGNORECASE)
 RUN_FOLDER = re.compile(r"^(tt|ss_hot|ss_cold|ff_hot|ff_cold)(?:_part_(\d+)(?:\.0)?)?$")
 
