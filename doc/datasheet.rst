@@ -142,153 +142,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - Output power (dBm)
-     - 9.42
-     - 7.06
-     - 8.35
-     - 9.90
-     - 10.86
-   * - Drain efficiency (%)
-     - 41.1
-     - 33.3
-     - 41.3
-     - 39.5
-     - 46.6
-   * - Power-added efficiency (%)
-     - 28.7
-     - 22.9
-     - 29.5
-     - 25.9
-     - 32.1
-   * - Drain-rail power (mW)
-     - 21.3
-     - 15.2
-     - 16.5
-     - 24.8
-     - 26.1
-   * - Driver-rail power (mW)
-     - 8.37
-     - 6.02
-     - 6.04
-     - 11.65
-     - 10.95
-   * - Bias-pin power (mW)
-     - 0.015
-     - 0.009
-     - 0.009
-     - 0.018
-     - 0.020
-   * - Total supply power (mW)
-     - 29.7
-     - 21.3
-     - 22.6
-     - 36.4
-     - 37.1
-   * - Drain at switch turn-on (V)
-     - 0.84
-     - 0.79
-     - 0.68
-     - 0.93
-     - 0.85
-   * - Drain peak (V)
-     - 2.54
-     - 2.72
-     - 3.01
-     - 2.42
-     - 2.72
-   * - Common-node peak (V)
-     - 1.05
-     - 1.00
-     - 1.03
-     - 1.16
-     - 1.17
-   * - Second harmonic (dBc)
-     - -22.0
-     - -26.3
-     - -24.1
-     - -21.3
-     - -21.1
-   * - Third harmonic (dBc)
-     - -41.9
-     - -37.0
-     - -36.6
-     - -44.8
-     - -42.2
-   * - Driver-rail sideband, 20 mV at 48.8 MHz (dBc)
-     - -39.2
-     - -37.1
-     - -35.9
-     - -44.6
-     - -43.9
-   * - Drain-rail sideband, 10 mV at 48.8 MHz (dBc)
-     - -44.5
-     - -45.6
-     - -45.7
-     - -44.3
-     - -44.3
-   * - Start-up from a dead driver rail (ns)
-     - 4.5
-     - 29.6
-     - 11.1
-     - 2.0
-     - 2.0
-   * - Drain peak during a 10 ns rail ramp (V)
-     - 2.09
-     - 1.67
-     - 1.87
-     - 2.23
-     - 2.44
-   * - Common-node peak during a 10 ns rail ramp (V)
-     - 1.03
-     - 0.96
-     - 0.99
-     - 1.16
-     - 1.16
-   * - Driver-rail peak during a 10 ns rail ramp (V)
-     - 1.22
-     - 1.09
-     - 1.10
-     - 1.35
-     - 1.35
-   * - Self-bias loop phase margin (deg)
-     - 92.2
-     - 94.3
-     - 93.6
-     - 99.4
-     - 94.2
-   * - Stack output capacitance (fF)
-     - 376.4
-     - 379.6
-     - 380.0
-     - 373.1
-     - 374.7
-   * - Model output power (dBm)
-     - 9.78
-     - 7.88
-     - 8.95
-     - 10.21
-     - 11.03
-   * - Model less transistors (dB)
-     - +0.36
-     - +0.82
-     - +0.61
-     - +0.31
-     - +0.17
-   * - Driver jitter floor, estimate (dBc/Hz)
-     - -157.0
-     - -152.3
-     - -154.8
-     - -159.3
-     - -161.7
+.. include:: datasheet_table.rst
 
 The supply power at the ff corners exceeds 35 mW. The specification limits it
 at typical only (29.7 mW). The drain voltage at turn-on is the transistors'

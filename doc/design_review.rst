@@ -371,11 +371,16 @@ sign-off pending list.
        0.35 to 1.89 dB at every corner.
      - ``levels`` part 4 at every corner; ``make levels`` at every corner.
    * - B2
-     - With the resized drive chain level 0 sat 0.03 dB inside -20 dBm at
-       ff_cold by hand estimate.
+     - With the drive chain resized for the LO restart, level 0 at ff_cold was
+       estimated by hand at 0.03 dB inside -20 dBm.
      - medium
-     - ``levels`` was run again on the merged design at every corner.
-     - ``levels_lowest`` and ``levels_lowest_coarse``.
+     - ``levels`` was run again at every corner with the drive chain that
+       stands: level 0 reads -20.03 dBm at ff_cold and -24.50 dBm at ss_hot,
+       so the bound is met with 0.03 dB to spare at ff_cold. Not changed: a
+       wider leg 31 would move level 0 down but adds hv gate to the input
+       that already carries the most.
+     - ``levels_lowest`` and ``levels_lowest_coarse`` (ff_cold is in the
+       coarse row).
    * - B3
      - The longest gate time constant, 128 ns at ss_hot, makes a burst's
        record 1.3 to 2.2 us long.
