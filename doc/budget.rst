@@ -286,130 +286,294 @@ sideband.
 Crossings
 ~~~~~~~~~
 
-Both ripple benches were run at the 96 crossings of ``benches/crossings.toml``
-on the extracted core, with the benches and cells of commit 8ec242e, three
-crossings at a time (``signoff sim benches/crossings.toml ripple_driver
---corner A,B,C --samples 0 -j 3 --out build/crossings-ripple/ripple_driver_NN``,
-and the same for ``ripple_drain``). The four crossings that equal a lock
-corner (ss_hot, ss_cold, ff_hot and ff_cold) are taken from the corner run
-above. The carrier is the driver-rail bench's. The drain-rail bench ran at
-the 32 ss and tt crossings with the drain rail at 0.85 V (two of them lock
-corners) and at ff_hot and ff_cold. The other 62 were not reached in the time of that session and are
-marked "not run".
+The ripple benches were run again with the predriver that stands at the
+crossings where the drive chain is weakest: ``ripple_driver`` and
+``ripple_drain`` at the 16 ss crossings with the 1.08 V driver rail, and
+``ripple_driver`` at the 16 ss crossings with the 1.32 V rail and the 8 tt
+crossings at -40 C with the 1.08 V rail (``signoff sim benches/crossings.toml
+ripple_driver ripple_drain --corner ... --samples 0 -j 4`` at commit b16f420,
+extracted core, written by ``benches/crossing_table.py``). The other 56
+crossings, and the drain rail at the 24 of the second set, were not run in
+this landing; the table leaves them out.
 
-The driver-rail row misses at 16 crossings, all at ss with the driver rail at
-1.08 V: -24.6 to -32.5 dBc with worst-case passives and -11.4 to -15.5 dBc
-with best-case ones, where the carrier falls to -5.7 dBm at cold. The same
-crossings with the driver rail at 1.32 V meet the row (-39.2 to -41.4 dBc).
-The predriver's drive gate is the cause (note "Predriver drive gate at the
-slow corners"). Every other crossing meets the row, the closest
-tt_cold_bcs_d095_r108_b180 at -35.1 dBc. The driver-rail floor lies 14 to 23 dB
-under its figure at every crossing.
+Every crossing that ran meets both rows. The driver-rail sideband is at most
+-34.6 dBc (ss_cold_bcs_d095_r108_b160) over a floor of -52.5 to -61.8 dBc,
+and the drain-rail sideband at most -42.8 dBc.
 
-The drain-rail row is met at every crossing that was run but one,
-ss_cold_bcs_d085_r108_b180 at -38.8 dBc, where the carrier is -5.2 dBm with
-the same drive gate. The others lie at -41.9 to -47.2 dBc.
+An earlier run at commit 8ec242e, with the drive gate's 96 um header in series
+with the predriver's pull-up, took both benches at all 96 crossings for the
+driver rail and 34 for the drain rail. It missed the driver-rail row at the 16
+ss crossings with the 1.08 V rail (-11.4 to -32.5 dBc, with the carrier down
+to -5.7 dBm) and the drain-rail row at ss_cold_bcs_d085_r108_b180 (-38.8 dBc);
+every tt and ff crossing met both, the closest tt_cold_bcs_d095_r108_b180 at
+-35.1 dBc. Those misses came with the header (note "Predriver drive gate at
+the slow corners") and are gone with the predriver that stands.
 
-.. csv-table:: Ripple sidebands at the crossings, extracted core
-   :header: Crossing, Driver rail (dBc), Floor (dBc), Carrier (dBm), Drain rail (dBc), Floor (dBc)
-   :widths: 34, 13, 13, 13, 13, 13
+.. list-table:: Worst figure of each row over the 40 crossings run, b16f420
+   :header-rows: 1
 
-   ss_cold_wcs_d085_r108_b160, -25.9, -40.5, 4.2, -46.9, -40.5
-   ss_cold_wcs_d085_r108_b180, -25.2, -39.6, 4.4, -43.7, -39.6
-   ss_cold_wcs_d085_r132_b160, -40.4, -55.4, 9.0, -43.9, -55.4
-   ss_cold_wcs_d085_r132_b180, -40.6, -55.2, 9.2, -43.1, -55.2
-   ss_cold_wcs_d095_r108_b160, -25.3, -39.8, 4.7, not run, not run
-   ss_cold_wcs_d095_r108_b180, -24.6, -38.8, 5.0, not run, not run
-   ss_cold_wcs_d095_r132_b160, -40.2, -55.4, 9.9, not run, not run
-   ss_cold_wcs_d095_r132_b180, -40.4, -55.2, 10.2, not run, not run
-   ss_cold_bcs_d085_r108_b160, -11.4, -32.5, -5.7, -46.7, -32.5
-   ss_cold_bcs_d085_r108_b180, -11.8, -32.8, -5.2, -38.8, -32.8
-   ss_cold_bcs_d085_r132_b160, -39.3, -59.1, 9.0, -43.8, -59.1
-   ss_cold_bcs_d085_r132_b180, -39.5, -58.9, 9.3, -43.0, -58.9
-   ss_cold_bcs_d095_r108_b160, -11.5, -32.8, -5.5, not run, not run
-   ss_cold_bcs_d095_r108_b180, -11.6, -32.6, -5.1, not run, not run
-   ss_cold_bcs_d095_r132_b160, -39.2, -59.2, 9.9, not run, not run
-   ss_cold_bcs_d095_r132_b180, -39.4, -58.9, 10.3, not run, not run
-   ss_hot_wcs_d085_r108_b160, -32.5, -49.8, 5.0, -45.3, -49.8
-   ss_hot_wcs_d085_r108_b180, -32.4, -49.4, 5.5, -43.1, -49.4
-   ss_hot_wcs_d085_r132_b160, -41.2, -57.1, 7.6, -44.4, -57.1
-   ss_hot_wcs_d085_r132_b180, -41.4, -57.0, 8.1, -43.2, -57.0
-   ss_hot_wcs_d095_r108_b160, -32.2, -49.2, 5.7, not run, not run
-   ss_hot_wcs_d095_r108_b180, -32.0, -48.8, 6.3, not run, not run
-   ss_hot_wcs_d095_r132_b160, -41.1, -57.1, 8.4, not run, not run
-   ss_hot_wcs_d095_r132_b180, -41.2, -57.0, 9.1, not run, not run
-   ss_hot_bcs_d085_r108_b160, -15.2, -37.5, -2.3, -47.2, -37.5
-   ss_hot_bcs_d085_r108_b180, -15.5, -37.7, -1.9, -41.9, -37.7
-   ss_hot_bcs_d085_r132_b160, -40.1, -60.7, 7.6, -44.4, -60.7
-   ss_hot_bcs_d085_r132_b180, -40.3, -60.7, 8.2, -43.1, -60.7
-   ss_hot_bcs_d095_r108_b160, -15.1, -37.5, -2.1, not run, not run
-   ss_hot_bcs_d095_r108_b180, -15.3, -37.5, -1.7, not run, not run
-   ss_hot_bcs_d095_r132_b160, -40.0, -60.8, 8.4, not run, not run
-   ss_hot_bcs_d095_r132_b180, -40.1, -60.6, 9.1, not run, not run
-   tt_cold_wcs_d085_r108_b160, -36.1, -53.3, 8.7, -43.4, -53.3
-   tt_cold_wcs_d085_r108_b180, -36.2, -53.0, 8.8, -42.6, -53.0
-   tt_cold_wcs_d085_r132_b160, -42.5, -56.7, 9.3, -43.5, -56.7
-   tt_cold_wcs_d085_r132_b180, -42.7, -56.7, 9.5, -42.9, -56.7
-   tt_cold_wcs_d095_r108_b160, -35.9, -53.5, 9.6, not run, not run
-   tt_cold_wcs_d095_r108_b180, -36.0, -53.1, 9.8, not run, not run
-   tt_cold_wcs_d095_r132_b160, -42.3, -56.8, 10.3, not run, not run
-   tt_cold_wcs_d095_r132_b180, -42.5, -56.6, 10.5, not run, not run
-   tt_cold_bcs_d085_r108_b160, -35.2, -57.2, 8.6, -43.4, -57.2
-   tt_cold_bcs_d085_r108_b180, -35.2, -57.0, 8.8, -42.5, -57.0
-   tt_cold_bcs_d085_r132_b160, -41.4, -60.1, 9.4, -43.4, -60.1
-   tt_cold_bcs_d085_r132_b180, -41.6, -60.2, 9.6, -42.8, -60.2
-   tt_cold_bcs_d095_r108_b160, -35.1, -57.3, 9.5, not run, not run
-   tt_cold_bcs_d095_r108_b180, -35.1, -57.0, 9.8, not run, not run
-   tt_cold_bcs_d095_r132_b160, -41.3, -60.2, 10.4, not run, not run
-   tt_cold_bcs_d095_r132_b180, -41.5, -60.0, 10.6, not run, not run
-   tt_hot_wcs_d085_r108_b160, -37.7, -55.6, 7.6, -43.7, -55.6
-   tt_hot_wcs_d085_r108_b180, -37.8, -55.4, 8.0, -42.8, -55.4
-   tt_hot_wcs_d085_r132_b160, -43.3, -58.5, 8.2, -43.8, -58.5
-   tt_hot_wcs_d085_r132_b180, -43.6, -58.6, 8.5, -43.0, -58.6
-   tt_hot_wcs_d095_r108_b160, -37.5, -55.7, 8.5, not run, not run
-   tt_hot_wcs_d095_r108_b180, -37.6, -55.5, 9.0, not run, not run
-   tt_hot_wcs_d095_r132_b160, -43.2, -58.6, 9.1, not run, not run
-   tt_hot_wcs_d095_r132_b180, -43.4, -58.5, 9.5, not run, not run
-   tt_hot_bcs_d085_r108_b160, -36.8, -59.4, 7.6, -43.6, -59.4
-   tt_hot_bcs_d085_r108_b180, -36.9, -59.3, 7.9, -42.7, -59.3
-   tt_hot_bcs_d085_r132_b160, -42.2, -61.8, 8.2, -43.8, -61.8
-   tt_hot_bcs_d085_r132_b180, -42.4, -62.0, 8.6, -42.9, -62.0
-   tt_hot_bcs_d095_r108_b160, -36.7, -59.5, 8.4, not run, not run
-   tt_hot_bcs_d095_r108_b180, -36.8, -59.3, 8.9, not run, not run
-   tt_hot_bcs_d095_r132_b160, -42.1, -61.8, 9.1, not run, not run
-   tt_hot_bcs_d095_r132_b180, -42.3, -61.8, 9.6, not run, not run
-   ff_cold_wcs_d085_r108_b160, -38.2, -53.4, 9.2, not run, not run
-   ff_cold_wcs_d085_r108_b180, -38.4, -53.4, 9.2, not run, not run
-   ff_cold_wcs_d085_r132_b160, -44.9, -58.8, 9.6, not run, not run
-   ff_cold_wcs_d085_r132_b180, -45.2, -58.9, 9.6, not run, not run
-   ff_cold_wcs_d095_r108_b160, -38.0, -53.5, 10.2, not run, not run
-   ff_cold_wcs_d095_r108_b180, -38.2, -53.4, 10.3, not run, not run
-   ff_cold_wcs_d095_r132_b160, -44.7, -58.8, 10.6, not run, not run
-   ff_cold_wcs_d095_r132_b180, -45.0, -58.8, 10.7, not run, not run
-   ff_cold_bcs_d085_r108_b160, -37.1, -57.0, 9.3, not run, not run
-   ff_cold_bcs_d085_r108_b180, -37.2, -57.1, 9.3, not run, not run
-   ff_cold_bcs_d085_r132_b160, -43.9, -61.9, 9.7, not run, not run
-   ff_cold_bcs_d085_r132_b180, -44.1, -62.2, 9.7, not run, not run
-   ff_cold_bcs_d095_r108_b160, -37.0, -57.0, 10.2, not run, not run
-   ff_cold_bcs_d095_r108_b180, -37.1, -56.9, 10.4, not run, not run
-   ff_cold_bcs_d095_r132_b160, -43.8, -61.9, 10.7, not run, not run
-   ff_cold_bcs_d095_r132_b180, -43.9, -61.9, 10.8, -43.9, -61.9
-   ff_hot_wcs_d085_r108_b160, -39.8, -56.1, 8.2, not run, not run
-   ff_hot_wcs_d085_r108_b180, -40.1, -56.2, 8.4, not run, not run
-   ff_hot_wcs_d085_r132_b160, -45.7, -60.9, 8.5, not run, not run
-   ff_hot_wcs_d085_r132_b180, -46.0, -61.1, 8.7, not run, not run
-   ff_hot_wcs_d095_r108_b160, -39.6, -56.1, 9.1, not run, not run
-   ff_hot_wcs_d095_r108_b180, -39.8, -56.1, 9.4, not run, not run
-   ff_hot_wcs_d095_r132_b160, -45.5, -60.8, 9.5, not run, not run
-   ff_hot_wcs_d095_r132_b180, -45.7, -60.9, 9.8, not run, not run
-   ff_hot_bcs_d085_r108_b160, -38.7, -59.5, 8.2, not run, not run
-   ff_hot_bcs_d085_r108_b180, -38.9, -59.6, 8.4, not run, not run
-   ff_hot_bcs_d085_r132_b160, -44.6, -63.8, 8.6, not run, not run
-   ff_hot_bcs_d085_r132_b180, -44.8, -64.1, 8.8, not run, not run
-   ff_hot_bcs_d095_r108_b160, -38.5, -59.5, 9.2, not run, not run
-   ff_hot_bcs_d095_r108_b180, -38.7, -59.5, 9.5, not run, not run
-   ff_hot_bcs_d095_r132_b160, -44.5, -63.6, 9.5, not run, not run
-   ff_hot_bcs_d095_r132_b180, -44.7, -63.8, 9.8, -44.0, -63.8
+   * - Figure
+     - Worst
+     - Where
+     - Misses
+   * - Driver-rail sideband (dBc)
+     - -34.6
+     - ss_cold_bcs_d095_r108_b160
+     - 0
+   * - Drain-rail sideband (dBc)
+     - -42.8
+     - ss_cold_wcs_d085_r108_b180
+     - 0
+
+.. list-table:: Every crossing, b16f420
+   :header-rows: 1
+
+   * - Crossing
+     - Driver-rail sideband (dBc)
+     - Its floor (dBc)
+     - Carrier (dBm)
+     - Drain-rail sideband (dBc)
+     - Its floor (dBc)
+   * - ss_cold_wcs_d085_r108_b160
+     - -36.5
+     - -55.3
+     - 7.63
+     - -44.3
+     - -55.3
+   * - ss_cold_wcs_d085_r108_b180
+     - -36.7
+     - -55.1
+     - 7.89
+     - -42.8
+     - -55.1
+   * - ss_cold_wcs_d085_r132_b160
+     - -40.6
+     - -55.5
+     - 9.04
+     - not run
+     - not run
+   * - ss_cold_wcs_d085_r132_b180
+     - -40.8
+     - -55.4
+     - 9.31
+     - not run
+     - not run
+   * - ss_cold_wcs_d095_r108_b160
+     - -36.4
+     - -54.9
+     - 8.44
+     - -46.1
+     - -54.9
+   * - ss_cold_wcs_d095_r108_b180
+     - -36.6
+     - -55.0
+     - 8.82
+     - -44.5
+     - -55.0
+   * - ss_cold_wcs_d095_r132_b160
+     - -40.5
+     - -55.6
+     - 9.94
+     - not run
+     - not run
+   * - ss_cold_wcs_d095_r132_b180
+     - -40.6
+     - -55.4
+     - 10.30
+     - not run
+     - not run
+   * - ss_cold_bcs_d085_r108_b160
+     - -34.9
+     - -57.0
+     - 7.18
+     - -45.0
+     - -57.0
+   * - ss_cold_bcs_d085_r108_b180
+     - -35.0
+     - -57.3
+     - 7.56
+     - -43.0
+     - -57.3
+   * - ss_cold_bcs_d085_r132_b160
+     - -39.6
+     - -59.4
+     - 9.11
+     - not run
+     - not run
+   * - ss_cold_bcs_d085_r132_b180
+     - -39.8
+     - -59.3
+     - 9.39
+     - not run
+     - not run
+   * - ss_cold_bcs_d095_r108_b160
+     - -34.6
+     - -56.3
+     - 7.89
+     - -47.1
+     - -56.3
+   * - ss_cold_bcs_d095_r108_b180
+     - -34.8
+     - -56.7
+     - 8.42
+     - -45.0
+     - -56.7
+   * - ss_cold_bcs_d095_r132_b160
+     - -39.5
+     - -59.4
+     - 10.00
+     - not run
+     - not run
+   * - ss_cold_bcs_d095_r132_b180
+     - -39.7
+     - -59.2
+     - 10.39
+     - not run
+     - not run
+   * - ss_hot_wcs_d085_r108_b160
+     - -37.0
+     - -57.3
+     - 6.78
+     - -44.4
+     - -57.3
+   * - ss_hot_wcs_d085_r108_b180
+     - -37.0
+     - -56.7
+     - 7.30
+     - -43.0
+     - -56.7
+   * - ss_hot_wcs_d085_r132_b160
+     - -41.4
+     - -57.3
+     - 7.68
+     - not run
+     - not run
+   * - ss_hot_wcs_d085_r132_b180
+     - -41.5
+     - -57.3
+     - 8.23
+     - not run
+     - not run
+   * - ss_hot_wcs_d095_r108_b160
+     - -36.9
+     - -57.4
+     - 7.56
+     - -46.3
+     - -57.4
+   * - ss_hot_wcs_d095_r108_b180
+     - -36.9
+     - -56.9
+     - 8.23
+     - -44.5
+     - -56.9
+   * - ss_hot_wcs_d095_r132_b160
+     - -41.2
+     - -57.3
+     - 8.49
+     - not run
+     - not run
+   * - ss_hot_wcs_d095_r132_b180
+     - -41.3
+     - -57.2
+     - 9.20
+     - not run
+     - not run
+   * - ss_hot_bcs_d085_r108_b160
+     - -37.5
+     - -61.7
+     - 6.54
+     - -44.6
+     - -61.7
+   * - ss_hot_bcs_d085_r108_b180
+     - -37.5
+     - -61.2
+     - 7.12
+     - -43.0
+     - -61.2
+   * - ss_hot_bcs_d085_r132_b160
+     - -40.3
+     - -60.9
+     - 7.70
+     - not run
+     - not run
+   * - ss_hot_bcs_d085_r132_b180
+     - -40.5
+     - -61.0
+     - 8.29
+     - not run
+     - not run
+   * - ss_hot_bcs_d095_r108_b160
+     - -37.4
+     - -61.8
+     - 7.27
+     - -46.8
+     - -61.8
+   * - ss_hot_bcs_d095_r108_b180
+     - -37.5
+     - -61.3
+     - 8.01
+     - -44.7
+     - -61.3
+   * - ss_hot_bcs_d095_r132_b160
+     - -40.2
+     - -60.9
+     - 8.50
+     - not run
+     - not run
+   * - ss_hot_bcs_d095_r132_b180
+     - -40.3
+     - -60.9
+     - 9.25
+     - not run
+     - not run
+   * - tt_cold_wcs_d085_r108_b160
+     - -35.9
+     - -52.6
+     - 8.85
+     - not run
+     - not run
+   * - tt_cold_wcs_d085_r108_b180
+     - -36.1
+     - -52.5
+     - 8.97
+     - not run
+     - not run
+   * - tt_cold_wcs_d095_r108_b160
+     - -35.7
+     - -52.6
+     - 9.79
+     - not run
+     - not run
+   * - tt_cold_wcs_d095_r108_b180
+     - -35.9
+     - -52.5
+     - 9.99
+     - not run
+     - not run
+   * - tt_cold_bcs_d085_r108_b160
+     - -34.9
+     - -56.4
+     - 8.90
+     - not run
+     - not run
+   * - tt_cold_bcs_d085_r108_b180
+     - -35.0
+     - -56.4
+     - 9.05
+     - not run
+     - not run
+   * - tt_cold_bcs_d095_r108_b160
+     - -34.8
+     - -56.5
+     - 9.83
+     - not run
+     - not run
+   * - tt_cold_bcs_d095_r108_b180
+     - -34.9
+     - -56.3
+     - 10.06
+     - not run
+     - not run
 
 Schematic against extracted core
 --------------------------------

@@ -56,7 +56,7 @@ Every figure below is from `signoff run signoff/paveclass.toml` at the commit th
 | Second harmonic at the load (`main.harmonic2_dbc`) | not specified | -22.0 | -21.1 | ff_cold | reported |
 | Third harmonic at the load (`main.harmonic3_dbc`) | not specified | -41.9 | -36.6 | ss_cold | reported |
 
-The last three rows before the driver-rail peak are the project's own. The driver-rail peak and the harmonics have no limit in the specification and are given for the radio's integrator. Open rows and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints. The chosen switch and load point departs from the specification's nominal Class-E point (shunt capacitor C_E less the stack's capacitance, X = 1.152 R_L), because at that point the whole amplifier misses 6 dBm and 30% at ss_hot (5.80 dBm, 27.7%, schematic); the departure stands in the open list as `classe_sizing`. At one crossing of the ranges outside the corners, ss devices at -40 C with best-case passives, the driver-rail sideband reads -32.8 dBc against -33 dBc; it stands in the open list as `crossing_driver_ripple` after five recorded attempts. The shift of every row from schematic to extracted core, the crossings of the ranges and the loss budget are in *Error budget*, the map and the nominal point in *Switch and load sizing*, the drawing in *Layout*, and the review cases in *Design review*, all under `doc/`.
+The last three rows before the driver-rail peak are the project's own. The driver-rail peak and the harmonics have no limit in the specification and are given for the radio's integrator. Open rows and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints. The chosen switch and load point departs from the specification's nominal Class-E point (shunt capacitor C_E less the stack's capacitance, X = 1.152 R_L), because at that point the whole amplifier misses 6 dBm and 30% at ss_hot (5.80 dBm, 27.7%, schematic); the departure stands in the open list as `classe_sizing`. At one crossing of the ranges outside the corners, ss devices at -40 C with worst-case passives, a 0.95 V drain rail, a 1.08 V driver rail and a 1.80 V pin, the LO restart after a 3 ns park drives the drain to 3.65 V against 3.6 V; it stands in the open list as `paveclass:spec:drain_peak_ss_cold_wcs_d095_r108_b180` after eight recorded attempts. With power control the LO stops and starts only while the drive is gated. The shift of every row from schematic to extracted core, the crossings of the ranges and the loss budget are in *Error budget*, the map and the nominal point in *Switch and load sizing*, the drawing in *Layout*, and the review cases in *Design review*, all under `doc/`.
 
 ## Use
 

@@ -25,3 +25,7 @@ Two further attempts moved the source and well of stage 1's NMOS half (`xs1np`, 
 | 5 | `vdd_input` | -32.2 dBc | -33.2, -45.4 dBc | -0.037 ps/mV | 7.04 dBm |
 
 On the raw rail the turn-off edge follows the rail four times as strongly. On the input rail the edge is almost still and the phase part drops by 8 dB, but the amplitude part rises by 7 dB, because the weaker stage 1 lowers the output and leaves it more dependent on the raw-rail gate drive. The row stands in the open list as `crossing_driver_ripple` with its best figure, -32.8 dBc.
+
+## Later
+
+With the predriver and LO buffer resized for the LO restart (note "First switch pulse after an LO park"), the differential figure at ss_cold_bcs_d085_r108_b160 reads -34.9 dBc over a floor of -57.0 dBc, and every ss crossing with the 1.08 V driver rail meets the row (at most -34.6 dBc; `signoff sim benches/crossings.toml ripple_driver` at commit b16f420, extracted core). The open row was taken out.
