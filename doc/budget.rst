@@ -710,9 +710,1253 @@ ss_cold_wcs_d085_r108_b160 and ss_cold_bcs_d085_r108_b160, while the stack's
 own capacitance stays at 380.0 fF (``signoff sim benches/crossings.toml stack``
 at a37529e).
 
-The ripple benches were being changed to differential figures at the same
-time, and their crossing figures are recorded with that change. This run
-covers ``main``, ``startup``, ``loop``, ``duty`` and ``stack``.
+The ripple benches' crossings are in section Supply ripple above. The tables
+below cover ``main``, ``startup``, ``loop``, ``duty`` and ``stack``.
+
+After the repairs
+~~~~~~~~~~~~~~~~~
+
+``make crossings CROSSING_BENCHES="main startup loop duty stack" JOBS=4`` at
+commit adfeaaa, on the extracted core, with the LO buffer and predriver
+resized for the restart (notes "First switch pulse after an LO park" and
+"Drive-gate header and the duty at ss"), the power-control path at full power,
+and ``startup`` holding the amplifier without the dac. The run was stopped
+after ``main``, ``startup``, ``loop`` and ``stack`` had run at all 96
+crossings, because it went on to run the crossing rows' own ``at`` points at
+every crossing, which move the rails away from the crossing and so judge
+nothing of it; ``duty`` was then run alone at the 96 crossings (``signoff sim
+benches/crossings.toml duty --samples 0 -j 8``) at commit 6762502, whose cells
+differ from adfeaaa's by one comment.
+
+One crossing misses a row: the LO restart drives the drain to 3.65 V at
+ss_cold_wcs_d095_r108_b180, against 3.6 V. It is a project row at its corner
+and stands in the open list with its attempts (note "First switch pulse after
+an LO park"). Every other crossing meets every row: output power at least
+6.67 dBm and efficiency at least 32.0% (ss_hot with best-case passives and the
+1.08 V rail), start-up within 11.9 ns, and duty within 45 to 55%.
+
+.. the two tables below are written by benches/crossing_table.py from the run
+
+.. list-table:: Worst figure of each row over the 96 crossings run, adfeaaa
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Where
+     - Misses
+   * - pout (dBm)
+     - 6.67
+     - ss_hot_bcs_d085_r108_b160
+     - 0
+   * - Efficiency (%)
+     - 32.0
+     - ss_hot_bcs_d095_r108_b160
+     - 0
+   * - Drain peak (V)
+     - 3.65
+     - ss_cold_wcs_d095_r108_b180
+     - 1
+   * - Restart peak (V)
+     - 3.65
+     - ss_cold_wcs_d095_r108_b180
+     - 1
+   * - Mid peak (V)
+     - 1.17
+     - ff_cold_wcs_d085_r132_b180
+     - 0
+   * - Settle (ns)
+     - 11.9
+     - ss_cold_bcs_d085_r108_b180
+     - 0
+   * - Start-up drain peak (V)
+     - 2.45
+     - ff_cold_bcs_d095_r132_b160
+     - 0
+   * - Start-up mid peak (V)
+     - 1.17
+     - ff_cold_wcs_d095_r132_b180
+     - 0
+   * - Duty (%)
+     - 53.9
+     - tt_hot_bcs_d095_r108_b180
+     - 0
+   * - Loop margin (deg)
+     - 81.9
+     - ss_cold_bcs_d085_r132_b160
+     - 0
+   * - Stack cout (fF)
+     - 383.1
+     - ss_cold_wcs_d085_r132_b180
+     - 0
+
+.. list-table:: Every crossing, adfeaaa
+   :header-rows: 1
+
+   * - Crossing
+     - pout (dBm)
+     - Efficiency (%)
+     - Drain peak (V)
+     - Restart peak (V)
+     - Mid peak (V)
+     - Settle (ns)
+     - Start-up drain peak (V)
+     - Start-up mid peak (V)
+     - Duty (%)
+     - Loop margin (deg)
+     - Stack cout (fF)
+   * - ss_cold_wcs_d085_r108_b160
+     - 7.91
+     - 40.9
+     - 3.05
+     - 3.05
+     - 1.03
+     - 11.5
+     - 1.85
+     - 0.98
+     - 49.8
+     - 82.9
+     - 380.0
+   * - ss_cold_wcs_d085_r108_b180
+     - 8.19
+     - 42.1
+     - 3.31
+     - 3.31
+     - 1.04
+     - 11.5
+     - 1.83
+     - 1.02
+     - 49.7
+     - 82.9
+     - 383.1
+   * - ss_cold_wcs_d085_r132_b160
+     - 9.04
+     - 44.3
+     - 2.25
+     - 2.25
+     - 1.05
+     - 4.9
+     - 1.98
+     - 1.00
+     - 50.0
+     - 83.4
+     - 380.0
+   * - ss_cold_wcs_d085_r132_b180
+     - 9.32
+     - 45.0
+     - 2.36
+     - 2.36
+     - 1.06
+     - 4.9
+     - 1.98
+     - 1.06
+     - 50.0
+     - 83.4
+     - 383.1
+   * - ss_cold_wcs_d095_r108_b160
+     - 8.75
+     - 40.7
+     - 3.26
+     - 3.26
+     - 1.13
+     - 11.5
+     - 2.08
+     - 1.06
+     - 49.9
+     - 82.9
+     - 374.3
+   * - ss_cold_wcs_d095_r108_b180
+     - 9.14
+     - 42.7
+     - **3.65**
+     - **3.65**
+     - 1.13
+     - 11.5
+     - 2.09
+     - 1.10
+     - 49.9
+     - 82.9
+     - 377.8
+   * - ss_cold_wcs_d095_r132_b160
+     - 9.94
+     - 44.5
+     - 2.47
+     - 2.47
+     - 1.15
+     - 4.9
+     - 2.22
+     - 1.07
+     - 50.0
+     - 83.4
+     - 374.3
+   * - ss_cold_wcs_d095_r132_b180
+     - 10.31
+     - 46.1
+     - 2.62
+     - 2.62
+     - 1.14
+     - 4.9
+     - 2.25
+     - 1.13
+     - 50.1
+     - 83.4
+     - 377.8
+   * - ss_cold_bcs_d085_r108_b160
+     - 7.59
+     - 39.4
+     - 2.11
+     - 2.11
+     - 1.03
+     - 11.9
+     - 1.92
+     - 0.98
+     - 48.2
+     - 86.5
+     - 380.0
+   * - ss_cold_bcs_d085_r108_b180
+     - 7.96
+     - 41.5
+     - 2.18
+     - 2.18
+     - 1.03
+     - 11.9
+     - 1.89
+     - 1.01
+     - 48.0
+     - 86.5
+     - 383.1
+   * - ss_cold_bcs_d085_r132_b160
+     - 9.10
+     - 43.8
+     - 2.16
+     - 2.16
+     - 1.05
+     - 4.5
+     - 2.08
+     - 0.98
+     - 50.5
+     - 81.9
+     - 380.0
+   * - ss_cold_bcs_d085_r132_b180
+     - 9.40
+     - 45.1
+     - 2.22
+     - 2.22
+     - 1.05
+     - 4.5
+     - 2.07
+     - 1.03
+     - 50.5
+     - 81.9
+     - 383.1
+   * - ss_cold_bcs_d095_r108_b160
+     - 8.35
+     - 38.7
+     - 2.33
+     - 2.33
+     - 1.13
+     - 11.5
+     - 2.16
+     - 1.06
+     - 48.3
+     - 86.5
+     - 374.3
+   * - ss_cold_bcs_d095_r108_b180
+     - 8.86
+     - 41.5
+     - 2.44
+     - 2.44
+     - 1.13
+     - 11.9
+     - 2.17
+     - 1.10
+     - 48.2
+     - 86.5
+     - 377.8
+   * - ss_cold_bcs_d095_r132_b160
+     - 10.00
+     - 43.7
+     - 2.41
+     - 2.41
+     - 1.15
+     - 4.5
+     - 2.34
+     - 1.06
+     - 50.5
+     - 81.9
+     - 374.3
+   * - ss_cold_bcs_d095_r132_b180
+     - 10.39
+     - 45.9
+     - 2.49
+     - 2.49
+     - 1.14
+     - 4.5
+     - 2.37
+     - 1.12
+     - 50.5
+     - 81.9
+     - 377.8
+   * - ss_hot_wcs_d085_r108_b160
+     - 6.87
+     - 33.5
+     - 1.99
+     - 1.99
+     - 1.00
+     - 10.7
+     - 1.67
+     - 0.97
+     - 51.8
+     - 84.2
+     - 379.6
+   * - ss_hot_wcs_d085_r108_b180
+     - 7.41
+     - 35.5
+     - 2.21
+     - 2.21
+     - 1.03
+     - 10.7
+     - 1.69
+     - 1.03
+     - 51.9
+     - 84.2
+     - 382.5
+   * - ss_hot_wcs_d085_r132_b160
+     - 7.67
+     - 35.2
+     - 1.90
+     - 1.90
+     - 1.01
+     - 4.9
+     - 1.76
+     - 0.99
+     - 51.2
+     - 86.8
+     - 379.6
+   * - ss_hot_wcs_d085_r132_b180
+     - 8.23
+     - 37.0
+     - 2.04
+     - 2.04
+     - 1.05
+     - 5.4
+     - 1.80
+     - 1.05
+     - 51.2
+     - 86.8
+     - 382.5
+   * - ss_hot_wcs_d095_r108_b160
+     - 7.65
+     - 33.3
+     - 2.13
+     - 2.13
+     - 1.10
+     - 10.7
+     - 1.86
+     - 1.03
+     - 51.9
+     - 84.2
+     - 374.0
+   * - ss_hot_wcs_d095_r108_b180
+     - 8.34
+     - 36.1
+     - 2.41
+     - 2.41
+     - 1.08
+     - 10.7
+     - 1.92
+     - 1.05
+     - 52.1
+     - 84.2
+     - 377.1
+   * - ss_hot_wcs_d095_r132_b160
+     - 8.48
+     - 35.2
+     - 2.11
+     - 2.11
+     - 1.11
+     - 4.9
+     - 1.96
+     - 1.03
+     - 51.2
+     - 86.8
+     - 374.0
+   * - ss_hot_wcs_d095_r132_b180
+     - 9.20
+     - 38.0
+     - 2.26
+     - 2.26
+     - 1.10
+     - 4.9
+     - 2.04
+     - 1.07
+     - 51.2
+     - 86.8
+     - 377.1
+   * - ss_hot_bcs_d085_r108_b160
+     - 6.67
+     - 32.6
+     - 1.81
+     - 1.81
+     - 1.00
+     - 11.1
+     - 1.71
+     - 0.97
+     - 50.5
+     - 87.2
+     - 379.6
+   * - ss_hot_bcs_d085_r108_b180
+     - 7.26
+     - 35.2
+     - 1.91
+     - 1.91
+     - 1.03
+     - 11.1
+     - 1.72
+     - 0.98
+     - 50.5
+     - 87.2
+     - 382.5
+   * - ss_hot_bcs_d085_r132_b160
+     - 7.68
+     - 34.6
+     - 1.88
+     - 1.88
+     - 1.01
+     - 5.0
+     - 1.83
+     - 0.99
+     - 51.6
+     - 85.4
+     - 379.6
+   * - ss_hot_bcs_d085_r132_b180
+     - 8.29
+     - 37.0
+     - 1.97
+     - 1.97
+     - 1.05
+     - 5.0
+     - 1.87
+     - 1.05
+     - 51.6
+     - 85.4
+     - 382.5
+   * - ss_hot_bcs_d095_r108_b160
+     - 7.40
+     - 32.0
+     - 1.99
+     - 1.99
+     - 1.10
+     - 11.1
+     - 1.92
+     - 1.04
+     - 50.6
+     - 87.2
+     - 374.0
+   * - ss_hot_bcs_d095_r108_b180
+     - 8.16
+     - 35.4
+     - 2.14
+     - 2.14
+     - 1.08
+     - 11.1
+     - 1.97
+     - 1.05
+     - 50.6
+     - 87.2
+     - 377.1
+   * - ss_hot_bcs_d095_r132_b160
+     - 8.47
+     - 34.3
+     - 2.10
+     - 2.10
+     - 1.11
+     - 5.0
+     - 2.04
+     - 1.04
+     - 51.6
+     - 85.4
+     - 374.0
+   * - ss_hot_bcs_d095_r132_b180
+     - 9.24
+     - 37.7
+     - 2.21
+     - 2.21
+     - 1.10
+     - 5.0
+     - 2.13
+     - 1.08
+     - 51.7
+     - 85.4
+     - 377.1
+   * - tt_cold_wcs_d085_r108_b160
+     - 8.88
+     - 43.5
+     - 2.42
+     - 2.42
+     - 1.02
+     - 7.0
+     - 1.94
+     - 0.98
+     - 52.6
+     - 82.1
+     - 378.1
+   * - tt_cold_wcs_d085_r108_b180
+     - 9.01
+     - 43.4
+     - 2.54
+     - 2.54
+     - 1.10
+     - 7.0
+     - 1.91
+     - 1.10
+     - 52.6
+     - 82.1
+     - 381.5
+   * - tt_cold_wcs_d085_r132_b160
+     - 9.39
+     - 45.5
+     - 2.28
+     - 2.28
+     - 1.03
+     - 3.7
+     - 2.03
+     - 1.01
+     - 49.9
+     - 89.8
+     - 378.1
+   * - tt_cold_wcs_d085_r132_b180
+     - 9.53
+     - 45.0
+     - 2.36
+     - 2.36
+     - 1.11
+     - 3.7
+     - 2.00
+     - 1.12
+     - 49.9
+     - 89.8
+     - 381.5
+   * - tt_cold_wcs_d095_r108_b160
+     - 9.82
+     - 44.0
+     - 2.65
+     - 2.65
+     - 1.12
+     - 7.0
+     - 2.19
+     - 1.06
+     - 52.7
+     - 82.1
+     - 372.2
+   * - tt_cold_wcs_d095_r108_b180
+     - 10.03
+     - 44.7
+     - 2.80
+     - 2.80
+     - 1.10
+     - 7.0
+     - 2.18
+     - 1.10
+     - 52.7
+     - 82.1
+     - 376.0
+   * - tt_cold_wcs_d095_r132_b160
+     - 10.35
+     - 46.3
+     - 2.53
+     - 2.53
+     - 1.13
+     - 3.7
+     - 2.29
+     - 1.08
+     - 49.9
+     - 89.8
+     - 372.2
+   * - tt_cold_wcs_d095_r132_b180
+     - 10.56
+     - 46.6
+     - 2.62
+     - 2.62
+     - 1.12
+     - 3.7
+     - 2.29
+     - 1.12
+     - 49.9
+     - 89.8
+     - 376.0
+   * - tt_cold_bcs_d085_r108_b160
+     - 8.93
+     - 43.1
+     - 2.17
+     - 2.17
+     - 1.02
+     - 6.6
+     - 2.03
+     - 1.00
+     - 52.9
+     - 83.3
+     - 378.1
+   * - tt_cold_bcs_d085_r108_b180
+     - 9.08
+     - 43.6
+     - 2.20
+     - 2.20
+     - 1.09
+     - 6.6
+     - 1.99
+     - 1.06
+     - 52.8
+     - 83.3
+     - 381.5
+   * - tt_cold_bcs_d085_r132_b160
+     - 9.47
+     - 45.3
+     - 2.22
+     - 2.22
+     - 1.03
+     - 3.3
+     - 2.13
+     - 1.01
+     - 50.3
+     - 85.9
+     - 378.1
+   * - tt_cold_bcs_d085_r132_b180
+     - 9.62
+     - 45.4
+     - 2.25
+     - 2.25
+     - 1.10
+     - 3.3
+     - 2.10
+     - 1.08
+     - 50.3
+     - 85.9
+     - 381.5
+   * - tt_cold_bcs_d095_r108_b160
+     - 9.86
+     - 43.4
+     - 2.42
+     - 2.42
+     - 1.12
+     - 6.6
+     - 2.30
+     - 1.07
+     - 52.9
+     - 83.3
+     - 372.2
+   * - tt_cold_bcs_d095_r108_b180
+     - 10.09
+     - 44.6
+     - 2.47
+     - 2.47
+     - 1.10
+     - 6.6
+     - 2.28
+     - 1.09
+     - 52.9
+     - 83.3
+     - 376.0
+   * - tt_cold_bcs_d095_r132_b160
+     - 10.42
+     - 45.8
+     - 2.49
+     - 2.49
+     - 1.13
+     - 3.3
+     - 2.41
+     - 1.08
+     - 50.4
+     - 85.9
+     - 372.2
+   * - tt_cold_bcs_d095_r132_b180
+     - 10.65
+     - 46.7
+     - 2.53
+     - 2.53
+     - 1.12
+     - 3.3
+     - 2.40
+     - 1.10
+     - 50.3
+     - 85.9
+     - 376.0
+   * - tt_hot_wcs_d085_r108_b160
+     - 7.77
+     - 35.6
+     - 1.98
+     - 1.98
+     - 0.98
+     - 6.6
+     - 1.76
+     - 0.95
+     - 53.4
+     - 86.9
+     - 377.3
+   * - tt_hot_wcs_d085_r108_b180
+     - 8.13
+     - 36.3
+     - 2.09
+     - 2.09
+     - 1.08
+     - 6.6
+     - 1.76
+     - 1.08
+     - 53.5
+     - 86.9
+     - 380.4
+   * - tt_hot_wcs_d085_r132_b160
+     - 8.18
+     - 37.1
+     - 1.99
+     - 1.99
+     - 0.99
+     - 3.7
+     - 1.83
+     - 0.97
+     - 50.7
+     - 93.8
+     - 377.3
+   * - tt_hot_wcs_d085_r132_b180
+     - 8.55
+     - 37.6
+     - 2.07
+     - 2.07
+     - 1.09
+     - 3.7
+     - 1.84
+     - 1.10
+     - 50.8
+     - 93.8
+     - 380.4
+   * - tt_hot_wcs_d095_r108_b160
+     - 8.65
+     - 36.0
+     - 2.17
+     - 2.17
+     - 1.08
+     - 6.6
+     - 1.98
+     - 1.05
+     - 53.5
+     - 86.9
+     - 371.5
+   * - tt_hot_wcs_d095_r108_b180
+     - 9.12
+     - 37.6
+     - 2.31
+     - 2.31
+     - 1.08
+     - 6.6
+     - 2.01
+     - 1.08
+     - 53.6
+     - 86.9
+     - 375.0
+   * - tt_hot_wcs_d095_r132_b160
+     - 9.08
+     - 37.6
+     - 2.19
+     - 2.19
+     - 1.10
+     - 3.7
+     - 2.06
+     - 1.05
+     - 50.8
+     - 93.8
+     - 371.5
+   * - tt_hot_wcs_d095_r132_b180
+     - 9.56
+     - 39.1
+     - 2.31
+     - 2.31
+     - 1.09
+     - 3.7
+     - 2.10
+     - 1.10
+     - 50.8
+     - 93.8
+     - 375.0
+   * - tt_hot_bcs_d085_r108_b160
+     - 7.79
+     - 35.2
+     - 1.91
+     - 1.91
+     - 0.98
+     - 6.2
+     - 1.82
+     - 0.95
+     - 53.8
+     - 86.9
+     - 377.3
+   * - tt_hot_bcs_d085_r108_b180
+     - 8.18
+     - 36.4
+     - 1.96
+     - 1.96
+     - 1.08
+     - 6.2
+     - 1.83
+     - 1.09
+     - 53.8
+     - 86.9
+     - 380.4
+   * - tt_hot_bcs_d085_r132_b160
+     - 8.22
+     - 36.8
+     - 1.97
+     - 1.97
+     - 0.99
+     - 3.3
+     - 1.91
+     - 0.95
+     - 51.1
+     - 90.3
+     - 377.3
+   * - tt_hot_bcs_d085_r132_b180
+     - 8.62
+     - 37.8
+     - 2.02
+     - 2.02
+     - 1.10
+     - 3.3
+     - 1.91
+     - 1.11
+     - 51.1
+     - 90.3
+     - 380.4
+   * - tt_hot_bcs_d095_r108_b160
+     - 8.65
+     - 35.3
+     - 2.12
+     - 2.12
+     - 1.08
+     - 6.2
+     - 2.05
+     - 1.05
+     - 53.8
+     - 86.9
+     - 371.5
+   * - tt_hot_bcs_d095_r108_b180
+     - 9.17
+     - 37.4
+     - 2.21
+     - 2.21
+     - 1.08
+     - 6.2
+     - 2.09
+     - 1.09
+     - 53.9
+     - 86.9
+     - 375.0
+   * - tt_hot_bcs_d095_r132_b160
+     - 9.11
+     - 37.0
+     - 2.20
+     - 2.20
+     - 1.10
+     - 3.3
+     - 2.15
+     - 1.04
+     - 51.1
+     - 90.3
+     - 371.5
+   * - tt_hot_bcs_d095_r132_b180
+     - 9.62
+     - 39.0
+     - 2.28
+     - 2.28
+     - 1.10
+     - 3.3
+     - 2.19
+     - 1.11
+     - 51.1
+     - 90.3
+     - 375.0
+   * - ff_cold_wcs_d085_r108_b160
+     - 9.29
+     - 44.7
+     - 2.35
+     - 2.35
+     - 1.00
+     - 4.5
+     - 1.99
+     - 0.98
+     - 51.8
+     - 86.0
+     - 376.6
+   * - ff_cold_wcs_d085_r108_b180
+     - 9.32
+     - 43.5
+     - 2.41
+     - 2.41
+     - 1.15
+     - 4.5
+     - 1.94
+     - 1.15
+     - 51.8
+     - 86.0
+     - 380.4
+   * - ff_cold_wcs_d085_r132_b160
+     - 9.61
+     - 45.9
+     - 2.30
+     - 2.30
+     - 1.01
+     - 2.4
+     - 2.05
+     - 1.00
+     - 49.5
+     - 97.5
+     - 376.6
+   * - ff_cold_wcs_d085_r132_b180
+     - 9.66
+     - 44.5
+     - 2.35
+     - 2.35
+     - 1.17
+     - 2.4
+     - 2.01
+     - 1.17
+     - 49.5
+     - 97.5
+     - 380.4
+   * - ff_cold_wcs_d095_r108_b160
+     - 10.27
+     - 45.7
+     - 2.60
+     - 2.60
+     - 1.11
+     - 4.5
+     - 2.26
+     - 1.05
+     - 51.9
+     - 86.0
+     - 370.4
+   * - ff_cold_wcs_d095_r108_b180
+     - 10.38
+     - 45.4
+     - 2.68
+     - 2.68
+     - 1.15
+     - 4.5
+     - 2.23
+     - 1.15
+     - 51.9
+     - 86.0
+     - 374.7
+   * - ff_cold_wcs_d095_r132_b160
+     - 10.61
+     - 47.1
+     - 2.56
+     - 2.56
+     - 1.12
+     - 2.4
+     - 2.33
+     - 1.05
+     - 49.5
+     - 97.5
+     - 370.4
+   * - ff_cold_wcs_d095_r132_b180
+     - 10.72
+     - 46.5
+     - 2.62
+     - 2.62
+     - 1.17
+     - 2.4
+     - 2.30
+     - 1.17
+     - 49.5
+     - 97.5
+     - 374.7
+   * - ff_cold_bcs_d085_r108_b160
+     - 9.36
+     - 44.7
+     - 2.22
+     - 2.22
+     - 1.00
+     - 4.1
+     - 2.09
+     - 0.97
+     - 52.1
+     - 84.1
+     - 376.6
+   * - ff_cold_bcs_d085_r108_b180
+     - 9.41
+     - 44.1
+     - 2.23
+     - 2.23
+     - 1.15
+     - 4.1
+     - 2.03
+     - 1.13
+     - 52.1
+     - 84.1
+     - 380.4
+   * - ff_cold_bcs_d085_r132_b160
+     - 9.69
+     - 46.1
+     - 2.26
+     - 2.26
+     - 1.01
+     - 2.0
+     - 2.16
+     - 0.98
+     - 49.8
+     - 92.2
+     - 376.6
+   * - ff_cold_bcs_d085_r132_b180
+     - 9.75
+     - 45.1
+     - 2.27
+     - 2.27
+     - 1.16
+     - 2.0
+     - 2.11
+     - 1.15
+     - 49.8
+     - 92.2
+     - 380.4
+   * - ff_cold_bcs_d095_r108_b160
+     - 10.34
+     - 45.5
+     - 2.49
+     - 2.49
+     - 1.11
+     - 4.1
+     - 2.37
+     - 1.07
+     - 52.2
+     - 84.1
+     - 370.4
+   * - ff_cold_bcs_d095_r108_b180
+     - 10.46
+     - 45.6
+     - 2.51
+     - 2.51
+     - 1.14
+     - 4.1
+     - 2.33
+     - 1.13
+     - 52.2
+     - 84.1
+     - 374.7
+   * - ff_cold_bcs_d095_r132_b160
+     - 10.69
+     - 47.0
+     - 2.54
+     - 2.54
+     - 1.12
+     - 2.0
+     - 2.45
+     - 1.06
+     - 49.8
+     - 92.2
+     - 370.4
+   * - ff_cold_bcs_d095_r132_b180
+     - 10.80
+     - 46.9
+     - 2.56
+     - 2.56
+     - 1.16
+     - 2.0
+     - 2.42
+     - 1.14
+     - 49.8
+     - 92.2
+     - 374.7
+   * - ff_hot_wcs_d085_r108_b160
+     - 8.24
+     - 37.1
+     - 2.02
+     - 2.02
+     - 0.96
+     - 4.1
+     - 1.82
+     - 0.96
+     - 52.2
+     - 93.0
+     - 375.2
+   * - ff_hot_wcs_d085_r108_b180
+     - 8.45
+     - 36.8
+     - 2.09
+     - 2.09
+     - 1.13
+     - 4.1
+     - 1.80
+     - 1.13
+     - 52.3
+     - 93.0
+     - 378.7
+   * - ff_hot_wcs_d085_r132_b160
+     - 8.52
+     - 38.1
+     - 2.04
+     - 2.04
+     - 0.98
+     - 2.4
+     - 1.87
+     - 0.98
+     - 50.1
+     - 101.2
+     - 375.2
+   * - ff_hot_wcs_d085_r132_b180
+     - 8.74
+     - 37.6
+     - 2.10
+     - 2.10
+     - 1.15
+     - 2.4
+     - 1.85
+     - 1.15
+     - 50.1
+     - 101.2
+     - 378.7
+   * - ff_hot_wcs_d095_r108_b160
+     - 9.18
+     - 38.0
+     - 2.24
+     - 2.24
+     - 1.07
+     - 4.1
+     - 2.06
+     - 1.04
+     - 52.3
+     - 93.0
+     - 369.1
+   * - ff_hot_wcs_d095_r108_b180
+     - 9.49
+     - 38.5
+     - 2.33
+     - 2.33
+     - 1.13
+     - 4.1
+     - 2.06
+     - 1.13
+     - 52.3
+     - 93.0
+     - 373.1
+   * - ff_hot_wcs_d095_r132_b160
+     - 9.48
+     - 39.2
+     - 2.27
+     - 2.27
+     - 1.08
+     - 2.4
+     - 2.12
+     - 1.05
+     - 50.1
+     - 101.2
+     - 369.1
+   * - ff_hot_wcs_d095_r132_b180
+     - 9.79
+     - 39.5
+     - 2.35
+     - 2.35
+     - 1.15
+     - 2.4
+     - 2.12
+     - 1.15
+     - 50.1
+     - 101.2
+     - 373.1
+   * - ff_hot_bcs_d085_r108_b160
+     - 8.28
+     - 37.0
+     - 1.98
+     - 1.98
+     - 0.97
+     - 4.1
+     - 1.89
+     - 0.97
+     - 52.5
+     - 90.4
+     - 375.2
+   * - ff_hot_bcs_d085_r108_b180
+     - 8.52
+     - 37.1
+     - 2.01
+     - 2.01
+     - 1.14
+     - 4.1
+     - 1.87
+     - 1.14
+     - 52.5
+     - 90.4
+     - 378.7
+   * - ff_hot_bcs_d085_r132_b160
+     - 8.57
+     - 38.1
+     - 2.03
+     - 2.03
+     - 0.99
+     - 2.0
+     - 1.95
+     - 0.99
+     - 50.3
+     - 97.0
+     - 375.2
+   * - ff_hot_bcs_d085_r132_b180
+     - 8.82
+     - 38.1
+     - 2.06
+     - 2.06
+     - 1.16
+     - 2.0
+     - 1.93
+     - 1.16
+     - 50.3
+     - 97.0
+     - 378.7
+   * - ff_hot_bcs_d095_r108_b160
+     - 9.22
+     - 37.6
+     - 2.22
+     - 2.22
+     - 1.07
+     - 4.1
+     - 2.15
+     - 1.05
+     - 52.5
+     - 90.4
+     - 369.1
+   * - ff_hot_bcs_d095_r108_b180
+     - 9.55
+     - 38.7
+     - 2.27
+     - 2.27
+     - 1.14
+     - 4.1
+     - 2.15
+     - 1.15
+     - 52.6
+     - 90.4
+     - 373.1
+   * - ff_hot_bcs_d095_r132_b160
+     - 9.52
+     - 38.9
+     - 2.28
+     - 2.28
+     - 1.08
+     - 2.0
+     - 2.21
+     - 1.05
+     - 50.3
+     - 97.0
+     - 369.1
+   * - ff_hot_bcs_d095_r132_b180
+     - 9.85
+     - 39.8
+     - 2.33
+     - 2.33
+     - 1.16
+     - 2.0
+     - 2.22
+     - 1.16
+     - 50.3
+     - 97.0
+     - 373.1
+
 
 Before the repairs
 ~~~~~~~~~~~~~~~~~~
