@@ -443,7 +443,9 @@ and run at tt, ss_hot and ff_cold, where they judge the lowest level, full
 power, the peaks, the ripple and the pin current but no step. Part 4 also runs at
 tt, ss_hot and ff_cold, where rows judge the steps from level 25 to 31. Part
 7 is the idle state at every corner. ``make levels`` runs parts 0 to 4 and 7
-at every corner and at the crossings' ends.
+at every corner and at the crossings' ends. For this landing its corner runs
+were made (the tables below); its crossing runs, 576 of them, were not, so
+the levels at the crossings of the ranges are not recorded yet.
 
 Figures
 -------
