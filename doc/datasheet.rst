@@ -2,19 +2,19 @@ paveclass datasheet
 ===================
 
 paveclass is a 2.44 GHz cascode Class-E power amplifier for the radio of a
-wireless microcontroller, in IHP SG13G2. It delivers 9.4 dBm into 50 ohms at
-41% drain efficiency from a 0.9 V drain rail at typical, and at least 7.06 dBm
-at 33% over the corners. The LO enters through an AC-coupled, resistively
+wireless microcontroller, in IHP SG13G2. It delivers 9.3 dBm into 50 ohms at
+41% drain efficiency from a 0.9 V drain rail at typical, and at least 6.87 dBm
+at 33% over the corners, with 32 static power levels set on the cascode gate
+(section Power control). The LO enters through an AC-coupled, resistively
 self-biased sg13_lv inverter and a predriver, a tapered sg13_lv chain drives an
 sg13_lv switch, and an sg13_hv common-gate device above it holds the drain
 swing. The choke, the series resonator and the L-match are off chip.
 
-Every figure below is from one ``signoff run signoff/paveclass.toml`` at the
-commit that moved the ripple benches' window to 32 ns (0573c09), on the
-extracted core with the LO buffer, predriver and decoupling as schematics,
-unless a line names another run. The core figures are from ``signoff run
-signoff/pa_core.toml`` in the CI run at the commit that recorded the model
-sweeps, and the core has not changed since.
+The electrical characteristics are from ``signoff run signoff/paveclass.toml``
+in the CI run of commit 1ed4e45, on the extracted core with the LO buffer,
+predriver, ramp DAC and decoupling as schematics, written into the table by
+``doc/datasheet_table.py``. Other figures name their runs. The core figures
+are from ``signoff run signoff/pa_core.toml`` in the same CI run.
 
 Block diagram
 -------------
@@ -49,7 +49,7 @@ Ports
      - AC-coupled on chip; parks low between bursts
    * - ``drain``
      - output
-     - up to 3.01 V peak over the corners
+     - up to 3.05 V peak over the corners
      - to the choke and the series resonator
    * - ``bias_cascode``
      - bias
@@ -147,7 +147,7 @@ Electrical characteristics
 The supply power at the ff corners exceeds 35 mW. The specification limits it
 at typical only (29.7 mW). The drain voltage at turn-on is the transistors'
 (``von_transistors_v`` of the model bench, the 40th rising gate edge). The
-switch-gate duty over 16 mismatch samples at tt is 51.6 to 54.0%. The ripple
+switch-gate duty over 16 mismatch samples at tt is 50.7 to 52.6%. The ripple
 sidebands are measured over two ripple periods from 32 ns. The jitter floor is
 an estimate from ``.noise`` of each stage of the driver chain, because
 ngspice has no periodic noise analysis (see *Class-E model*).

@@ -32,9 +32,9 @@ class TableError(Exception):
 
 
 def figures(folder: Path) -> dict[str, float]:
-    """Every 'name = number' of a run's run.log and post.log, the later value winning."""
+    """Every 'name = number' of a run's run.log, post.log and command.log, the later winning."""
     found: dict[str, float] = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         log = folder / name
         if not log.is_file():
             continue

@@ -20,6 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = (ROOT / "signoff" / "paveclass.limits.toml", ROOT / "signoff" / "paveclass.toml")
 CROSSING_KEYS = {"vdd", "vdd_driver", "vbias_cascode", "temp"}
+PENDING = ROOT / "signoff" / "pending"
 
 
 class TableError(Exception):
@@ -55,11 +56,26 @@ def met(value: float, spec: dict) -> bool:
     return badness(value, spec) <= 0
 
 
-def table(values: dict[str, list[tuple[str, float]]], specs: list[dict]) -> tuple[str, str]:
+def open_rows(path: Path = PENDING) -> set[str]:
+    """Names of the rows that the open list holds as paveclass:spec:NAME."""
+    names = set()
+    for line in path.read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        if key.startswith("paveclass:spec:"):
+            names.add(key.removeprefix("paveclass:spec:"))
+    return names
+
+
+def table(values: dict[str, list[tuple[str, float]]], specs: list[dict],
+          pending: set[str] = frozenset()) -> tuple[str, str]:
     lines = ["| Row | Limit | tt | Worst | Where | Status |", "|---|---|---|---|---|---|"]
     crossings = []
     for spec in specs:
         found = values.get(spec["name"])
+        if not found and spec["name"] in pending:
+            label = f"{spec.get('about', spec['name'])} (`{spec['figure']}`)"
+            lines.append(f"| {label} | {limit_text(spec)} | | | | open, not built |")
+            continue
         if not found:
             raise TableError(f"row {spec['name']}: no value in the run")
         worst_where, worst = max(found, key=lambda item: badness(item[1], spec))
@@ -98,7 +114,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("values", type=Path, help="spec/values.csv of a signoff run")
     args = parser.parse_args(argv)
     try:
-        text, summary = table(read_values(args.values), rows())
+        text, summary = table(read_values(args.values), rows(), open_rows())
     except (TableError, OSError, KeyError, ValueError) as err:
         print(f"results_table: error: {err}", file=sys.stderr)
         return 1

@@ -35,3 +35,8 @@ def test_a_miss_anywhere_marks_the_row_and_crossings_are_summed_up():
 def test_a_row_without_a_value_fails():
     with pytest.raises(results_table.TableError):
         results_table.table({"pout": [("tt", 9.4)]}, [POUT, PEAK])
+
+
+def test_an_open_row_without_a_value_is_listed_as_not_built():
+    text, _ = results_table.table({"pout": [("tt", 9.4)]}, [POUT, PEAK], {"peak"})
+    assert text.rstrip().endswith("| open, not built |")
