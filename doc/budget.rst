@@ -19,6 +19,14 @@ the ripple window"), and the decoupling bypasses its filter at power-up. They
 are in these tables only where a row or paragraph says so, and the datasheet
 holds every row from a run after both.
 
+This landing resized the LO buffer and predriver for the LO restart and added
+the power-control path. The sections Design point, Loss budget, Harmonics and
+Schematic against extracted core were not run again and describe the earlier
+drive chain; the README and the datasheet hold every row from the CI run of
+commit 1ed4e45 (output power at tt 9.34 dBm there against 9.42 dBm in these
+tables, and 6.87 dBm against 7.06 dBm at ss_hot). The sections Supply ripple
+and Crossings of the ranges are this landing's runs.
+
 Design point
 ------------
 
