@@ -10,7 +10,8 @@ part in the design before it was built, which gave D1 to D3, and the power-up
 bypass of the driver-rail filter was read the same way, which gave P1 to P5.
 The third landing was read as a whole before the power-control path, which
 gave repairs X1 to X4. The plan's power-control section was reviewed before
-design (PC1 to PC6), building it turned up G1 to G3, and the built path was
+design (PC1 to PC6), building it and running it at the crossings turned up
+G1 to G4, and the built path was
 read by a reviewer with no part in it, which gave B1 to B8. Each
 row gives the failing case, its severity, the change made or the reason for
 none, and the bench or run that covers it. Rows still open are also on the
@@ -358,6 +359,18 @@ sign-off pending list.
        "Lowest level at ff_cold").
      - ``levels_lowest`` at ss_cold and ff_hot, ``levels_lowest_coarse`` at
        the other corners.
+   * - G4
+     - ``make levels`` at the 32 crossings of ss_hot and ff_cold: the step
+       from level 30 to full power reads 2.07 to 2.56 dB at six ss_hot
+       crossings with the pin at 1.60 V and a higher rail, and the last steps
+       0.25 to 0.28 dB at four ff_cold crossings with the drain rail at
+       0.85 V. The ladder does not see the rails that move the output's
+       saturation near the pin.
+     - high
+     - Not mended. Each crossing is a project row at its corner with ``at``
+       (``levels_bcs`` and ``levels_wcs`` swap the passives), listed open
+       (note "Top of the ladder at the crossings").
+     - The ten ``levels_step_*`` crossing rows in CI.
    * - B1
      - At the top of the ladder the output saturates at -40 C with the pin
        at 1.8 V, and the step from level 30 to 31 read 0.13 dB at ff_cold,

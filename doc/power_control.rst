@@ -444,8 +444,11 @@ power, the peaks, the ripple and the pin current but no step. Part 4 also runs a
 tt, ss_hot and ff_cold, where rows judge the steps from level 25 to 31. Part
 7 is the idle state at every corner. ``make levels`` runs parts 0 to 4 and 7
 at every corner and at the crossings' ends. For this landing its corner runs
-were made (the tables below); its crossing runs, 576 of them, were not, so
-the levels at the crossings of the ranges are not recorded yet.
+were made, and of its crossing runs the 32 crossings of ss_hot and ff_cold
+with all 32 levels and the 16 of ff_hot with the idle part (tables below);
+the other 64 crossings were not run. Ten of the 32 miss a step row at the top
+of the ladder (note "Top of the ladder at the crossings"); each is a project
+row at its corner and stands in the open list.
 
 Figures
 -------

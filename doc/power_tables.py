@@ -63,6 +63,66 @@ def runs(base: Path, bench: str) -> dict[tuple[str, int | None], dict[str, float
     return result
 
 
+CROSSING_FOLDER = re.compile(r"^((?:ss|tt|ff)_(?:hot|cold)_(?:wcs|bcs)_d\d+_r\d+_b\d+)"
+                             r"_part_(\d+)(?:\.0)?$")
+
+
+def crossing_table(base: Path) -> str:
+    """Level 0, the steps, full power and the peaks at each crossing whose 32 levels ran, and
+    the idle currents where part 7 ran."""
+    folder = base / "spec" / "levels"
+    if not folder.is_dir():
+        raise TableError(f"{folder}: no such folder")
+    found: dict[str, dict[int, dict[str, float]]] = {}
+    for run in sorted(folder.iterdir()):
+        match = CROSSING_FOLDER.match(run.name)
+        if match:
+            found.setdefault(match.group(1), {})[int(match.group(2))] = figures(run)
+    rows = []
+    incomplete = []
+    for name, parts in found.items():
+        levels_ran = [part for part in range(5) if any(key.startswith("pout_dbm_")
+                                                       for key in parts.get(part, {}))]
+        if levels_ran and len(levels_ran) < 5:
+            incomplete.append(name)
+        elif len(levels_ran) == 5:
+            pout = {}
+            for part in range(5):
+                for key, value in parts[part].items():
+                    level = re.fullmatch(r"pout_dbm_(\d+)", key)
+                    if level:
+                        pout[int(level.group(1))] = value
+            if sorted(pout) != list(range(32)):
+                raise TableError(f"{name}: levels {sorted(set(range(32)) - set(pout))} missing")
+            steps = step_figures(pout)
+            at = int(steps["step_ratio_from_level"])
+            largest = pout[at + 1] - pout[at]
+            peaks = [need(parts[part], key, f"{name} part {part}")
+                     for part in range(5) for key in ("vdrain_peak",)]
+            mids = [need(parts[part], "vmid_peak", f"{name} part {part}") for part in range(5)]
+            rows.append([name, f"{pout[0]:.2f}",
+                         f"{steps['step_min_db']:.2f} ({int(steps['step_min_from_level'])})",
+                         f"{largest:.2f} of {largest / steps['step_ratio']:.0f} ({at})",
+                         f"{pout[31]:.2f}", f"{max(peaks):.2f}", f"{max(mids):.2f}"])
+    idle = [[name, f"{need(parts[7], 'idle_drain_ua', name):.2g}",
+             f"{need(parts[7], 'idle_pin_ua', name):.2g}",
+             f"{need(parts[7], 'idle_out_dbm', name):.0f}"]
+            for name, parts in found.items() if 7 in parts]
+    if not rows and not idle:
+        raise TableError(f"{folder}: no crossing ran all 32 levels or the idle part")
+    out = []
+    if incomplete:
+        out.append("Not all 32 levels gave figures at: " + ", ".join(incomplete) + ".\n")
+    if rows:
+        out.append(list_table(["Crossing", "Level 0 (dBm)", "Smallest step (dB, from level)",
+                               "Largest step (dB of dB, from level)", "Level 31 (dBm)",
+                               "Drain peak (V)", "Common-node peak (V)"], rows))
+    if idle:
+        out.append(list_table(["Crossing", "Idle drain (uA)", "Idle pin (uA)",
+                               "Idle output (dBm)"], idle))
+    return "\n".join(out)
+
+
 def need(table: dict[str, float], name: str, where: str) -> float:
     if name not in table:
         raise TableError(f"{where}: no figure {name}")
@@ -205,9 +265,15 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--corners", type=Path, required=True)
     parser.add_argument("--run", required=True, help="the runs, as the document names them")
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--crossings", type=Path, nargs="*", default=[],
+                        help="levels runs at crossings of the ranges, tabled after the corners")
     args = parser.parse_args(argv)
     try:
         text = write(args)
+        if args.crossings:
+            text += "\nLevels at crossings of the ranges\n" + "~" * 33 + "\n\n"
+        for base in args.crossings:
+            text += crossing_table(base) + "\n"
     except TableError as err:
         print(f"power_tables: error: {err}", file=sys.stderr)
         return 1

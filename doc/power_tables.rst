@@ -1,5 +1,5 @@
 .. Written by doc/power_tables.py; do not edit by hand.
-.. Runs: levels parts 0 to 3 (signoff sim signoff/paveclass.toml levels --at part=0,1,2,3) and part 4 (--at part=4) at commit adfeaaa; levels part 7, ramp_dac and full_power at commit b16f420; every corner, extracted core, pin through 10 ohm
+.. Runs: levels parts 0 to 3 (signoff sim signoff/paveclass.toml levels --at part=0,1,2,3) and part 4 (--at part=4) at commit adfeaaa; levels part 7, ramp_dac and full_power at commit b16f420; every corner, extracted core, pin through 10 ohm. Crossings: signoff sim benches/crossings.toml levels --at part=0,1,2,3,4 at the 32 crossings of ss_hot and ff_cold, and --at part=7 at the 16 of ff_hot, commit 1ed4e45
 
 Output power per level (dBm)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -419,3 +419,314 @@ Full power against the amplifier without power control
      - -2.4
      - 41.3
      - 0.990
+
+Levels at crossings of the ranges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Level 0 (dBm)
+     - Smallest step (dB, from level)
+     - Largest step (dB of dB, from level)
+     - Level 31 (dBm)
+     - Drain peak (V)
+     - Common-node peak (V)
+   * - ff_cold_bcs_d085_r108_b160
+     - -21.80
+     - 0.61 (29)
+     - 1.23 of 2 (16)
+     - 9.37
+     - 2.21
+     - 1.00
+   * - ff_cold_bcs_d085_r108_b180
+     - -21.50
+     - 0.28 (30)
+     - 2.01 of 3 (0)
+     - 9.42
+     - 2.22
+     - 1.15
+   * - ff_cold_bcs_d085_r132_b160
+     - -20.43
+     - 0.59 (29)
+     - 1.23 of 2 (16)
+     - 9.69
+     - 2.26
+     - 1.01
+   * - ff_cold_bcs_d085_r132_b180
+     - -20.11
+     - 0.28 (29)
+     - 1.24 of 2 (16)
+     - 9.75
+     - 2.27
+     - 1.16
+   * - ff_cold_bcs_d095_r108_b160
+     - -21.73
+     - 0.74 (23)
+     - 1.22 of 2 (16)
+     - 10.35
+     - 2.49
+     - 1.11
+   * - ff_cold_bcs_d095_r108_b180
+     - -21.42
+     - 0.38 (29)
+     - 2.09 of 3 (0)
+     - 10.47
+     - 2.51
+     - 1.14
+   * - ff_cold_bcs_d095_r132_b160
+     - -20.36
+     - 0.74 (23)
+     - 1.22 of 2 (16)
+     - 10.69
+     - 2.54
+     - 1.12
+   * - ff_cold_bcs_d095_r132_b180
+     - -20.04
+     - 0.36 (29)
+     - 1.90 of 3 (0)
+     - 10.80
+     - 2.56
+     - 1.15
+   * - ff_cold_wcs_d085_r108_b160
+     - -21.79
+     - 0.59 (29)
+     - 1.29 of 2 (16)
+     - 9.30
+     - 2.32
+     - 1.00
+   * - ff_cold_wcs_d085_r108_b180
+     - -21.52
+     - 0.25 (30)
+     - 1.30 of 2 (8)
+     - 9.33
+     - 2.39
+     - 1.15
+   * - ff_cold_wcs_d085_r132_b160
+     - -20.45
+     - 0.57 (29)
+     - 1.29 of 2 (16)
+     - 9.62
+     - 2.30
+     - 1.01
+   * - ff_cold_wcs_d085_r132_b180
+     - -20.16
+     - 0.26 (30)
+     - 1.31 of 2 (16)
+     - 9.67
+     - 2.35
+     - 1.17
+   * - ff_cold_wcs_d095_r108_b160
+     - -21.73
+     - 0.75 (29)
+     - 1.29 of 2 (16)
+     - 10.28
+     - 2.58
+     - 1.11
+   * - ff_cold_wcs_d095_r108_b180
+     - -21.45
+     - 0.36 (29)
+     - 1.30 of 2 (16)
+     - 10.39
+     - 2.65
+     - 1.15
+   * - ff_cold_wcs_d095_r132_b160
+     - -20.38
+     - 0.73 (2)
+     - 1.29 of 2 (16)
+     - 10.61
+     - 2.56
+     - 1.12
+   * - ff_cold_wcs_d095_r132_b180
+     - -20.09
+     - 0.34 (29)
+     - 1.31 of 2 (16)
+     - 10.72
+     - 2.61
+     - 1.16
+   * - ss_hot_bcs_d085_r108_b160
+     - -24.46
+     - 0.72 (15)
+     - 1.94 of 2 (30)
+     - 6.76
+     - 1.81
+     - 1.00
+   * - ss_hot_bcs_d085_r108_b180
+     - -24.16
+     - 0.70 (23)
+     - 1.91 of 3 (0)
+     - 7.36
+     - 1.91
+     - 1.03
+   * - ss_hot_bcs_d085_r132_b160
+     - -23.17
+     - 0.64 (2)
+     - 2.17 of 2 (30)
+     - 7.69
+     - 1.88
+     - 1.01
+   * - ss_hot_bcs_d085_r132_b180
+     - -22.89
+     - 0.74 (23)
+     - 1.19 of 2 (16)
+     - 8.30
+     - 1.97
+     - 1.05
+   * - ss_hot_bcs_d095_r108_b160
+     - -24.41
+     - 0.72 (15)
+     - 2.24 of 2 (30)
+     - 7.50
+     - 1.99
+     - 1.10
+   * - ss_hot_bcs_d095_r108_b180
+     - -24.11
+     - 0.72 (23)
+     - 1.35 of 2 (30)
+     - 8.26
+     - 2.13
+     - 1.10
+   * - ss_hot_bcs_d095_r132_b160
+     - -23.12
+     - 0.66 (2)
+     - 2.56 of 2 (30)
+     - 8.48
+     - 2.09
+     - 1.11
+   * - ss_hot_bcs_d095_r132_b180
+     - -22.84
+     - 0.76 (23)
+     - 1.46 of 2 (30)
+     - 9.25
+     - 2.21
+     - 1.11
+   * - ss_hot_wcs_d085_r108_b160
+     - -24.50
+     - 0.67 (2)
+     - 1.89 of 2 (30)
+     - 6.93
+     - 1.94
+     - 1.00
+   * - ss_hot_wcs_d085_r108_b180
+     - -24.22
+     - 0.74 (23)
+     - 1.22 of 2 (16)
+     - 7.47
+     - 2.14
+     - 1.03
+   * - ss_hot_wcs_d085_r132_b160
+     - -23.17
+     - 0.53 (2)
+     - 2.07 of 2 (30)
+     - 7.67
+     - 1.90
+     - 1.01
+   * - ss_hot_wcs_d085_r132_b180
+     - -22.88
+     - 0.75 (2)
+     - 1.26 of 2 (16)
+     - 8.24
+     - 2.03
+     - 1.04
+   * - ss_hot_wcs_d095_r108_b160
+     - -24.46
+     - 0.70 (2)
+     - 2.20 of 2 (30)
+     - 7.71
+     - 2.09
+     - 1.10
+   * - ss_hot_wcs_d095_r108_b180
+     - -24.18
+     - 0.77 (23)
+     - 1.28 of 2 (30)
+     - 8.40
+     - 2.34
+     - 1.09
+   * - ss_hot_wcs_d095_r132_b160
+     - -23.12
+     - 0.55 (2)
+     - 2.44 of 2 (30)
+     - 8.48
+     - 2.10
+     - 1.11
+   * - ss_hot_wcs_d095_r132_b180
+     - -22.83
+     - 0.77 (2)
+     - 1.38 of 2 (30)
+     - 9.20
+     - 2.25
+     - 1.11
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Idle drain (uA)
+     - Idle pin (uA)
+     - Idle output (dBm)
+   * - ff_hot_bcs_d085_r108_b160
+     - 1.2
+     - 0.21
+     - -108
+   * - ff_hot_bcs_d085_r108_b180
+     - 1.2
+     - 0.19
+     - -104
+   * - ff_hot_bcs_d085_r132_b160
+     - 1.2
+     - 0.22
+     - -111
+   * - ff_hot_bcs_d085_r132_b180
+     - 1.2
+     - 0.2
+     - -108
+   * - ff_hot_bcs_d095_r108_b160
+     - 1.3
+     - 0.24
+     - -119
+   * - ff_hot_bcs_d095_r108_b180
+     - 1.3
+     - 0.23
+     - -106
+   * - ff_hot_bcs_d095_r132_b160
+     - 1.3
+     - 0.24
+     - -123
+   * - ff_hot_bcs_d095_r132_b180
+     - 1.4
+     - 0.24
+     - -109
+   * - ff_hot_wcs_d085_r108_b160
+     - 1.2
+     - 0.097
+     - -108
+   * - ff_hot_wcs_d085_r108_b180
+     - 1.2
+     - 0.086
+     - -104
+   * - ff_hot_wcs_d085_r132_b160
+     - 1.2
+     - 0.1
+     - -111
+   * - ff_hot_wcs_d085_r132_b180
+     - 1.2
+     - 0.09
+     - -108
+   * - ff_hot_wcs_d095_r108_b160
+     - 1.3
+     - 0.11
+     - -119
+   * - ff_hot_wcs_d095_r108_b180
+     - 1.3
+     - 0.11
+     - -105
+   * - ff_hot_wcs_d095_r132_b160
+     - 1.3
+     - 0.11
+     - -123
+   * - ff_hot_wcs_d095_r132_b180
+     - 1.3
+     - 0.11
+     - -109
+

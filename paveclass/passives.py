@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import post
+from . import post, power
 
 ROOT = Path(__file__).resolve().parents[1]
 # signoff's `at` moves parameters and temperature but not the res, cap and hbt libraries,
@@ -75,8 +75,11 @@ def without_dac(body: str) -> str:
     return body.replace(AMPLIFIER, WITHOUT_DAC)
 
 
+POST_MODULES = {"post": post, "power": power}
+
+
 def run(passives: str, bench: str, post_args: list[str],
-        dac: bool = True) -> dict[str, float]:
+        dac: bool = True, module: str = "post") -> dict[str, float]:
     folder = Path(environment("SIGNOFF_DIR"))
     header = Path(environment("SIGNOFF_HEADER"))
     netlist = environment("SIGNOFF_NETLIST")
@@ -102,7 +105,7 @@ def run(passives: str, bench: str, post_args: list[str],
 
     figures = read_figures(text)
     if post_args:
-        args = post.build_parser().parse_args(post_args)
+        args = POST_MODULES[module].build_parser().parse_args(post_args)
         figures.update(args.run(args))
     if not figures:
         raise PassivesError(f"{log} holds no figure")
@@ -117,12 +120,15 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("bench", help="deck benches/BENCH.sp")
     parser.add_argument("--without-dac", action="store_true",
                         help="hold the amplifier without the dac (benches/amplifier_reference.inc)")
+    parser.add_argument("--module", choices=sorted(POST_MODULES), default="post",
+                        help="the post script, python3 -m paveclass.MODULE (default: post)")
     parser.add_argument("--post", default="",
-                        help="arguments of python3 -m paveclass.post, in one string")
+                        help="arguments of the post script, in one string")
     args = parser.parse_args(argv)
     return post.report("paveclass.passives",
                        lambda: run(args.passives, args.bench, shlex.split(args.post),
-                                   dac=not args.without_dac), (PassivesError,))
+                                   dac=not args.without_dac, module=args.module),
+                       (PassivesError, OSError))
 
 
 if __name__ == "__main__":

@@ -99,7 +99,8 @@ def test_every_crossing_bench_is_a_deck_with_a_post_or_none():
             deck = command.split()[4]
             assert deck in decks, f"{bench['name']} runs {deck}, which is no deck bench"
             source = next(b for b in config["bench"] if b["name"] == deck)
-            expected = source.get("post", "").removeprefix("python3 -m paveclass.post ")
+            module = "power" if "--module power" in command else "post"
+            expected = source.get("post", "").removeprefix(f"python3 -m paveclass.{module} ")
             assert f"--post '{expected}'" in command if expected else "--post" not in command
 
 
@@ -149,3 +150,11 @@ def test_table_from_run_folders(tmp_path):
     assert "**1.30**" in result.stdout and "**3.90**" in result.stdout
     assert "**none (38.7%)**" in result.stdout
     assert "Duty" not in result.stdout
+
+
+def test_passives_takes_the_power_post_script_for_the_levels_deck():
+    args = passives.POST_MODULES["power"].build_parser().parse_args(
+        ["levels", "--start", "6e-9", "--periods", "12", "--idle-start", "12e-9"])
+    assert args.idle_start == pytest.approx(12e-9)
+    with pytest.raises(SystemExit):
+        passives.main(["bcs", "levels", "--module", "nokit"])
