@@ -162,10 +162,13 @@ dropout (note "Start-up with best-case passives at ss").
 Typical characteristics
 -----------------------
 
-The plots are drawn by ``doc/plot_datasheet.py`` from fresh runs of
-``make datasheet-plots`` at commit 0573c09, the commit of the run behind the
-tables, with only the model bench's names for its jitter figures changed,
-which the plots do not read. Their figures agree with the tables above.
+The plots are drawn by ``doc/plot_datasheet.py``. The waveforms, the corners
+and the ripple spectrum are read from the run folders of the CI run of commit
+1ed4e45 (main, model and ripple benches), and the drain-rail sweep from
+``signoff sim benches/model_sweep.toml model_only --corner tt --at
+vdd=0.85,0.875,0.9,0.925,0.95`` and ``signoff sim signoff/paveclass.toml model
+--corner tt --at vdd=0.85,0.95`` at commit cc7ad4c, whose cells are those of
+1ed4e45; ``make datasheet-plots`` runs all of them afresh.
 
 .. figure:: figures/datasheet_waveforms.png
 
@@ -173,22 +176,22 @@ which the plots do not read. Their figures agree with the tables above.
    periods from 12 ns, the start of the steady window, at tt and ss_hot. The
    dashed lines are the 3.6 V drain and 1.4 V common-node limits. The drain
    peaks in the table occur when the LO starts and restarts, and in the steady
-   window the drain reaches 2.09 V at tt and 1.67 V at ss_hot. Main bench on
-   the extracted core (``make datasheet-plots`` at 0573c09).
+   window the drain reaches 2.07 V at tt and 1.66 V at ss_hot. Main bench on
+   the extracted core (CI run of 1ed4e45).
 
 .. figure:: figures/datasheet_corners.png
 
    Output power and drain efficiency at every corner, the Class-E model beside
    the transistors. The dashed lines are the 6 dBm and 30% limits, which the
    transistors must meet. Model bench, with its block runs and the whole
-   amplifier on the extracted core (``make datasheet-plots`` at 0573c09).
+   amplifier on the extracted core (CI run of 1ed4e45).
 
 .. figure:: figures/datasheet_drain_rail.png
 
    Output power and drain efficiency against the drain rail at tt. The line is
    the model at five points, each with its own block runs, and the squares are
    the transistors at the ends of the range. Model bench on the extracted core
-   (``make datasheet-plots`` at 0573c09).
+   (the two sweeps named above, commit cc7ad4c).
 
 .. figure:: figures/datasheet_ripple_spectrum.png
 
@@ -197,7 +200,7 @@ which the plots do not read. Their figures agree with the tables above.
    the sideband measurement, two ripple periods from 32 ns and so 24.4 MHz
    apart. The ripple sidebands are marked with their levels, and the dashed
    lines are the limits. Ripple benches on the extracted core
-   (``make datasheet-plots`` at 0573c09).
+   (CI run of 1ed4e45).
 
 Power control
 -------------
