@@ -11,10 +11,11 @@ sg13_lv switch, and an sg13_hv common-gate device above it holds the drain
 swing. The choke, the series resonator and the L-match are off chip.
 
 The electrical characteristics are from ``signoff run signoff/paveclass.toml``
-in the CI run of commit 1ed4e45, on the extracted core with the LO buffer,
+in the CI run of commit f264761, on the extracted core with the LO buffer,
 predriver, ramp DAC and decoupling as schematics, written into the table by
 ``doc/datasheet_table.py``. Other figures name their runs. The core figures
-are from ``signoff run signoff/pa_core.toml`` in the same CI run.
+are from ``signoff run signoff/pa_core.toml`` in the same CI run. The plots
+below are from the CI run of 1ed4e45, whose cells are the same.
 
 Block diagram
 -------------

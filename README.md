@@ -31,7 +31,7 @@ The drain rail (0.85 to 0.95 V) reaches the chip only through the choke. The cha
 
 ## Results
 
-Every figure below is from the CI run of commit 1ed4e45 (`.ci/run` on a clean clone with an empty HOME: 1172 s on 8 cores, 8441 s of CPU), whose `signoff run signoff/paveclass.toml` ended SIGNOFF OPEN with 77 of 85 rows met and the other 8 on the open list, and `signoff run signoff/pa_core.toml` ended SIGNOFF PASS. The core is the extracted `pa_core` (Magic's extraction of the drawn core with parallel fingers merged, wiring as capacitance only). The LO buffer, predriver, ramp DAC and decoupling are not drawn and run as schematics, which is why signoff labels the rows "on the schematic". The core passes DRC, LVS and extraction and measures 4033 um2. The table is written by `doc/results_table.py` from the run's `spec/values.csv`; "tt" is the figure at typical (a range where several samples or parts run there), "Worst" the worst over every corner, sample and part.
+Every figure below is from the CI run of commit f264761 (`.ci/run` on a clean clone with an empty HOME: 1330 s on 8 cores, 9143 s of CPU), whose `signoff run signoff/paveclass.toml` ended SIGNOFF OPEN with 77 of 95 rows met and the other 18 on the open list, and `signoff run signoff/pa_core.toml` ended SIGNOFF PASS. The core is the extracted `pa_core` (Magic's extraction of the drawn core with parallel fingers merged, wiring as capacitance only). The LO buffer, predriver, ramp DAC and decoupling are not drawn and run as schematics, which is why signoff labels the rows "on the schematic". The core passes DRC, LVS and extraction and measures 4033 um2. The table is written by `doc/results_table.py` from the run's `spec/values.csv`; "tt" is the figure at typical (a range where several samples or parts run there), "Worst" the worst over every corner, sample and part.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -95,9 +95,9 @@ Every figure below is from the CI run of commit 1ed4e45 (`.ci/run` on a clean cl
 | Bias-pin current with the drive gated, the LO running and the cascode gate at the pin (`levels.idle_pin_ua`) | at most 1 uA | 0.1719 | 0.2924 | ff_cold part=7 | met |
 | Carrier ripple on the cascode gate at full power over that on the bias node of the amplifier without power control (`full_power.gate_ripple_ratio`) | at most 1.03 | 0.9903 | 0.9915 | ss_cold | met |
 
-29 crossing rows hold crossings of the ranges at their corners: 28 met, missed: `drain_peak_ss_cold_wcs_d095_r108_b180` (3.645).
+39 crossing rows hold crossings of the ranges at their corners: 28 met, missed: `drain_peak_ss_cold_wcs_d095_r108_b180` (3.645), `levels_step_max_ss_hot_wcs_d085_r132_b160` (1.037), `levels_step_max_ss_hot_wcs_d095_r108_b160` (1.099), `levels_step_max_ss_hot_wcs_d095_r132_b160` (1.222), `levels_step_max_ss_hot_bcs_d085_r132_b160` (1.087), `levels_step_max_ss_hot_bcs_d095_r108_b160` (1.119), `levels_step_max_ss_hot_bcs_d095_r132_b160` (1.282), `levels_step_min_ff_cold_bcs_d085_r108_b180` (0.2787), `levels_step_min_ff_cold_bcs_d085_r132_b180` (0.2793), `levels_step_min_ff_cold_wcs_d085_r108_b180` (0.2497), `levels_step_min_ff_cold_wcs_d085_r132_b180` (0.2619).
 
-Open rows and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints: the sequencer's seven logic rows, the sequencer itself, its burst bench, splatter rows and logic fault, and the one crossing of the ranges that misses a row. At ss devices at -40 C with worst-case passives, a 0.95 V drain rail, a 1.08 V driver rail and a 1.80 V pin, the LO restart after a 3 ns park drives the drain to 3.65 V against 3.6 V, after eight recorded attempts. With power control the LO stops and starts only while the drive is gated. The chosen switch and load point departs from the specification's nominal Class-E point (shunt capacitor C_E less the stack's capacitance, X = 1.152 R_L), because at that point the whole amplifier misses 6 dBm and 30% at ss_hot (5.80 dBm, 27.7%, schematic); the departure stands in the open list as `classe_sizing`. Power-added efficiency at typical is a stretch row and is missed (28.7% against 30%). The benches of the rails and of start-up hold the amplifier without the DAC, which `full_power` holds equal to the amplifier with it at every corner. The shift of every row from schematic to extracted core, the crossings of the ranges and the loss budget are in *Error budget*, the power-control path in *Power control*, the map and the nominal point in *Switch and load sizing*, the drawing in *Layout*, and the review cases in *Design review*, all under `doc/`.
+Open rows and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints: the sequencer's seven logic rows, the sequencer itself, its burst bench, splatter rows and logic fault, and eleven crossings of the ranges that miss a row. At ten of them, crossings of ss_hot with the pin at 1.60 V and a higher rail and of ff_cold with the drain rail at 0.85 V, the step at the top of the power ladder leaves its bounds (2.07 to 2.56 dB against 2 dB, 0.25 to 0.28 dB against 0.3 dB; note "Top of the ladder at the crossings"); the ladder does not see the rails, and no fix has been tried there yet. At ss devices at -40 C with worst-case passives, a 0.95 V drain rail, a 1.08 V driver rail and a 1.80 V pin, the LO restart after a 3 ns park drives the drain to 3.65 V against 3.6 V, after eight recorded attempts. With power control the LO stops and starts only while the drive is gated. The chosen switch and load point departs from the specification's nominal Class-E point (shunt capacitor C_E less the stack's capacitance, X = 1.152 R_L), because at that point the whole amplifier misses 6 dBm and 30% at ss_hot (5.80 dBm, 27.7%, schematic); the departure stands in the open list as `classe_sizing`. Power-added efficiency at typical is a stretch row and is missed (28.7% against 30%). The benches of the rails and of start-up hold the amplifier without the DAC, which `full_power` holds equal to the amplifier with it at every corner. The shift of every row from schematic to extracted core, the crossings of the ranges and the loss budget are in *Error budget*, the power-control path in *Power control*, the map and the nominal point in *Switch and load sizing*, the drawing in *Layout*, and the review cases in *Design review*, all under `doc/`.
 
 ## Use
 
