@@ -294,30 +294,27 @@ sideband.
 Crossings
 ~~~~~~~~~
 
-The ripple benches were run again with the predriver that stands at the
-crossings where the drive chain is weakest: ``ripple_driver`` and
-``ripple_drain`` at the 16 ss crossings with the 1.08 V driver rail, and
-``ripple_driver`` at the 16 ss crossings with the 1.32 V rail and the 8 tt
-crossings at -40 C with the 1.08 V rail (``signoff sim benches/crossings.toml
-ripple_driver ripple_drain --corner ... --samples 0 -j 4`` at commit b16f420,
-extracted core, written by ``benches/crossing_table.py``). The other 56
-crossings, and the drain rail at the 24 of the second set, were not run in
-this landing; the table leaves them out.
+Both ripple benches ran at all 96 crossings with the predriver that stands,
+on the extracted core: first at the crossings where the drive chain is
+weakest (the 32 ss crossings and the 8 tt crossings at -40 C with the 1.08 V
+rail for ``ripple_driver``, the 16 ss crossings with the 1.08 V rail for
+``ripple_drain``) at commit b16f420, then at the rest at commit 2b47a21, whose
+cells are the same (``signoff sim benches/crossings.toml ripple_driver
+ripple_drain --corner ... --samples 0``; tables written by
+``benches/crossing_table.py``).
 
-Every crossing that ran meets both rows. The driver-rail sideband is at most
--34.6 dBc (ss_cold_bcs_d095_r108_b160) over a floor of -52.5 to -61.8 dBc,
-and the drain-rail sideband at most -42.8 dBc.
+Every crossing meets both rows. The driver-rail sideband is at most
+-34.6 dBc (ss_cold_bcs_d095_r108_b160) and the drain-rail sideband at most
+-42.6 dBc (ff_cold_bcs_d085_r108_b180).
 
 An earlier run at commit 8ec242e, with the drive gate's 96 um header in series
-with the predriver's pull-up, took both benches at all 96 crossings for the
-driver rail and 34 for the drain rail. It missed the driver-rail row at the 16
-ss crossings with the 1.08 V rail (-11.4 to -32.5 dBc, with the carrier down
-to -5.7 dBm) and the drain-rail row at ss_cold_bcs_d085_r108_b180 (-38.8 dBc);
-every tt and ff crossing met both, the closest tt_cold_bcs_d095_r108_b180 at
--35.1 dBc. Those misses came with the header (note "Predriver drive gate at
-the slow corners") and are gone with the predriver that stands.
+with the predriver's pull-up, missed the driver-rail row at the 16 ss
+crossings with the 1.08 V rail (-11.4 to -32.5 dBc, with the carrier down to
+-5.7 dBm) and the drain-rail row at ss_cold_bcs_d085_r108_b180 (-38.8 dBc).
+Those misses came with the header (note "Predriver drive gate at the slow
+corners") and are gone with the predriver that stands.
 
-.. list-table:: Worst figure of each row over the 40 crossings run, b16f420
+.. list-table:: Worst figure of each row over the 96 crossings run, b16f420 and 2b47a21
    :header-rows: 1
 
    * - Figure
@@ -329,11 +326,11 @@ the slow corners") and are gone with the predriver that stands.
      - ss_cold_bcs_d095_r108_b160
      - 0
    * - Drain-rail sideband (dBc)
-     - -42.8
-     - ss_cold_wcs_d085_r108_b180
+     - -42.6
+     - ff_cold_bcs_d085_r108_b180
      - 0
 
-.. list-table:: Every crossing, b16f420
+.. list-table:: Every crossing, b16f420 and 2b47a21
    :header-rows: 1
 
    * - Crossing
@@ -358,14 +355,14 @@ the slow corners") and are gone with the predriver that stands.
      - -40.6
      - -55.5
      - 9.04
-     - not run
-     - not run
+     - -43.9
+     - -55.5
    * - ss_cold_wcs_d085_r132_b180
      - -40.8
      - -55.4
      - 9.31
-     - not run
-     - not run
+     - -43.1
+     - -55.4
    * - ss_cold_wcs_d095_r108_b160
      - -36.4
      - -54.9
@@ -382,14 +379,14 @@ the slow corners") and are gone with the predriver that stands.
      - -40.5
      - -55.6
      - 9.94
-     - not run
-     - not run
+     - -45.4
+     - -55.6
    * - ss_cold_wcs_d095_r132_b180
      - -40.6
      - -55.4
      - 10.30
-     - not run
-     - not run
+     - -44.4
+     - -55.4
    * - ss_cold_bcs_d085_r108_b160
      - -34.9
      - -57.0
@@ -406,14 +403,14 @@ the slow corners") and are gone with the predriver that stands.
      - -39.6
      - -59.4
      - 9.11
-     - not run
-     - not run
+     - -43.9
+     - -59.4
    * - ss_cold_bcs_d085_r132_b180
      - -39.8
      - -59.3
      - 9.39
-     - not run
-     - not run
+     - -43.1
+     - -59.3
    * - ss_cold_bcs_d095_r108_b160
      - -34.6
      - -56.3
@@ -430,14 +427,14 @@ the slow corners") and are gone with the predriver that stands.
      - -39.5
      - -59.4
      - 10.00
-     - not run
-     - not run
+     - -45.3
+     - -59.4
    * - ss_cold_bcs_d095_r132_b180
      - -39.7
      - -59.2
      - 10.39
-     - not run
-     - not run
+     - -44.3
+     - -59.2
    * - ss_hot_wcs_d085_r108_b160
      - -37.0
      - -57.3
@@ -454,14 +451,14 @@ the slow corners") and are gone with the predriver that stands.
      - -41.4
      - -57.3
      - 7.68
-     - not run
-     - not run
+     - -44.4
+     - -57.3
    * - ss_hot_wcs_d085_r132_b180
      - -41.5
      - -57.3
      - 8.23
-     - not run
-     - not run
+     - -43.3
+     - -57.3
    * - ss_hot_wcs_d095_r108_b160
      - -36.9
      - -57.4
@@ -478,14 +475,14 @@ the slow corners") and are gone with the predriver that stands.
      - -41.2
      - -57.3
      - 8.49
-     - not run
-     - not run
+     - -46.2
+     - -57.3
    * - ss_hot_wcs_d095_r132_b180
      - -41.3
      - -57.2
      - 9.20
-     - not run
-     - not run
+     - -44.7
+     - -57.2
    * - ss_hot_bcs_d085_r108_b160
      - -37.5
      - -61.7
@@ -502,14 +499,14 @@ the slow corners") and are gone with the predriver that stands.
      - -40.3
      - -60.9
      - 7.70
-     - not run
-     - not run
+     - -44.4
+     - -60.9
    * - ss_hot_bcs_d085_r132_b180
      - -40.5
      - -61.0
      - 8.29
-     - not run
-     - not run
+     - -43.2
+     - -61.0
    * - ss_hot_bcs_d095_r108_b160
      - -37.4
      - -61.8
@@ -526,62 +523,400 @@ the slow corners") and are gone with the predriver that stands.
      - -40.2
      - -60.9
      - 8.50
-     - not run
-     - not run
+     - -46.2
+     - -60.9
    * - ss_hot_bcs_d095_r132_b180
      - -40.3
      - -60.9
      - 9.25
-     - not run
-     - not run
+     - -44.6
+     - -60.9
    * - tt_cold_wcs_d085_r108_b160
      - -35.9
      - -52.6
      - 8.85
-     - not run
-     - not run
+     - -43.4
+     - -52.6
    * - tt_cold_wcs_d085_r108_b180
      - -36.1
      - -52.5
      - 8.97
-     - not run
-     - not run
+     - -42.7
+     - -52.5
+   * - tt_cold_wcs_d085_r132_b160
+     - -42.8
+     - -57.3
+     - 9.39
+     - -43.5
+     - -57.3
+   * - tt_cold_wcs_d085_r132_b180
+     - -43.0
+     - -57.3
+     - 9.53
+     - -43.0
+     - -57.3
    * - tt_cold_wcs_d095_r108_b160
      - -35.7
      - -52.6
      - 9.79
-     - not run
-     - not run
+     - -44.8
+     - -52.6
    * - tt_cold_wcs_d095_r108_b180
      - -35.9
      - -52.5
      - 9.99
-     - not run
-     - not run
+     - -44.0
+     - -52.5
+   * - tt_cold_wcs_d095_r132_b160
+     - -42.6
+     - -57.4
+     - 10.36
+     - -44.8
+     - -57.4
+   * - tt_cold_wcs_d095_r132_b180
+     - -42.8
+     - -57.3
+     - 10.56
+     - -44.2
+     - -57.3
    * - tt_cold_bcs_d085_r108_b160
      - -34.9
      - -56.4
      - 8.90
-     - not run
-     - not run
+     - -43.4
+     - -56.4
    * - tt_cold_bcs_d085_r108_b180
      - -35.0
      - -56.4
      - 9.05
-     - not run
-     - not run
+     - -42.6
+     - -56.4
+   * - tt_cold_bcs_d085_r132_b160
+     - -41.8
+     - -60.8
+     - 9.47
+     - -43.5
+     - -60.8
+   * - tt_cold_bcs_d085_r132_b180
+     - -42.0
+     - -60.9
+     - 9.62
+     - -42.9
+     - -60.9
    * - tt_cold_bcs_d095_r108_b160
      - -34.8
      - -56.5
      - 9.83
-     - not run
-     - not run
+     - -44.8
+     - -56.5
    * - tt_cold_bcs_d095_r108_b180
      - -34.9
      - -56.3
      - 10.06
-     - not run
-     - not run
+     - -43.9
+     - -56.3
+   * - tt_cold_bcs_d095_r132_b160
+     - -41.7
+     - -60.9
+     - 10.43
+     - -44.8
+     - -60.9
+   * - tt_cold_bcs_d095_r132_b180
+     - -41.9
+     - -60.7
+     - 10.65
+     - -44.1
+     - -60.7
+   * - tt_hot_wcs_d085_r108_b160
+     - -37.6
+     - -55.0
+     - 7.76
+     - -43.8
+     - -55.0
+   * - tt_hot_wcs_d085_r108_b180
+     - -37.7
+     - -55.1
+     - 8.11
+     - -42.9
+     - -55.1
+   * - tt_hot_wcs_d085_r132_b160
+     - -43.6
+     - -59.4
+     - 8.19
+     - -43.9
+     - -59.4
+   * - tt_hot_wcs_d085_r132_b180
+     - -43.9
+     - -59.5
+     - 8.55
+     - -43.1
+     - -59.5
+   * - tt_hot_wcs_d095_r108_b160
+     - -37.4
+     - -55.0
+     - 8.65
+     - -45.3
+     - -55.0
+   * - tt_hot_wcs_d095_r108_b180
+     - -37.5
+     - -55.0
+     - 9.11
+     - -44.2
+     - -55.0
+   * - tt_hot_wcs_d095_r132_b160
+     - -43.5
+     - -59.4
+     - 9.10
+     - -45.3
+     - -59.4
+   * - tt_hot_wcs_d095_r132_b180
+     - -43.7
+     - -59.3
+     - 9.56
+     - -44.4
+     - -59.3
+   * - tt_hot_bcs_d085_r108_b160
+     - -36.5
+     - -58.7
+     - 7.79
+     - -43.7
+     - -58.7
+   * - tt_hot_bcs_d085_r108_b180
+     - -36.7
+     - -58.9
+     - 8.17
+     - -42.8
+     - -58.9
+   * - tt_hot_bcs_d085_r132_b160
+     - -42.6
+     - -62.6
+     - 8.24
+     - -43.8
+     - -62.6
+   * - tt_hot_bcs_d085_r132_b180
+     - -42.8
+     - -62.8
+     - 8.62
+     - -43.0
+     - -62.8
+   * - tt_hot_bcs_d095_r108_b160
+     - -36.4
+     - -58.7
+     - 8.66
+     - -45.3
+     - -58.7
+   * - tt_hot_bcs_d095_r108_b180
+     - -36.5
+     - -58.7
+     - 9.16
+     - -44.2
+     - -58.7
+   * - tt_hot_bcs_d095_r132_b160
+     - -42.5
+     - -62.6
+     - 9.13
+     - -45.3
+     - -62.6
+   * - tt_hot_bcs_d095_r132_b180
+     - -42.6
+     - -62.6
+     - 9.62
+     - -44.3
+     - -62.6
+   * - ff_cold_wcs_d085_r108_b160
+     - -38.4
+     - -53.7
+     - 9.28
+     - -43.2
+     - -53.7
+   * - ff_cold_wcs_d085_r108_b180
+     - -38.6
+     - -53.8
+     - 9.31
+     - -42.7
+     - -53.8
+   * - ff_cold_wcs_d085_r132_b160
+     - -45.2
+     - -59.8
+     - 9.61
+     - -43.3
+     - -59.8
+   * - ff_cold_wcs_d085_r132_b180
+     - -45.5
+     - -59.9
+     - 9.66
+     - -42.9
+     - -59.9
+   * - ff_cold_wcs_d095_r108_b160
+     - -38.2
+     - -53.7
+     - 10.27
+     - -44.4
+     - -53.7
+   * - ff_cold_wcs_d095_r108_b180
+     - -38.4
+     - -53.7
+     - 10.37
+     - -43.9
+     - -53.7
+   * - ff_cold_wcs_d095_r132_b160
+     - -45.0
+     - -59.8
+     - 10.61
+     - -44.5
+     - -59.8
+   * - ff_cold_wcs_d095_r132_b180
+     - -45.3
+     - -59.8
+     - 10.72
+     - -44.1
+     - -59.8
+   * - ff_cold_bcs_d085_r108_b160
+     - -37.5
+     - -57.3
+     - 9.35
+     - -43.1
+     - -57.3
+   * - ff_cold_bcs_d085_r108_b180
+     - -37.6
+     - -57.5
+     - 9.40
+     - -42.6
+     - -57.5
+   * - ff_cold_bcs_d085_r132_b160
+     - -44.2
+     - -62.7
+     - 9.70
+     - -43.2
+     - -62.7
+   * - ff_cold_bcs_d085_r132_b180
+     - -44.5
+     - -63.1
+     - 9.75
+     - -42.8
+     - -63.1
+   * - ff_cold_bcs_d095_r108_b160
+     - -37.3
+     - -57.4
+     - 10.34
+     - -44.4
+     - -57.4
+   * - ff_cold_bcs_d095_r108_b180
+     - -37.4
+     - -57.3
+     - 10.45
+     - -43.8
+     - -57.3
+   * - ff_cold_bcs_d095_r132_b160
+     - -44.1
+     - -62.7
+     - 10.69
+     - -44.4
+     - -62.7
+   * - ff_cold_bcs_d095_r132_b180
+     - -44.3
+     - -62.8
+     - 10.80
+     - -43.9
+     - -62.8
+   * - ff_hot_wcs_d085_r108_b160
+     - -40.1
+     - -56.7
+     - 8.24
+     - -43.4
+     - -56.7
+   * - ff_hot_wcs_d085_r108_b180
+     - -40.3
+     - -56.8
+     - 8.44
+     - -42.8
+     - -56.8
+   * - ff_hot_wcs_d085_r132_b160
+     - -46.0
+     - -62.2
+     - 8.53
+     - -43.5
+     - -62.2
+   * - ff_hot_wcs_d085_r132_b180
+     - -46.3
+     - -62.5
+     - 8.74
+     - -42.9
+     - -62.5
+   * - ff_hot_wcs_d095_r108_b160
+     - -39.9
+     - -56.6
+     - 9.19
+     - -44.8
+     - -56.6
+   * - ff_hot_wcs_d095_r108_b180
+     - -40.1
+     - -56.7
+     - 9.49
+     - -44.0
+     - -56.7
+   * - ff_hot_wcs_d095_r132_b160
+     - -45.8
+     - -62.1
+     - 9.49
+     - -44.8
+     - -62.1
+   * - ff_hot_wcs_d095_r132_b180
+     - -46.1
+     - -62.2
+     - 9.79
+     - -44.1
+     - -62.2
+   * - ff_hot_bcs_d085_r108_b160
+     - -39.1
+     - -60.1
+     - 8.29
+     - -43.3
+     - -60.1
+   * - ff_hot_bcs_d085_r108_b180
+     - -39.2
+     - -60.3
+     - 8.52
+     - -42.7
+     - -60.3
+   * - ff_hot_bcs_d085_r132_b160
+     - -45.0
+     - -64.9
+     - 8.58
+     - -43.4
+     - -64.9
+   * - ff_hot_bcs_d085_r132_b180
+     - -45.2
+     - -65.4
+     - 8.82
+     - -42.8
+     - -65.4
+   * - ff_hot_bcs_d095_r108_b160
+     - -38.9
+     - -60.0
+     - 9.23
+     - -44.7
+     - -60.0
+   * - ff_hot_bcs_d095_r108_b180
+     - -39.0
+     - -60.1
+     - 9.55
+     - -43.9
+     - -60.1
+   * - ff_hot_bcs_d095_r132_b160
+     - -44.8
+     - -64.7
+     - 9.54
+     - -44.8
+     - -64.7
+   * - ff_hot_bcs_d095_r132_b180
+     - -45.0
+     - -65.0
+     - 9.86
+     - -44.0
+     - -65.0
+
+
 
 Schematic against extracted core
 --------------------------------
