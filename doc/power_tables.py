@@ -18,12 +18,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from paveclass.passives import read_figures  # noqa: E402
 from paveclass.power import step_figures  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
-# a printed figure, or a measure's line, which goes on with "at=" or "from=" after the number
-FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(?:\s|$)",
-                    re.IGNORECASE)
 RUN_FOLDER = re.compile(r"^(tt|ss_hot|ss_cold|ff_hot|ff_cold)(?:_part_(\d+)(?:\.0)?)?$")
 
 
@@ -36,15 +34,11 @@ def figures(folder: Path) -> dict[str, float]:
     found: dict[str, float] = {}
     for name in ("run.log", "post.log", "command.log"):
         log = folder / name
-        if not log.is_file():
-            continue
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE.match(line)
-            if match:
-                value = float(match.group(2))
-                if not math.isfinite(value):
-                    raise TableError(f"{log}: {match.group(1)} reads {value}")
-                found[match.group(1).lower()] = value
+        if log.is_file():
+            found.update(read_figures(log.read_text(errors="replace")))
+    for name, value in found.items():
+        if not math.isfinite(value):
+            raise TableError(f"{folder}: {name} reads {value}")
     return found
 
 

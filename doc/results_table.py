@@ -18,7 +18,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIGS = (ROOT / "signoff" / "paveclass.limits.toml", ROOT / "signoff" / "paveclass.toml")
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+from crossing_table import CONFIGS  # noqa: E402
+from crossing_table import badness as limit_badness  # noqa: E402
 CROSSING_KEYS = {"vdd", "vdd_driver", "vbias_cascode", "temp"}
 PENDING = ROOT / "signoff" / "pending"
 
@@ -47,9 +50,7 @@ def limit_text(spec: dict) -> str:
 
 
 def badness(value: float, spec: dict) -> float:
-    low, high = spec.get("min"), spec.get("max")
-    return max(low - value if low is not None else -float("inf"),
-               value - high if high is not None else -float("inf"))
+    return limit_badness(value, (spec.get("min"), spec.get("max")))
 
 
 def met(value: float, spec: dict) -> bool:
