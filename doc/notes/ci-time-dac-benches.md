@@ -1,6 +1,6 @@
 # CI time with the dac in every amplifier bench
 
-With the ramp DAC inside `pa`, every bench that holds the amplifier ran about three times slower: the dac's 63 hv devices and 32 poly resistors are evaluated at every time step although they are static at full power. Measured on the extracted core with `signoff sim` at ss_cold: `ripple_driver` took 656 s of CPU with the dac and 185 s without it, and `main` about 150 s against the 33 s it took before power control. Added up over CI's runs (five corners, the crossing rows' `at` points, the levels parts and the planted faults), the estimate came to about 33 minutes on 8 cores, over the 30-minute aim.
+With the ramp DAC inside `pa`, every bench that holds the amplifier ran about three times slower: the dac's 63 hv devices and 32 poly resistors are evaluated at every time step although they are static at full power. Measured on the extracted core with `signoff sim` at ss_cold: `ripple_driver` took 656 s of CPU with the dac and 185 s without it, and `main` at tt about 120 s (beside seven other runs) against the 33 s it took before power control. Added up over CI's runs (five corners, the crossing rows' `at` points, the levels parts and the planted faults), the estimate came to about 33 minutes on 8 cores, over the 30-minute aim.
 
 ## Fix
 
