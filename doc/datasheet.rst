@@ -13,7 +13,14 @@ swing. The choke, the series resonator and the L-match are off chip.
 The electrical characteristics are from ``signoff run signoff/paveclass.toml``
 in the CI run of commit f264761, on the extracted core with the LO buffer,
 predriver, ramp DAC and decoupling as schematics, written into the table by
-``doc/datasheet_table.py``. Other figures name their runs. The core figures
+``doc/datasheet_table.py``. The schematics carry no wiring on ``lo``,
+``buffered`` and ``in`` there. The rows with the estimated wiring in the same
+run add 5 fF on each of ``buffered`` and ``in`` and 20 fF on ``lo``, and give
+at least 6.74 dBm at 33.5% drain efficiency and a driver-rail sideband of
+at most -37.5 dBc at ss_hot and ss_cold. A drawn LO buffer and predriver must
+keep each of ``buffered`` and ``in`` within 5 fF, because the switch-gate duty
+at the slow corners falls steeply with the capacitance on these nets. Other
+figures name their runs. The core figures
 are from ``signoff run signoff/pa_core.toml`` in the same CI run. The plots
 below are from the CI run of 1ed4e45, whose cells are the same.
 

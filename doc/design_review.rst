@@ -435,3 +435,9 @@ sign-off pending list.
      - Part 7 of ``levels`` runs at full power, drops ``drive_en`` at 4 ns
        with a 100 ps edge and reads the currents and the output from 12 ns.
      - The idle rows at every corner; unit tests of the idle window.
+   * - W1
+     - Benches carried no wiring on ``lo``, ``buffered`` and ``in``, where
+       the slow-corner switch-gate duty falls steeply with capacitance.
+     - medium
+     - An estimate in ``benches/wiring.inc``, which drawn blocks must keep within.
+     - Rows ``*_wiring`` at ss_hot and ss_cold.

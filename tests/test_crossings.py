@@ -158,3 +158,34 @@ def test_passives_takes_the_power_post_script_for_the_levels_deck():
     assert args.idle_start == pytest.approx(12e-9)
     with pytest.raises(SystemExit):
         passives.main(["bcs", "levels", "--module", "nokit"])
+
+
+WIRING = (ROOT / "benches" / "wiring.inc").read_text()
+
+
+def deck(bench, dac=True):
+    body = passives.deck_body(ROOT / "benches" / f"{bench}.sp", root=Path("$ROOT"))
+    return body if dac else passives.without_dac(body)
+
+
+@pytest.mark.parametrize("bench, dac", [("main", True), ("main", False), ("ripple_driver", True)])
+def test_wiring_lands_on_nets_of_the_amplifier(bench, dac):
+    passives.check_wiring(WIRING, deck(bench, dac))
+
+
+@pytest.mark.parametrize("wrong, message", [
+    (("xpa.in ", "xpa.inn "), r"pa \(xpa\) has no net inn"),
+    (("xpa.buffered ", "xpb.buffered "), "no instance xpb"),
+    (("cwire_lo lo ", "cwire_lo lo_pin "), "no net lo_pin"),
+])
+def test_wiring_on_a_net_the_deck_lacks_is_refused(wrong, message):
+    with pytest.raises(passives.PassivesError, match=message):
+        passives.check_wiring(WIRING.replace(*wrong), deck("main"))
+
+
+def test_wiring_nets_are_read_through_continuation_lines_and_comments():
+    cards = passives.spice_cards("* note\nxpa lo drain $ pin\n+ vss pa\nc1 a 0 1f ; wire\n")
+    assert cards == ["xpa lo drain vss pa", "c1 a 0 1f"]
+    assert passives.card_nodes(cards[0]) == ["lo", "drain", "vss"]
+    assert passives.subcircuit_nodes("pa_reference") >= {"buffered", "in", "vdd_input", "lo"}
+

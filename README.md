@@ -31,7 +31,7 @@ The drain rail (0.85 to 0.95 V) reaches the chip only through the choke. The cha
 
 ## Results
 
-Every figure below is from the CI run of commit f264761 (`.ci/run` on a clean clone with an empty HOME: 1330 s on 8 cores, 9143 s of CPU), whose `signoff run signoff/paveclass.toml` ended SIGNOFF OPEN with 77 of 95 rows met and the other 18 on the open list, and `signoff run signoff/pa_core.toml` ended SIGNOFF PASS. The core is the extracted `pa_core` (Magic's extraction of the drawn core with parallel fingers merged, wiring as capacitance only). The LO buffer, predriver, ramp DAC and decoupling are not drawn and run as schematics, which is why signoff labels the rows "on the schematic". The core passes DRC, LVS and extraction and measures 4033 um2. The table is written by `doc/results_table.py` from the run's `spec/values.csv`; "tt" is the figure at typical (a range where several samples or parts run there), "Worst" the worst over every corner, sample and part.
+Every figure below is from the CI run of commit f264761 (`.ci/run` on a clean clone with an empty HOME: 1330 s on 8 cores, 9143 s of CPU), whose `signoff run signoff/paveclass.toml` ended SIGNOFF OPEN with 77 of 95 rows met and the other 18 on the open list, and `signoff run signoff/pa_core.toml` ended SIGNOFF PASS. The core is the extracted `pa_core` (Magic's extraction of the drawn core with parallel fingers merged, wiring as capacitance only). The LO buffer, predriver, ramp DAC and decoupling are not drawn and run as schematics, which is why signoff labels the rows "on the schematic". Those schematics carry no wiring on `lo`, `buffered` (buffer to predriver) and `in` (predriver to the core), except in the rows "with the estimated wiring", which add 5 fF on each of `buffered` and `in` and 20 fF on `lo` (`benches/wiring.inc`). A drawn LO buffer and predriver must keep each of `buffered` and `in` within 5 fF, because the switch-gate duty at the slow corners falls steeply with the capacitance on these nets. The core passes DRC, LVS and extraction and measures 4033 um2. The table is written by `doc/results_table.py` from the run's `spec/values.csv`; "tt" is the figure at typical (a range where several samples or parts run there), "Worst" the worst over every corner, sample and part.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -115,7 +115,7 @@ Both set up a virtual environment in `build/venv` from `requirements.txt` first.
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit a file: `lo_buffer`, `predriver`, `ramp_dac`, `pa_core`, `decoupling` (leaf cells), `pa` (the amplifier), `load_network` (lumped bench model) |
-| `benches/` | ngspice decks, one a bench; the amplifier fixture (`amplifier.inc`, with the dac) and the fixture without the dac (`amplifier_reference.inc`, `drive_chain.inc`), which the rail, start-up and duty benches hold; the crossings of the ranges and their tables' generator |
+| `benches/` | ngspice decks, one a bench; the amplifier fixture (`amplifier.inc`, with the dac) and the fixture without the dac (`amplifier_reference.inc`, `drive_chain.inc`), which the rail, start-up and duty benches hold; the estimated wiring of the undrawn blocks (`wiring.inc`); the crossings of the ranges and their tables' generator |
 | `paveclass/` | measurement code: raw-file reader, FFT over whole periods, sidebands, AM/PM split, cycle duty and edge timing, bench post scripts; the Class-E model (`classe.py`) and its bench (`model_bench.py`) |
 | `sizing/` | the Class-E sizing map, the nominal point, the gate-edge reader and the soft-switching search |
 | `layout/` | the Magic script that draws `pa_core` with its size table, the configuration that extracts it and the finger-merging step, the project's own LU.b and wide-line spacing checks, and the figure's generator |
