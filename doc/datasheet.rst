@@ -11,7 +11,7 @@ sg13_lv switch, and an sg13_hv common-gate device above it holds the drain
 swing. The choke, the series resonator and the L-match are off chip.
 
 The electrical characteristics are from ``signoff run signoff/paveclass.toml``
-in the CI run of commit f264761, on the extracted core with the LO buffer,
+in the CI run of commit 18f25df, on the extracted core with the LO buffer,
 predriver, ramp DAC and decoupling as schematics, written into the table by
 ``doc/datasheet_table.py``. The schematics carry no wiring on ``lo``,
 ``buffered`` and ``in`` there. The rows with the estimated wiring in the same

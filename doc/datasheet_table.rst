@@ -1,5 +1,5 @@
 .. Written by doc/datasheet_table.py; do not edit by hand.
-.. Run: signoff run signoff/paveclass.toml in the CI run of commit f264761, extracted core
+.. Run: signoff run signoff/paveclass.toml in the CI run of commit 18f25df, extracted core
 
 .. list-table::
    :header-rows: 1

@@ -31,7 +31,7 @@ The drain rail (0.85 to 0.95 V) reaches the chip only through the choke. The cha
 
 ## Results
 
-Every figure below is from the CI run of commit f264761 (`.ci/run` on a clean clone with an empty HOME: 1330 s on 8 cores, 9143 s of CPU), whose `signoff run signoff/paveclass.toml` ended SIGNOFF OPEN with 77 of 95 rows met and the other 18 on the open list, and `signoff run signoff/pa_core.toml` ended SIGNOFF PASS. The core is the extracted `pa_core` (Magic's extraction of the drawn core with parallel fingers merged, wiring as capacitance only). The LO buffer, predriver, ramp DAC and decoupling are not drawn and run as schematics, which is why signoff labels the rows "on the schematic". Those schematics carry no wiring on `lo`, `buffered` (buffer to predriver) and `in` (predriver to the core), except in the rows "with the estimated wiring", which add 5 fF on each of `buffered` and `in` and 20 fF on `lo` (`benches/wiring.inc`). A drawn LO buffer and predriver must keep each of `buffered` and `in` within 5 fF, because the switch-gate duty at the slow corners falls steeply with the capacitance on these nets. The core passes DRC, LVS and extraction and measures 4033 um2. The table is written by `doc/results_table.py` from the run's `spec/values.csv`; "tt" is the figure at typical (a range where several samples or parts run there), "Worst" the worst over every corner, sample and part.
+Every figure below is from the CI run of commit 18f25df (`.ci/run` on a clean clone with an empty HOME: 1649 s on 8 cores, 11411 s of CPU), whose `signoff run signoff/paveclass.toml` ended SIGNOFF OPEN with 82 of 100 rows met and the other 18 on the open list, and `signoff run signoff/pa_core.toml` ended SIGNOFF PASS. The core is the extracted `pa_core` (Magic's extraction of the drawn core with parallel fingers merged, wiring as capacitance only). The LO buffer, predriver, ramp DAC and decoupling are not drawn and run as schematics, which is why signoff labels the rows "on the schematic". Those schematics carry no wiring on `lo`, `buffered` (buffer to predriver) and `in` (predriver to the core), except in the rows "with the estimated wiring", which add 5 fF on each of `buffered` and `in` and 20 fF on `lo` (`benches/wiring.inc`). A drawn LO buffer and predriver must keep each of `buffered` and `in` within 5 fF, because the switch-gate duty at the slow corners falls steeply with the capacitance on these nets. The core passes DRC, LVS and extraction and measures 4033 um2. The table is written by `doc/results_table.py` from the run's `spec/values.csv`; "tt" is the figure at typical (a range where several samples or parts run there), "Worst" the worst over every corner, sample and part.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -66,6 +66,11 @@ Every figure below is from the CI run of commit f264761 (`.ci/run` on a clean cl
 | Drain efficiency, output power over drain-rail power, ss devices at 85 C with best-case passives, 0.85 V drain rail, 1.08 V driver rail, 1.60 V bias pin (`main_bcs.drain_eff_pct`) | at least 30 % |  | 32.6 | ss_hot | met |
 | Driver rail from 0 V to a settled switch drive (full swing, 45 to 55% duty), ss devices at -40 C with best-case passives, 0.85 V drain rail, 1.08 V driver rail, 1.60 V bias pin (`startup_bcs.settle_ns`) | at most 50 ns |  | 11.88 | ss_cold | met |
 | Driver rail from 0 V to a settled switch drive (full swing, 45 to 55% duty), ss devices at 85 C with best-case passives, 0.85 V drain rail, 1.08 V driver rail, 1.60 V bias pin (`startup_bcs.settle_ns`) | at most 50 ns |  | 11.14 | ss_hot | met |
+| Output power at 2.44 GHz into 50 ohms, with the estimated wiring of the undrawn LO buffer and predriver (`main_wiring.pout_dbm`) | at least 6 dBm |  | 6.748 | ss_hot | met |
+| Drain efficiency, output power over drain-rail power, with the estimated wiring of the undrawn LO buffer and predriver (`main_wiring.drain_eff_pct`) | at least 30 % |  | 33.52 | ss_hot | met |
+| Peak voltage at the output drain, LO restart included, with the estimated wiring of the undrawn LO buffer and predriver (`main_wiring.vdrain_peak`) | at most 3.6 V |  | 3.146 | ss_cold | met |
+| Peak voltage at the node between the two switch devices, LO restart included, with the estimated wiring of the undrawn LO buffer and predriver (`main_wiring.vmid_peak`) | at most 1.4 V |  | 1.033 | ss_cold | met |
+| Larger sideband for 20 mV peak, 48.8 MHz ripple on the driver rail, with the estimated wiring of the undrawn LO buffer and predriver (`ripple_driver_wiring.sideband_dbc`) | at most -33 dBc |  | -37.58 | ss_hot | met |
 | Bias-pin current at every level from 0 to 30, pin through 10 ohm (`ramp_dac.pin_ma_max`) | at most 1 mA | 0.5359 | 0.6964 | ff_hot | met |
 | Bias-pin current with every leg off and the core's switch held off (`ramp_dac.pin_full_ua`) | at most 1 uA | 6.917e-05 | 0.01674 | ff_hot | met |
 | Bias-pin current with the off switch closed, pin through 10 ohm (`ramp_dac.pin_off_ma`) | at most 1 mA | 0.7987 | 0.9691 | ff_cold | met |
