@@ -7,6 +7,5 @@ cwire_in xpa.in 0 5f
 * lo: about 100 um from the pin to the coupling capacitor
 cwire_lo lo 0 20f
 
-
 * ngspice takes a misspelt net as a new node and says nothing, so paveclass.passives finds
 * each net in the amplifier's netlist before the run

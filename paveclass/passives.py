@@ -97,9 +97,14 @@ def spice_cards(text: str) -> list[str]:
     return cards
 
 
+def card_words(card: str) -> list[str]:
+    """The words of a card without its name=value parameters."""
+    return [word for word in card.split() if "=" not in word]
+
+
 def card_nodes(card: str) -> list[str]:
     """The nodes of an element card: a subcircuit's or a two-terminal element's."""
-    tokens = [token for token in card.split() if "=" not in token]
+    tokens = card_words(card)
     if tokens[0].startswith("x"):
         return tokens[1:-1]
     if tokens[0][0] in "rclvi":
@@ -128,7 +133,7 @@ def subcircuit_nodes(name: str, root: Path = ROOT) -> set[str]:
             for card in spice_cards(path.read_text()):
                 tokens = card.split()
                 if tokens[0] == ".subckt" and tokens[1] == name:
-                    nodes = {token for token in tokens[2:] if "=" not in token and token != "params:"}
+                    nodes = set(card_words(card)[2:]) - {"params:"}
                 elif nodes is not None and tokens[0] == ".ends":
                     return nodes
                 elif nodes is not None:
@@ -145,8 +150,8 @@ def check_wiring(wiring: str, body: str, root: Path = ROOT) -> None:
     for fixture in INCLUDE.findall(body):
         cards += top_level(spice_cards((root / fixture).read_text()))
     nets = {node for card in cards for node in card_nodes(card)}
-    instances = {card.split()[0]: [token for token in card.split() if "=" not in token][-1]
-                 for card in cards if card.startswith("x")}
+    instances = {card.split()[0]: card_words(card)[-1] for card in cards if card.startswith("x")}
+    inner: dict[str, set[str]] = {}
 
     wires = [card for card in top_level(spice_cards(wiring)) if card.startswith("c")]
     if not wires:
@@ -159,9 +164,12 @@ def check_wiring(wiring: str, body: str, root: Path = ROOT) -> None:
             if not instance:
                 if node not in nets:
                     raise PassivesError(f"{card.split()[0]}: the deck has no net {node}")
-            elif instance not in instances:
+                continue
+            if instance not in instances:
                 raise PassivesError(f"{card.split()[0]}: the deck has no instance {instance}")
-            elif net not in subcircuit_nodes(instances[instance], root):
+            if instance not in inner:
+                inner[instance] = subcircuit_nodes(instances[instance], root)
+            if net not in inner[instance]:
                 raise PassivesError(f"{card.split()[0]}: {instances[instance]} ({instance}) "
                                     f"has no net {net}")
 
@@ -176,7 +184,8 @@ def run(passives: str, bench: str, post_args: list[str],
     netlist = environment("SIGNOFF_NETLIST")
     deck = ROOT / "benches" / f"{bench}.sp"
 
-    if passives == OWN_PASSIVES:
+    own = passives == OWN_PASSIVES
+    if own:
         swapped = header
     else:
         swapped = folder / f"header_{passives}.spice"
@@ -188,7 +197,6 @@ def run(passives: str, bench: str, post_args: list[str],
     if wiring:
         check_wiring(Path(WIRING.replace("$ROOT", str(ROOT))).read_text(), body)
         body = f".include {WIRING}\n" + body
-    own = passives == OWN_PASSIVES
     title = f"{bench} at {'the corner' if own else passives} passives"
     if wiring:
         title += " with estimated wiring"
